@@ -1,0 +1,83 @@
+PDK_ROOT ?= /opt/pdk
+override PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+LEAVES := switch_core bias_divider loopback level_shifter port_match
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/tr_switch.toml
+
+.PHONY: all netlists sequencer typical test pytest signoff clean
+
+all: netlists build/stdcells.spice sequencer
+
+# XSCHEM LEAVES
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ is not a subcircuit"; exit 1; }
+
+# KIT DIGITAL CELLS
+build/stdcells.spice:
+	@mkdir -p build
+	echo '.include $(STDCELL_SPICE)' >$@
+
+# SEQUENCER
+SEQUENCER := build/sequencer
+SEQUENCER_SYNTH := read_liberty -lib $(STDCELL_LIB); read_slang rtl/sequencer.sv; \
+	synth -top sequencer -flatten; dfflibmap -liberty $(STDCELL_LIB); \
+	abc -liberty $(STDCELL_LIB); opt_clean -purge; \
+	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	setattr -mod -unset top sequencer; check -assert; stat -liberty $(STDCELL_LIB); \
+	write_spice -big_endian $(SEQUENCER)/yosys.spice; \
+	write_verilog -blackboxes $(SEQUENCER)/cells.v; \
+	write_verilog -noattr -selected $(SEQUENCER)/sequencer_synth.v
+
+.PHONY: test-rtl sequencer-always
+
+sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.vvp
+
+# Synthesised on every call, so a bench never picks up a netlist older than the RTL.
+build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/netlist_supplies.py sequencer-always
+	@mkdir -p $(SEQUENCER)
+	TMPDIR=/tmp yosys -q -l $(SEQUENCER)/yosys.log -p '$(SEQUENCER_SYNTH)'
+	python3 scripts/netlist_supplies.py $(SEQUENCER)/yosys.spice $@ \
+	    --cells $(SEQUENCER)/cells.v --kit $(STDCELL_SPICE)
+
+# Gate-level netlist for cosimulation in the sequence bench. The kit's cell
+# models need -gspecify, or the delayed copies of their timing checks stay X.
+STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+build/sequencer/sequencer_cosim.vvp: build/sequencer/sequencer.spice benches/sequencer_cosim.v
+	iverilog -g2012 -gspecify -s sequencer_cosim -o $@ benches/sequencer_cosim.v $(SEQUENCER)/sequencer_synth.v \
+	    $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2>$(SEQUENCER)/cosim.log \
+	    || { cat $(SEQUENCER)/cosim.log; exit 1; }
+
+test-rtl:
+	@mkdir -p $(SEQUENCER)
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQUENCER)/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
+	vvp -n $(SEQUENCER)/sequencer_reset_tb.vvp
+
+# TESTS
+test: pytest test-rtl
+
+pytest:
+	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+	python3 -m pytest -q tests
+
+# BENCHES AT TYPICAL
+typical: all
+	signoff run $(CONFIG) --only spec
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

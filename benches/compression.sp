@@ -1,0 +1,40 @@
+compression: input 1 dB compression at TX in transmit, 10 GHz
+
+.include spice/tr_switch.spice
+.include benches/modes.spice
+
+.param pin_dbm=0
+.param amp={2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd_logic}
+lgnd vss 0 50p
+
+* MODE
+xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
++ en_loop_tx en_loop_rx vdd_logic 0 mode_transmit
+
+xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
++ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
+
+* PORTS
+* The source amplitude is twice the available voltage, so pin_dbm is the
+* available power from 50 ohm.
+vtx tx_src 0 dc 0 sin(0 {amp} 10e9)
+rtx tx_src tx 50
+rant ant 0 50
+rrx rx 0 50
+
+.control
+set num_threads=1
+option method=gear
+save v(tx_src) v(ant)
+foreach pin -10 -5 0 6 8 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+  alterparam pin_dbm=$pin
+  reset
+  tran 0.5p 3n 0 1p
+  wrdata compression_$pin.txt v(ant)
+end
+.endc
+.end

@@ -1,0 +1,193 @@
+powerup: supply ramps in both orders with reset held low
+
+.include spice/tr_switch.spice
+.include build/sequencer/sequencer.spice
+.include build/stdcells.spice
+
+* Copy a ramps vdd first and vdd_logic second, copy b the reverse.
+.param ramp=10u
+.param first=1u
+.param second=21u
+.param stop=41u
+.param tolerance=0.3
+.csparam ramp={ramp}
+.csparam first={first}
+.csparam second={second}
+.csparam stop={stop}
+.csparam tolerance={tolerance}
+.csparam vdd_final={vdd}
+
+* SUPPLIES
+* Each return inductance is damped by 100 ohm, as in the idle bench.
+vdd_a vdd_a 0 pwl(0 0 {first} 0 {first+ramp} {vdd})
+vdd_logic_a vdd_logic_a 0 pwl(0 0 {second} 0 {second+ramp} {vdd_logic})
+lgnd_a vss_a 0 50p
+rgnd_a vss_a 0 100
+vdd_b vdd_b 0 pwl(0 0 {second} 0 {second+ramp} {vdd})
+vdd_logic_b vdd_logic_b 0 pwl(0 0 {first} 0 {first+ramp} {vdd_logic})
+lgnd_b vss_b 0 50p
+rgnd_b vss_b 0 100
+
+* LOGIC INPUTS
+* Reset, clock and mode pins are held low through kit buffers that
+* share the logic supply of their copy.
+vhold hold_src 0 0
+rhold hold_src hold_in 50
+xrst_a rst_n_a hold_in vdd_logic_a 0 sg13g2_buf_2
+xclk_a clk_a hold_in vdd_logic_a 0 sg13g2_buf_4
+xm1_a mode_1_a hold_in vdd_logic_a 0 sg13g2_buf_2
+xm0_a mode_0_a hold_in vdd_logic_a 0 sg13g2_buf_2
+xrst_b rst_n_b hold_in vdd_logic_b 0 sg13g2_buf_2
+xclk_b clk_b hold_in vdd_logic_b 0 sg13g2_buf_4
+xm1_b mode_1_b hold_in vdd_logic_b 0 sg13g2_buf_2
+xm0_b mode_0_b hold_in vdd_logic_b 0 sg13g2_buf_2
+
+* COPY A
+xseq_a clk_a rst_n_a mode_1_a mode_0_a en_tx_series_a en_rx_series_a en_tx_shunt_a
++ en_rx_shunt_a en_ant_shunt_a en_loop_tx_a en_loop_rx_a busy_a vdd_logic_a vss_a sequencer
+cbusy_a busy_a vss_a 5f
+xdut_a tx_a ant_a rx_a en_tx_series_a en_rx_series_a en_tx_shunt_a en_rx_shunt_a
++ en_ant_shunt_a en_loop_tx_a en_loop_rx_a vdd_a vdd_logic_a vss_a tr_switch
+rtx_a tx_a 0 50
+rant_a ant_a 0 50
+rrx_a rx_a 0 50
+
+* COPY B
+xseq_b clk_b rst_n_b mode_1_b mode_0_b en_tx_series_b en_rx_series_b en_tx_shunt_b
++ en_rx_shunt_b en_ant_shunt_b en_loop_tx_b en_loop_rx_b busy_b vdd_logic_b vss_b sequencer
+cbusy_b busy_b vss_b 5f
+xdut_b tx_b ant_b rx_b en_tx_series_b en_rx_series_b en_tx_shunt_b en_rx_shunt_b
++ en_ant_shunt_b en_loop_tx_b en_loop_rx_b vdd_b vdd_logic_b vss_b tr_switch
+rtx_b tx_b 0 50
+rant_b ant_b 0 50
+rrx_b rx_b 0 50
+
+.control
+set num_threads=1
+option method=gear
+foreach copy a b
+  save v(vdd_{$copy}) v(vss_{$copy})
+  foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
+    save v(xdut_{$copy}.gate_{$gate}) v(en_{$gate}_{$copy})
+    save v(xdut_{$copy}.xls_{$gate}.in_b) v(xdut_{$copy}.xls_{$gate}.latch)
+    save v(xdut_{$copy}.xls_{$gate}.latch_b) v(xdut_{$copy}.xls_{$gate}.stage_1)
+    save v(xdut_{$copy}.xls_{$gate}.stage_2)
+  end
+  foreach node tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant
+    save v(xdut_{$copy}.{$node})
+  end
+  foreach node g_tx_series g_rx_series g_tx_shunt g_rx_shunt g_ant_shunt
+    save v(xdut_{$copy}.xcore.xswitch.{$node})
+  end
+  foreach node g_loop_tx g_loop_rx inner_tx inner_rx
+    save v(xdut_{$copy}.xcore.xloop.{$node})
+  end
+end
+tran 5n $&stop 0 20n
+let finished = vecmax(time) ge 0.999*$&stop
+
+* GATES AGAINST RESET
+* Each gate is checked from the time its copy's vdd passes 10%. A gate
+* whose vector is missing keeps the failing start value.
+let defined = 0
+let gate_error = -1
+foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
+  let worst = -1
+  foreach copy a b
+    let error = 1e3
+    let window = v(vdd_{$copy}) ge 0.1*$&vdd_final
+    let error = vecmax((v(xdut_{$copy}.gate_{$gate}) - v(vss_{$copy}))*window - 10*(1 - window))
+    if error gt worst
+      let worst = error
+    end
+  end
+  if worst le $&tolerance
+    let defined = defined + 1
+  end
+  if worst gt gate_error
+    let gate_error = worst
+  end
+end
+let defined = defined*finished
+
+* GATE OXIDE
+* Every hv device of the level shifters, the five core switches and the
+* two loop switches, gate against drain and source, both copies, over the
+* whole run.
+let stress = 1e3*(1 - finished)
+foreach copy a b
+  let top = v(vdd_{$copy})
+  let bottom = v(vss_{$copy})
+  foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
+    let input = v(en_{$gate}_{$copy})
+    let input_b = v(xdut_{$copy}.xls_{$gate}.in_b)
+    let latch = v(xdut_{$copy}.xls_{$gate}.latch)
+    let latch_b = v(xdut_{$copy}.xls_{$gate}.latch_b)
+    let stage_1 = v(xdut_{$copy}.xls_{$gate}.stage_1)
+    let stage_2 = v(xdut_{$copy}.xls_{$gate}.stage_2)
+    let output = v(xdut_{$copy}.gate_{$gate})
+    let pair_1 = abs(input - latch_b)
+    let pair_2 = abs(input - bottom)
+    let pair_3 = abs(input_b - latch)
+    let pair_4 = abs(input_b - bottom)
+    let pair_5 = abs(latch - latch_b)
+    let pair_6 = abs(latch - top)
+    let pair_7 = abs(latch_b - top)
+    let pair_8 = abs(latch_b - bottom)
+    let pair_9 = abs(latch_b - stage_1)
+    let pair_10 = abs(stage_1 - stage_2)
+    let pair_11 = abs(stage_1 - top)
+    let pair_12 = abs(stage_1 - bottom)
+    let pair_13 = abs(stage_2 - output)
+    let pair_14 = abs(stage_2 - top)
+    let pair_15 = abs(stage_2 - bottom)
+    foreach pair pair_1 pair_2 pair_3 pair_4 pair_5 pair_6 pair_7 pair_8 pair_9 pair_10 pair_11 pair_12 pair_13 pair_14 pair_15
+      let oxide = vecmax({$pair})
+      if oxide gt stress
+        let stress = oxide
+      end
+    end
+  end
+  let tx_node = v(xdut_{$copy}.tx_node)
+  let ant_node = v(xdut_{$copy}.ant_node)
+  let rx_node = v(xdut_{$copy}.rx_node)
+  let return_tx = v(xdut_{$copy}.xcore.xswitch.return_tx)
+  let return_rx = v(xdut_{$copy}.xcore.xswitch.return_rx)
+  let return_ant = v(xdut_{$copy}.xcore.xswitch.return_ant)
+  let g_tx_series = v(xdut_{$copy}.xcore.xswitch.g_tx_series)
+  let g_rx_series = v(xdut_{$copy}.xcore.xswitch.g_rx_series)
+  let g_tx_shunt = v(xdut_{$copy}.xcore.xswitch.g_tx_shunt)
+  let g_rx_shunt = v(xdut_{$copy}.xcore.xswitch.g_rx_shunt)
+  let g_ant_shunt = v(xdut_{$copy}.xcore.xswitch.g_ant_shunt)
+  let g_loop_tx = v(xdut_{$copy}.xcore.xloop.g_loop_tx)
+  let g_loop_rx = v(xdut_{$copy}.xcore.xloop.g_loop_rx)
+  let inner_tx = v(xdut_{$copy}.xcore.xloop.inner_tx)
+  let inner_rx = v(xdut_{$copy}.xcore.xloop.inner_rx)
+  let pair_1 = abs(g_tx_series - tx_node)
+  let pair_2 = abs(g_tx_series - ant_node)
+  let pair_3 = abs(g_rx_series - rx_node)
+  let pair_4 = abs(g_rx_series - ant_node)
+  let pair_5 = abs(g_tx_shunt - tx_node)
+  let pair_6 = abs(g_tx_shunt - return_tx)
+  let pair_7 = abs(g_rx_shunt - rx_node)
+  let pair_8 = abs(g_rx_shunt - return_rx)
+  let pair_9 = abs(g_ant_shunt - ant_node)
+  let pair_10 = abs(g_ant_shunt - return_ant)
+  let pair_11 = abs(g_loop_tx - tx_node)
+  let pair_12 = abs(g_loop_tx - inner_tx)
+  let pair_13 = abs(g_loop_rx - rx_node)
+  let pair_14 = abs(g_loop_rx - inner_rx)
+  foreach pair pair_1 pair_2 pair_3 pair_4 pair_5 pair_6 pair_7 pair_8 pair_9 pair_10 pair_11 pair_12 pair_13 pair_14
+    let oxide = vecmax({$pair})
+    if oxide gt stress
+      let stress = oxide
+    end
+  end
+end
+
+let gate_error_mv = 1e3*gate_error
+echo "gates_defined = $&defined"
+echo "gate_error_mv = $&gate_error_mv"
+echo "gate_stress_v = $&stress"
+.endc
+.end

@@ -1,0 +1,33 @@
+sparams_transmit: S-parameters in transmit, 9 to 11 GHz
+
+.include spice/tr_switch.spice
+.include benches/modes.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd_logic}
+lgnd vss 0 50p
+
+* MODE
+xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
++ en_loop_tx en_loop_rx vdd_logic 0 mode_transmit
+
+xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
++ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
+
+* PORTS
+vtx tx 0 dc 0 ac 1 portnum 1 z0 50
+vant ant 0 dc 0 ac 1 portnum 2 z0 50
+vrx rx 0 dc 0 ac 1 portnum 3 z0 50
+
+.control
+set num_threads=1
+sp lin 81 9e9 11e9 0
+* 81 points put 10 GHz at index 40
+let isolation_tx_rx_db = -db(s_3_1[40])
+let il_max_db = -vecmin(db(s_2_1))
+let rl_ant_min_db = -vecmax(db(s_2_2))
+let rl_tx_min_db = -vecmax(db(s_1_1))
+print il_max_db isolation_tx_rx_db rl_ant_min_db rl_tx_min_db
+.endc
+.end

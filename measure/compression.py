@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from measure.tonefit import MeasureError, p1db, read_wrdata, tone_amplitudes
+
+TONE = 10e9
+WINDOW = 1e-9
+LOAD = 50.0
+LEAST_POINTS = 8
+NAME = re.compile(r"compression_(-?\d+(?:\.\d+)?)\.txt")
+
+
+def output_dbm(path):
+    """Power of the fundamental into the ANT load over the last window of one run."""
+    time, vectors = read_wrdata(path, 1)
+    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - WINDOW, [TONE], WINDOW)[0]
+    if not amplitude > 0:
+        raise MeasureError(f"{path}: no output tone")
+    return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
+
+
+def measure(folder):
+    runs = []
+    for path in sorted(Path(folder).glob("compression_*.txt")):
+        match = NAME.fullmatch(path.name)
+        if not match:
+            raise MeasureError(f"{path.name}: input power not in the name")
+        runs.append((float(match.group(1)), output_dbm(path)))
+    if len(runs) < LEAST_POINTS:
+        raise MeasureError(f"{len(runs)} sweep points in {folder}, at least {LEAST_POINTS} are needed")
+    pin, pout = zip(*runs)
+    return p1db(pin, pout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Input 1 dB compression point of the compression bench")
+    parser.add_argument("folder", nargs="?", default=None, help="run folder, default $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("compression: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        value = measure(folder)
+    except MeasureError as error:
+        print(f"compression: {error}", file=sys.stderr)
+        return 1
+    print(f"p1db_in_dbm = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

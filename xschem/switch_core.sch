@@ -1,0 +1,283 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 -140 0 0 {name=p1 lab=tx_node}
+C {iopin.sym} 0 -180 0 0 {name=p2 lab=ant_node}
+C {iopin.sym} 0 -220 0 0 {name=p3 lab=rx_node}
+C {iopin.sym} 0 -260 0 0 {name=p4 lab=gate_tx_series}
+C {iopin.sym} 0 -300 0 0 {name=p5 lab=gate_rx_series}
+C {iopin.sym} 0 -340 0 0 {name=p6 lab=gate_tx_shunt}
+C {iopin.sym} 0 -380 0 0 {name=p7 lab=gate_rx_shunt}
+C {iopin.sym} 0 -420 0 0 {name=p8 lab=gate_ant_shunt}
+C {iopin.sym} 0 -460 0 0 {name=p9 lab=bias}
+C {iopin.sym} 0 -500 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
+l=0.45u
+w=800u
+ng=534
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=tx_node}
+C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=g_tx_series}
+C {lab_pin.sym} 320 -270 0 0 {name=l3 lab=ant_node}
+C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
+T {800 um: Ron 7.8 ohm at slow hot, 1.5 um fingers} 360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
+l=0.45u
+w=800u
+ng=534
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -330 0 0 {name=l5 lab=ant_node}
+C {lab_pin.sym} 680 -300 0 0 {name=l6 lab=g_rx_series}
+C {lab_pin.sym} 720 -270 0 0 {name=l7 lab=rx_node}
+C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=vss}
+T {800 um: Ron 7.8 ohm at slow hot, 1.5 um fingers} 760 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M3
+l=0.45u
+w=560u
+ng=374
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -330 0 0 {name=l9 lab=tx_node}
+C {lab_pin.sym} 1080 -300 0 0 {name=l10 lab=g_tx_shunt}
+C {lab_pin.sym} 1120 -270 0 0 {name=l11 lab=return_tx}
+C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=vss}
+T {560 um: isolation 28 dB at slow hot} 1160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=M4
+l=0.45u
+w=560u
+ng=374
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -330 0 0 {name=l13 lab=rx_node}
+C {lab_pin.sym} 1480 -300 0 0 {name=l14 lab=g_rx_shunt}
+C {lab_pin.sym} 1520 -270 0 0 {name=l15 lab=return_rx}
+C {lab_pin.sym} 1520 -300 0 0 {name=l16 lab=vss}
+T {560 um: isolation 28 dB at slow hot} 1560 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M5
+l=0.45u
+w=240u
+ng=160
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -330 0 0 {name=l17 lab=ant_node}
+C {lab_pin.sym} 1880 -300 0 0 {name=l18 lab=g_ant_shunt}
+C {lab_pin.sym} 1920 -270 0 0 {name=l19 lab=return_ant}
+C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=vss}
+T {240 um: Ron 26 ohm at slow hot, holds ant_node in loopback} 1960 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
+w=1e-6
+l=7.47e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=gate_tx_series}
+C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=g_tx_series}
+T {2 kohm: 2.7 ns with 1.3 pF on} 320 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R2
+w=1e-6
+l=7.47e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 700 -130 0 0 {name=l23 lab=gate_rx_series}
+C {lab_pin.sym} 700 -70 0 0 {name=l24 lab=g_rx_series}
+T {2 kohm: 2.7 ns with 1.3 pF on} 720 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R3
+w=1e-6
+l=8.24e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1100 -130 0 0 {name=l25 lab=gate_tx_shunt}
+C {lab_pin.sym} 1100 -70 0 0 {name=l26 lab=g_tx_shunt}
+T {2.2 kohm: 2.1 ns with 0.95 pF on} 1120 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R4
+w=1e-6
+l=8.24e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 -130 0 0 {name=l27 lab=gate_rx_shunt}
+C {lab_pin.sym} 1500 -70 0 0 {name=l28 lab=g_rx_shunt}
+T {2.2 kohm: 2.1 ns with 0.95 pF on} 1520 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R5
+w=1e-6
+l=15.21e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1900 -130 0 0 {name=l29 lab=gate_ant_shunt}
+C {lab_pin.sym} 1900 -70 0 0 {name=l30 lab=g_ant_shunt}
+T {4 kohm: 1.6 ns with 0.4 pF on} 1920 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R6
+w=0.5e-6
+l=6.66e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 70 0 0 {name=l31 lab=bias}
+C {lab_pin.sym} 300 130 0 0 {name=l32 lab=tx_node}
+T {20 kohm choke: 0.01 dB} 320 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 550 100 0 0 {name=R7
+w=0.5e-6
+l=6.66e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 550 70 0 0 {name=l33 lab=bias}
+C {lab_pin.sym} 550 130 0 0 {name=l34 lab=ant_node}
+C {sg13g2_pr/rhigh.sym} 800 100 0 0 {name=R8
+w=0.5e-6
+l=6.66e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 70 0 0 {name=l35 lab=bias}
+C {lab_pin.sym} 800 130 0 0 {name=l36 lab=rx_node}
+C {sg13g2_pr/rhigh.sym} 1050 100 0 0 {name=R9
+w=0.5e-6
+l=6.66e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1050 70 0 0 {name=l37 lab=bias}
+C {lab_pin.sym} 1050 130 0 0 {name=l38 lab=return_tx}
+C {sg13g2_pr/rhigh.sym} 1300 100 0 0 {name=R10
+w=0.5e-6
+l=6.66e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1300 70 0 0 {name=l39 lab=bias}
+C {lab_pin.sym} 1300 130 0 0 {name=l40 lab=return_rx}
+C {sg13g2_pr/rhigh.sym} 1550 100 0 0 {name=R11
+w=0.5e-6
+l=6.66e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1550 70 0 0 {name=l41 lab=bias}
+C {lab_pin.sym} 1550 130 0 0 {name=l42 lab=return_ant}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=l43 lab=return_tx}
+C {lab_pin.sym} 300 330 0 0 {name=l44 lab=vss}
+T {3 x 7.4 pF: 0.7 ohm at 10 GHz} 320 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 300 0 0 {name=C2
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 450 270 0 0 {name=l45 lab=return_tx}
+C {lab_pin.sym} 450 330 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l47 lab=return_tx}
+C {lab_pin.sym} 600 330 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 750 300 0 0 {name=C4
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 750 270 0 0 {name=l49 lab=return_rx}
+C {lab_pin.sym} 750 330 0 0 {name=l50 lab=vss}
+T {3 x 7.4 pF: 0.7 ohm at 10 GHz} 770 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C5
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 900 270 0 0 {name=l51 lab=return_rx}
+C {lab_pin.sym} 900 330 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1050 300 0 0 {name=C6
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1050 270 0 0 {name=l53 lab=return_rx}
+C {lab_pin.sym} 1050 330 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C7
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l55 lab=return_ant}
+C {lab_pin.sym} 1200 330 0 0 {name=l56 lab=vss}
+T {3 x 7.4 pF: 0.7 ohm at 10 GHz} 1220 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=C8
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1350 270 0 0 {name=l57 lab=return_ant}
+C {lab_pin.sym} 1350 330 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C9
+model=cap_cmim
+w=70e-6
+l=70e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 0 {name=l59 lab=return_ant}
+C {lab_pin.sym} 1500 330 0 0 {name=l60 lab=vss}
