@@ -11,7 +11,7 @@ LEAVES := switch_core bias_divider loopback level_shifter port_match
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/tr_switch.toml
 
-.PHONY: all netlists sequencer typical test pytest signoff clean
+.PHONY: all netlists sequencer typical sequence-fine test pytest signoff clean
 
 all: netlists build/stdcells.spice sequencer
 
@@ -73,8 +73,17 @@ pytest:
 	python3 -m pytest -q tests
 
 # BENCHES AT TYPICAL
+BENCHES := sparams_transmit sparams_receive sparams_loopback compression sequence powerup idle_current
+
 typical: all
-	signoff run $(CONFIG) --only spec
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
+	@cat build/typical/spec/table.md
+
+# The sequence bench again at a 1 ps maximum step, beside the 5 ps run of CI.
+# Its settle figures are compared by hand and kept in the design notes.
+sequence-fine: all
+	signoff sim $(CONFIG) sequence --corner tt --out build/sequence-coarse
+	signoff sim $(CONFIG) sequence --corner tt --at tmax=1p --out build/sequence-fine
 
 signoff: all
 	signoff run $(CONFIG)

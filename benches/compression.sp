@@ -9,7 +9,9 @@ compression: input 1 dB compression at TX in transmit, 10 GHz
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
+* The return inductance is damped by 100 ohm, or the transient stalls on vss.
 lgnd vss 0 50p
+rgnd vss 0 100
 
 * MODE
 xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
@@ -30,11 +32,11 @@ rrx rx 0 50
 set num_threads=1
 option method=gear
 save v(tx_src) v(ant)
-foreach pin -10 -5 0 6 8 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach pin -10 -5 0 6 8 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   alterparam pin_dbm=$pin
   reset
   tran 0.5p 3n 0 1p
-  wrdata compression_$pin.txt v(ant)
+  wrdata compression_{$pin}.txt v(ant)
 end
 .endc
 .end

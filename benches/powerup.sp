@@ -4,23 +4,22 @@ powerup: supply ramps in both orders with reset held low
 .include build/sequencer/sequencer.spice
 .include build/stdcells.spice
 
-* Copy a ramps vdd first and vdd_logic second, copy b the reverse.
+* Copy a ramps vdd first and vdd_logic second, copy b the reverse. A gate
+* is defined while it stays within tolerance of vss, well under the switch
+* threshold, from the time its copy's vdd passes 10%.
 .param ramp=10u
 .param first=1u
 .param second=21u
 .param stop=41u
 .param tolerance=0.3
-.csparam ramp={ramp}
-.csparam first={first}
-.csparam second={second}
 .csparam stop={stop}
 .csparam tolerance={tolerance}
 .csparam vdd_final={vdd}
 
 * SUPPLIES
-* Each return inductance is damped by 100 ohm, as in the idle bench.
 vdd_a vdd_a 0 pwl(0 0 {first} 0 {first+ramp} {vdd})
 vdd_logic_a vdd_logic_a 0 pwl(0 0 {second} 0 {second+ramp} {vdd_logic})
+* Each return inductance is damped by 100 ohm, as in the idle bench.
 lgnd_a vss_a 0 50p
 rgnd_a vss_a 0 100
 vdd_b vdd_b 0 pwl(0 0 {second} 0 {second+ramp} {vdd})
@@ -83,7 +82,7 @@ foreach copy a b
     save v(xdut_{$copy}.xcore.xloop.{$node})
   end
 end
-tran 5n $&stop 0 20n
+tran 5n $&stop 0 50n
 let finished = vecmax(time) ge 0.999*$&stop
 
 * GATES AGAINST RESET

@@ -2,12 +2,13 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 
 .include spice/tr_switch.spice
 
-* Mode steps every 80 ns from the release of reset at 20 ns:
+* Mode steps every 64 ns from the release of reset at 20 ns:
 * isolate, transmit, receive, transmit, loopback, transmit, isolate.
 * reference=1 or 2 replaces the run by a short one that starts from the
 * operating point of receive (1) or transmit (2), with the clock stopped and
 * the enables of that mode held.
 .param reference=0
+.csparam reference={reference}
 .param tone_amp=0.2
 .param edge=100p
 .param tmax=5p
@@ -21,7 +22,9 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
+* The return inductance is damped by 100 ohm, or the transient stalls on vss.
 lgnd vss 0 50p
+rgnd vss 0 100
 
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {reference==0 ? vdd_logic : 0} 2.5n {edge} {edge} {2.5n-edge} 5n)
@@ -35,15 +38,15 @@ xrst rst_n rst_in vdd_logic 0 sg13g2_buf_2
 * MODE PINS
 * mode codes: 00 isolate, 01 transmit, 10 receive, 11 loopback
 vm1 m1_src 0 pwl(0 {ref_mode_1}
-+ 180n {ref_mode_1} {180n+edge} {reference==0 ? vdd_logic : ref_mode_1}
-+ 260n {reference==0 ? vdd_logic : ref_mode_1} {260n+edge} {ref_mode_1}
-+ 340n {ref_mode_1} {340n+edge} {reference==0 ? vdd_logic : ref_mode_1}
-+ 420n {reference==0 ? vdd_logic : ref_mode_1} {420n+edge} {ref_mode_1})
++ 148n {ref_mode_1} {148n+edge} {reference==0 ? vdd_logic : ref_mode_1}
++ 212n {reference==0 ? vdd_logic : ref_mode_1} {212n+edge} {ref_mode_1}
++ 276n {ref_mode_1} {276n+edge} {reference==0 ? vdd_logic : ref_mode_1}
++ 340n {reference==0 ? vdd_logic : ref_mode_1} {340n+edge} {ref_mode_1})
 vm0 m0_src 0 pwl(0 {ref_mode_0}
-+ 100n {ref_mode_0} {100n+edge} {reference==0 ? vdd_logic : ref_mode_0}
-+ 180n {reference==0 ? vdd_logic : ref_mode_0} {180n+edge} {ref_mode_0}
-+ 260n {ref_mode_0} {260n+edge} {reference==0 ? vdd_logic : ref_mode_0}
-+ 500n {reference==0 ? vdd_logic : ref_mode_0} {500n+edge} {ref_mode_0})
++ 84n {ref_mode_0} {84n+edge} {reference==0 ? vdd_logic : ref_mode_0}
++ 148n {reference==0 ? vdd_logic : ref_mode_0} {148n+edge} {ref_mode_0}
++ 212n {ref_mode_0} {212n+edge} {reference==0 ? vdd_logic : ref_mode_0}
++ 404n {reference==0 ? vdd_logic : ref_mode_0} {404n+edge} {ref_mode_0})
 rm1 m1_src m1_in 50
 rm0 m0_src m0_in 50
 xm1 mode_1 m1_in vdd_logic 0 sg13g2_buf_2
@@ -79,21 +82,21 @@ xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
 * 10 GHz at TX and 9 GHz at ANT, each from 50 ohm, on only around the
 * windows that are fitted. The envelopes ramp over 0.5 ns.
 vgate_tx gate_tx 0 pwl(0 0
-+ 65n 0 65.5n 1 80n 1 80.5n 0
-+ 145n 0 145.5n 1 160n 1 160.5n 0
-+ 225n 0 225.5n 1 260n 1 260.5n 0
-+ 270n 0 270.5n 1 340n 1 340.5n 0
-+ 385n 0 385.5n 1 400n 1 400.5n 0
-+ 430n 0 430.5n 1 480n 1 480.5n 0
-+ 545n 0 545.5n 1 560n 1 560.5n 0)
++ 70n 0 70.5n 1 76n 1 76.5n 0
++ 134n 0 134.5n 1 140n 1 140.5n 0
++ 200n 0 200.5n 1 206n 1 206.5n 0
++ 230n 0 230.5n 1 270n 1 270.5n 0
++ 326n 0 326.5n 1 332n 1 332.5n 0
++ 356n 0 356.5n 1 390n 1 390.5n 0
++ 454n 0 454.5n 1 460n 1 460.5n 0)
 vgate_ant gate_ant 0 pwl(0 0
-+ 65n 0 65.5n 1 80n 1 80.5n 0
-+ 145n 0 145.5n 1 160n 1 160.5n 0
-+ 190n 0 190.5n 1 260n 1 260.5n 0
-+ 305n 0 305.5n 1 340n 1 340.5n 0
-+ 385n 0 385.5n 1 400n 1 400.5n 0
-+ 465n 0 465.5n 1 480n 1 480.5n 0
-+ 545n 0 545.5n 1 560n 1 560.5n 0)
++ 70n 0 70.5n 1 76n 1 76.5n 0
++ 134n 0 134.5n 1 140n 1 140.5n 0
++ 166n 0 166.5n 1 206n 1 206.5n 0
++ 264n 0 264.5n 1 270n 1 270.5n 0
++ 326n 0 326.5n 1 332n 1 332.5n 0
++ 384n 0 384.5n 1 390n 1 390.5n 0
++ 454n 0 454.5n 1 460n 1 460.5n 0)
 btx tx_src 0 v={amp_tx}*({gated}*v(gate_tx)+{1-gated})*sin(2*pi*10e9*time)
 bant ant_src 0 v={amp_ant}*({gated}*v(gate_ant)+{1-gated})*sin(2*pi*9e9*time)
 rtx tx_src tx 50
@@ -102,7 +105,6 @@ rrx rx 0 50
 
 .control
 set num_threads=1
-option method=gear
 
 * ports, sources and enables for the fits
 save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)
@@ -118,46 +120,54 @@ save v(xdut.xcore.xswitch.g_tx_series) v(xdut.tx_node) v(xdut.ant_node) v(xdut.x
 + v(xdut.gate_ant_shunt) v(xdut.xls_loop_tx.stage_2) v(xdut.gate_loop_tx) v(xdut.xls_loop_rx.stage_2)
 + v(xdut.gate_loop_rx)
 
-tran 1p 561n 0 $&tmax
-wrdata sequence_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
-+ v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
+if reference eq 0
+  tran 1p 461n 0 $&tmax
+  wrdata sequence_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
+  + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
 
-* GATE OXIDE
-define worse(a, b) ((a ge b) * a + (a lt b) * b)
-define across(g, a, b) worse(vecmax(abs(g - a)), vecmax(abs(g - b)))
-let stress = 0
-let stress = worse(stress, across(v(xdut.xcore.xswitch.g_tx_series), v(xdut.tx_node), v(xdut.ant_node)))
-let stress = worse(stress, across(v(xdut.xcore.xswitch.g_rx_series), v(xdut.ant_node), v(xdut.rx_node)))
-let stress = worse(stress, across(v(xdut.xcore.xswitch.g_tx_shunt), v(xdut.tx_node), v(xdut.xcore.xswitch.return_tx)))
-let stress = worse(stress, across(v(xdut.xcore.xswitch.g_rx_shunt), v(xdut.rx_node), v(xdut.xcore.xswitch.return_rx)))
-let stress = worse(stress, across(v(xdut.xcore.xswitch.g_ant_shunt), v(xdut.ant_node), v(xdut.xcore.xswitch.return_ant)))
-let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_tx), v(xdut.tx_node), v(xdut.xcore.xloop.inner_tx)))
-let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_rx), v(xdut.rx_node), v(xdut.xcore.xloop.inner_rx)))
-let stress = worse(stress, across(v(xdut.xls_tx_series.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_tx_series.stage_2), v(xdut.gate_tx_series), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_rx_series.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_rx_series.stage_2), v(xdut.gate_rx_series), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_tx_shunt.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_tx_shunt.stage_2), v(xdut.gate_tx_shunt), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_rx_shunt.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_rx_shunt.stage_2), v(xdut.gate_rx_shunt), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_ant_shunt.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_ant_shunt.stage_2), v(xdut.gate_ant_shunt), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_loop_tx.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_loop_tx.stage_2), v(xdut.gate_loop_tx), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_loop_rx.stage_2), v(vdd), v(vss)))
-let stress = worse(stress, across(v(xdut.xls_loop_rx.stage_2), v(xdut.gate_loop_rx), v(vss)))
-echo "gate_stress_v = $&stress"
+  * GATE OXIDE
+  define worse(a, b) ((a ge b) * a + (a lt b) * b)
+  define across(g, a, b) worse(vecmax(abs(g - a)), vecmax(abs(g - b)))
+  let stress = 0
+  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_tx_series), v(xdut.tx_node), v(xdut.ant_node)))
+  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_rx_series), v(xdut.ant_node), v(xdut.rx_node)))
+  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_tx_shunt), v(xdut.tx_node), v(xdut.xcore.xswitch.return_tx)))
+  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_rx_shunt), v(xdut.rx_node), v(xdut.xcore.xswitch.return_rx)))
+  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_ant_shunt), v(xdut.ant_node), v(xdut.xcore.xswitch.return_ant)))
+  let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_tx), v(xdut.tx_node), v(xdut.xcore.xloop.inner_tx)))
+  let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_rx), v(xdut.rx_node), v(xdut.xcore.xloop.inner_rx)))
+  let stress = worse(stress, across(v(xdut.xls_tx_series.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_tx_series.stage_2), v(xdut.gate_tx_series), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_rx_series.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_rx_series.stage_2), v(xdut.gate_rx_series), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_tx_shunt.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_tx_shunt.stage_2), v(xdut.gate_tx_shunt), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_rx_shunt.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_rx_shunt.stage_2), v(xdut.gate_rx_shunt), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_ant_shunt.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_ant_shunt.stage_2), v(xdut.gate_ant_shunt), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_loop_tx.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_loop_tx.stage_2), v(xdut.gate_loop_tx), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_loop_rx.stage_2), v(vdd), v(vss)))
+  let stress = worse(stress, across(v(xdut.xls_loop_rx.stage_2), v(xdut.gate_loop_rx), v(vss)))
+  echo "gate_stress_v = $&stress"
 
-* REFERENCE RUNS
-alterparam reference=1
-reset
-tran 1p 6n 0 $&tmax
-wrdata sequence_ref_receive.txt v(tx_src) v(ant_src) v(ant) v(rx)
+  * REFERENCE RUNS
+  * The cosimulation library runs once in a process, so each reference run is
+  * this deck again in a child ngspice, with reference set.
+  shell sed 's/^\.param reference=0$/.param reference=1/' run.sp > reference_receive.sp
+  shell ngspice -b reference_receive.sp > reference_receive.log 2>&1
+  shell sed 's/^\.param reference=0$/.param reference=2/' run.sp > reference_transmit.sp
+  shell ngspice -b reference_transmit.sp > reference_transmit.log 2>&1
+end
 
-alterparam reference=2
-reset
-tran 1p 6n 0 $&tmax
-wrdata sequence_ref_transmit.txt v(tx_src) v(ant_src) v(ant) v(rx)
+if reference eq 1
+  tran 1p 6n 0 $&tmax
+  wrdata sequence_ref_receive.txt v(tx_src) v(ant_src) v(ant) v(rx)
+end
+if reference eq 2
+  tran 1p 6n 0 $&tmax
+  wrdata sequence_ref_transmit.txt v(tx_src) v(ant_src) v(ant) v(rx)
+end
 .endc
 .end

@@ -34,7 +34,13 @@ def measure(folder):
     if len(runs) < LEAST_POINTS:
         raise MeasureError(f"{len(runs)} sweep points in {folder}, at least {LEAST_POINTS} are needed")
     pin, pout = zip(*runs)
-    return p1db(pin, pout)
+    try:
+        return p1db(pin, pout), False
+    except MeasureError as error:
+        # A sweep that never loses 1 dB proves the point is above its top.
+        if not str(error).startswith("gain falls at most"):
+            raise
+        return max(pin), True
 
 
 def main(argv=None):
@@ -46,10 +52,12 @@ def main(argv=None):
         print("compression: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        value = measure(folder)
+        value, bound = measure(folder)
     except MeasureError as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
+    if bound:
+        print(f"compression: no 1 dB compression up to {value:g} dBm, printed as a lower bound")
     print(f"p1db_in_dbm = {value:.4g}")
     return 0
 

@@ -38,7 +38,7 @@ POWERS = [-10, -5, 0, 6, 8, 10, 12, 13, 14, 15, 16, 17, 18, 19, 20]
 @pytest.mark.parametrize("point", [14.0, 17.5])
 def test_known_compression_point(tmp_path, point):
     write_sweep(tmp_path, POWERS, point)
-    assert compression.measure(tmp_path) == pytest.approx(point, abs=0.15)
+    assert compression.measure(tmp_path) == (pytest.approx(point, abs=0.15), False)
 
 
 def test_output_power_of_a_known_tone(tmp_path):
@@ -48,7 +48,7 @@ def test_output_power_of_a_known_tone(tmp_path):
 
 def test_inverted_output_gives_the_same_point(tmp_path):
     write_sweep(tmp_path, POWERS, 15.0, sign=-1.0)
-    assert compression.measure(tmp_path) == pytest.approx(15.0, abs=0.15)
+    assert compression.measure(tmp_path) == (pytest.approx(15.0, abs=0.15), False)
 
 
 def test_short_sweep_fails(tmp_path):
@@ -56,8 +56,15 @@ def test_short_sweep_fails(tmp_path):
     assert compression.main([str(tmp_path)]) == 1
 
 
-def test_sweep_that_never_compresses_fails(tmp_path):
+def test_sweep_that_never_compresses_gives_its_top_as_a_bound(tmp_path, capsys):
     write_sweep(tmp_path, POWERS, 40.0)
+    assert compression.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "lower bound" in out and out.strip().endswith("p1db_in_dbm = 20")
+
+
+def test_sweep_compressed_from_its_start_fails(tmp_path):
+    write_sweep(tmp_path, POWERS, -8.0)
     assert compression.main([str(tmp_path)]) == 1
 
 
