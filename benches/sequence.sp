@@ -16,8 +16,6 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 .param gated={reference==0 ? 1 : 0}
 .param amp_tx={reference==1 ? 0 : tone_amp}
 .param amp_ant={reference==2 ? 0 : tone_amp}
-.param ref_mode_1={reference==1 ? vdd_logic : 0}
-.param ref_mode_0={reference==2 ? vdd_logic : 0}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -37,16 +35,10 @@ xrst rst_n rst_in vdd_logic 0 sg13g2_buf_2
 
 * MODE PINS
 * mode codes: 00 isolate, 01 transmit, 10 receive, 11 loopback
-vm1 m1_src 0 pwl(0 {ref_mode_1}
-+ 148n {ref_mode_1} {148n+edge} {reference==0 ? vdd_logic : ref_mode_1}
-+ 212n {reference==0 ? vdd_logic : ref_mode_1} {212n+edge} {ref_mode_1}
-+ 276n {ref_mode_1} {276n+edge} {reference==0 ? vdd_logic : ref_mode_1}
-+ 340n {reference==0 ? vdd_logic : ref_mode_1} {340n+edge} {ref_mode_1})
-vm0 m0_src 0 pwl(0 {ref_mode_0}
-+ 84n {ref_mode_0} {84n+edge} {reference==0 ? vdd_logic : ref_mode_0}
-+ 148n {reference==0 ? vdd_logic : ref_mode_0} {148n+edge} {ref_mode_0}
-+ 212n {ref_mode_0} {212n+edge} {reference==0 ? vdd_logic : ref_mode_0}
-+ 404n {reference==0 ? vdd_logic : ref_mode_0} {404n+edge} {ref_mode_0})
+vm1 m1_src 0 pwl(0 0 148n 0 {148n+edge} {vdd_logic} 212n {vdd_logic} {212n+edge} 0
++ 276n 0 {276n+edge} {vdd_logic} 340n {vdd_logic} {340n+edge} 0)
+vm0 m0_src 0 pwl(0 0 84n 0 {84n+edge} {vdd_logic} 148n {vdd_logic} {148n+edge} 0
++ 212n 0 {212n+edge} {vdd_logic} 404n {vdd_logic} {404n+edge} 0)
 rm1 m1_src m1_in 50
 rm0 m0_src m0_in 50
 xm1 mode_1 m1_in vdd_logic 0 sg13g2_buf_2
@@ -57,13 +49,41 @@ xm0 mode_0 m0_in vdd_logic 0 sg13g2_buf_2
 * kit's transistor cells one corner took far over ten minutes. Its outputs
 * reach the switch through kit buffers. The bridges have one threshold, so no
 * input edge passes through an unknown state.
-vreference reference 0 {reference==0 ? 0 : vdd_logic}
-aintake [clk rst_n mode_1 mode_0 reference] [d_clk d_rst_n d_mode_1 d_mode_0 d_reference] logic_in
+aintake [clk rst_n mode_1 mode_0] [d_clk d_rst_n d_mode_1 d_mode_0] logic_in
 .model logic_in adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p
-aseq [d_clk d_rst_n d_mode_1 d_mode_0 d_reference]
+aseq [d_clk d_rst_n d_mode_1 d_mode_0]
 + [d_tx_series d_rx_series d_tx_shunt d_rx_shunt d_ant_shunt d_loop_tx d_loop_rx d_busy] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
-aout [d_tx_series d_rx_series d_tx_shunt d_rx_shunt d_ant_shunt d_loop_tx d_loop_rx d_busy]
+
+* Reference runs take the enables of their mode from fixed levels instead.
+* XSPICE gates settle in the operating point, where the cosimulation has
+* given no output yet.
+.model logic_and d_and rise_delay=1p fall_delay=1p
+.model logic_or d_or rise_delay=1p fall_delay=1p
+.model logic_not d_inverter rise_delay=1p fall_delay=1p
+.subckt hold_select live held pick out
+anot pick keep logic_not
+alive [live keep] from_live logic_and
+aheld [held pick] from_held logic_and
+aout [from_live from_held] out logic_or
+.ends hold_select
+vpick pick 0 {reference==0 ? 0 : vdd_logic}
+vheld_tx_series held_tx_series 0 {reference==2 ? vdd_logic : 0}
+vheld_rx_series held_rx_series 0 {reference==1 ? vdd_logic : 0}
+vheld_tx_shunt held_tx_shunt 0 {reference==1 ? vdd_logic : 0}
+vheld_rx_shunt held_rx_shunt 0 {reference==2 ? vdd_logic : 0}
+aheld [pick held_tx_series held_rx_series held_tx_shunt held_rx_shunt]
++ [d_pick h_tx_series h_rx_series h_tx_shunt h_rx_shunt] logic_in
+xs_tx_series d_tx_series h_tx_series d_pick s_tx_series hold_select
+xs_rx_series d_rx_series h_rx_series d_pick s_rx_series hold_select
+xs_tx_shunt d_tx_shunt h_tx_shunt d_pick s_tx_shunt hold_select
+xs_rx_shunt d_rx_shunt h_rx_shunt d_pick s_rx_shunt hold_select
+aoff [vss vss vss] [h_ant_shunt h_loop_tx h_loop_rx] logic_in
+xs_ant_shunt d_ant_shunt h_ant_shunt d_pick s_ant_shunt hold_select
+xs_loop_tx d_loop_tx h_loop_tx d_pick s_loop_tx hold_select
+xs_loop_rx d_loop_rx h_loop_rx d_pick s_loop_rx hold_select
+
+aout [s_tx_series s_rx_series s_tx_shunt s_rx_shunt s_ant_shunt s_loop_tx s_loop_rx d_busy]
 + [q_tx_series q_rx_series q_tx_shunt q_rx_shunt q_ant_shunt q_loop_tx q_loop_rx busy] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p
 xq_tx_series en_tx_series q_tx_series vdd_logic vss sg13g2_buf_2
@@ -154,11 +174,12 @@ if reference eq 0
 
   * REFERENCE RUNS
   * The cosimulation library runs once in a process, so each reference run is
-  * this deck again in a child ngspice, with reference set.
-  shell sed 's/^\.param reference=0$/.param reference=1/' run.sp > reference_receive.sp
-  shell ngspice -b reference_receive.sp > reference_receive.log 2>&1
-  shell sed 's/^\.param reference=0$/.param reference=2/' run.sp > reference_transmit.sp
-  shell ngspice -b reference_transmit.sp > reference_transmit.log 2>&1
+  * this deck again in a child ngspice, with reference set. sed writes the
+  * copy itself because ngspice takes a redirect in a shell line as its own.
+  shell sed -n -e "s/^.param reference=0/.param reference=1/" -e "w reference_receive.sp" run.sp
+  shell ngspice -b -o reference_receive.log reference_receive.sp
+  shell sed -n -e "s/^.param reference=0/.param reference=2/" -e "w reference_transmit.sp" run.sp
+  shell ngspice -b -o reference_transmit.log reference_transmit.sp
 end
 
 if reference eq 1

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from measure.tonefit import MeasureError, p1db, read_wrdata, tone_amplitudes
+from measure.tonefit import MeasureError, p1db, read_wrdata, run_folder, tone_amplitudes
 
 TONE = 10e9
 WINDOW = 1e-9
@@ -47,12 +46,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Input 1 dB compression point of the compression bench")
     parser.add_argument("folder", nargs="?", default=None, help="run folder, default $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("compression: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
-        value, bound = measure(folder)
+        value, bound = measure(run_folder(args.folder))
     except MeasureError as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1

@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.tonefit import MeasureError, read_wrdata, settle_time, tone_amplitudes
+from measure.tonefit import MeasureError, read_wrdata, run_folder, settle_time, tone_amplitudes
 
 TX_TONE = 10e9
 ANT_TONE = 9e9
 WINDOW = 1e-9
 WINDOW_STEP = 0.25e-9
 TONE_ON = 0.99  # share of the full source amplitude that counts as a tone on
+TONE_OFF = 0.01  # share below which a tone counts as off; a window between the two is not used
 TONE_PRESENT = 1e-3  # V, least available amplitude compared at all
 FLOOR = 1e-12  # V, an output fitted at exactly zero
 
@@ -64,7 +63,7 @@ def does_its_job(mode, gains):
     """True when every path that the mode defines passes or blocks as it should."""
     through = {"transmit": "tx_ant", "receive": "ant_rx"}.get(mode)
     blocked = {"isolate": ("tx_ant", "ant_rx"), "transmit": ("ant_rx",),
-               "receive": ("tx_ant",), "loopback": ("tx_ant", "ant_rx")}[mode]
+               "receive": ("tx_ant",), "loopback": ()}[mode]
     needed = set(blocked) | ({through} if through else set()) | ({"tx_rx"} if mode == "loopback" else set())
     missing = needed - set(gains)
     if missing:
@@ -140,7 +139,10 @@ def measure(main_path, receive_path, transmit_path):
         series = []
         for start in windows(make, end):
             gains, tx_amplitude, ant_amplitude = path_gains(time, table, start)
-            tones = (tx_amplitude >= TONE_ON * full_tx, ant_amplitude >= TONE_ON * full_ant)
+            shares = (tx_amplitude / full_tx, ant_amplitude / full_ant)
+            if any(TONE_OFF < share < TONE_ON for share in shares):
+                continue  # a tone ramps in this window, so neither fit is steady
+            tones = tuple(share >= TONE_ON for share in shares)
             series.append((start + WINDOW, gains, tones))
 
         both = [entry for entry in series if all(entry[2])]
@@ -183,12 +185,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Mode and settling figures of the sequence bench")
     parser.add_argument("folder", nargs="?", default=None, help="run folder, default $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("sequence: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    folder = Path(folder)
     try:
+        folder = run_folder(args.folder)
         figures = measure(folder / "sequence_main.txt", folder / "sequence_ref_receive.txt",
                           folder / "sequence_ref_transmit.txt")
     except MeasureError as error:

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -180,6 +182,14 @@ def read_wrdata(path, vectors=None):
     if np.any(table[:, 0::2] != scale[:, None]):
         raise MeasureError(f"{path}: scale columns differ, not a wrdata table")
     return scale, table[:, 1::2]
+
+
+def run_folder(folder=None):
+    """The run folder of a post script: the one given, else $SIGNOFF_DIR."""
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    return Path(folder)
 
 
 def main(argv=None):

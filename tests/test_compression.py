@@ -84,3 +84,9 @@ def test_prints_the_figure(tmp_path, capsys):
     assert compression.main([str(tmp_path)]) == 0
     name, value = capsys.readouterr().out.strip().split(" = ")
     assert name == "p1db_in_dbm" and float(value) == pytest.approx(16.0, abs=0.15)
+
+
+def test_no_folder_and_no_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert compression.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

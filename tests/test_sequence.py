@@ -28,8 +28,13 @@ def schedule(*steps):
     return plan
 
 
-def synthesise(plan, folder, loopback_gain=None):
+def synthesise(plan, folder, loopback_gain=None, ant_gap=None):
+    """ant_gap: (off, on) times between which the ANT tone is off, ramping back over 0.5 ns."""
     time = np.arange(0, plan[-1][2] + STEP / 2, STEP)
+    envelope = np.ones_like(time)
+    if ant_gap:
+        off, on = ant_gap
+        envelope = np.where(time < off, 1.0, np.clip((time - on) / 0.5e-9, 0.0, 1.0))
     enables = {name: np.zeros_like(time) for name in sequence.ENABLES}
     gains = {path: np.full_like(time, -40.0) for path in ("tx_ant", "ant_rx", "tx_rx")}
     for mode, start, stop, extra, tau in plan:
@@ -45,12 +50,15 @@ def synthesise(plan, folder, loopback_gain=None):
             gains[path][inside] = settled[index] - (extra * decay if index == through else 0)
 
     def tone(path, frequency):
-        return AVAILABLE * 10 ** (gains[path] / 20) * np.sin(2 * math.pi * frequency * time + 0.3)
+        scale = envelope if frequency == sequence.ANT_TONE else 1.0
+        return scale * AVAILABLE * 10 ** (gains[path] / 20) * np.sin(2 * math.pi * frequency * time + 0.3)
 
     columns = {
         "tx_src": 2 * AVAILABLE * np.sin(2 * math.pi * sequence.TX_TONE * time),
-        "ant_src": 2 * AVAILABLE * np.sin(2 * math.pi * sequence.ANT_TONE * time),
-        "ant": 1.65 + tone("tx_ant", sequence.TX_TONE),
+        "ant_src": envelope * 2 * AVAILABLE * np.sin(2 * math.pi * sequence.ANT_TONE * time),
+        # the port rings near 10 GHz while the ANT tone ramps
+        "ant": 1.65 + tone("tx_ant", sequence.TX_TONE)
+        + 0.05 * ((envelope > 0) & (envelope < 1)) * np.sin(2 * math.pi * 10.2e9 * time),
         "rx": tone("ant_rx", sequence.ANT_TONE) + tone("tx_rx", sequence.TX_TONE),
     }
     columns.update({"en_" + name: values for name, values in enables.items()})
@@ -119,6 +127,15 @@ def test_worst_of_two_switches_to_receive_in_both_orders(tmp_path, first, second
     steps[2] = ("receive", 50, 3.0, first)
     synthesise(schedule(*steps), tmp_path)
     assert run(tmp_path)["settle_to_receive_ns"] == pytest.approx(expected_settle(3.0, 4.0), abs=0.3)
+
+
+def test_window_with_a_ramping_tone_is_not_used(tmp_path):
+    # the ANT tone comes back on 30 ns after the make edge of the second transmit
+    plan = schedule(*NORMAL)
+    make = plan[3][1]
+    synthesise(plan, tmp_path, ant_gap=(make - 1e-9, make + 30e-9))
+    figures = run(tmp_path)
+    assert figures["settle_to_transmit_ns"] == pytest.approx(expected_settle(3.0, 4.0), abs=0.3)
 
 
 def test_loopback_out_of_range_is_not_counted(tmp_path):
