@@ -64,6 +64,12 @@ Sequencer
 * **Nodeset did not hold a reference state.** A reference run that set the transistor-level flip-flops
   with .nodeset on their outputs came up with only some enables in the asked state. The reference runs now
   hold the enables of the destination mode in the cosimulation shell, with the clock stopped.
+* **Cosimulation runs once a process.** After the main run, ngspice's reset could not restart the Icarus
+  library ("This VVP simulation has already run"), so the reference runs lost the sequencer and were voided.
+  Each reference run is now the same deck in a child ngspice, with the reference parameter set.
+* **Reference runs came up in loopback.** The cosimulation gives no output in the operating point, so the
+  first shell, which chose the held enables in Verilog, saw unknown mode pins and fell into its default
+  case. The enables of a reference run are now chosen by XSPICE gates, which settle in the operating point.
 * **Yosys output.** write_spice follows Yosys's own pin order rather than the Liberty file's, and numbers its
   instances, so the supply script reads the pin order from write_verilog -blackboxes and names each
   register after its output.
@@ -71,8 +77,31 @@ Sequencer
 Measurements
 ------------
 
+* **A ramping tone disturbed the fit of the other.** In the sequence bench at tt, the window in which the
+  ANT tone turned on showed a TX to ANT loss of 0.55 dB against 2.37 dB around it, because the ANT port
+  rings while its source ramps, and settle_to_transmit read 31.7 ns. A window in which either source is
+  between 1% and 99% of its full amplitude is now left out, and settle_to_transmit reads 11.1 ns on the
+  same run.
+* **What loopback is judged on.** The first mode check also asked loopback to block TX to ANT and ANT to
+  RX by 20 dB. At tt both leak at about -19 dB, mostly through the shared 50 pH return, and a 640 um ANT
+  shunt (the plan's size) only moved TX to ANT to -21.8 to -25.2 dB while insertion loss at slow_hot rose
+  to 2.97 dB. The specification asks only for the loopback gain, so loopback is judged on TX to RX within
+  -20 +- 4 dB. The ANT leak in loopback is listed in the README as a property of this design.
+
 * **Compression reference gain.** With the sweep starting at 0 dBm, the small-signal gain taken from the
   three lowest points was already compressed by a few tenths of a dB, which moved P1dB up by 0.3 to 0.6 dB
   on a known tanh curve. The sweep now starts at -10 dBm.
 * **Loop variable in a file name.** ngspice read compression_$pin.txt as the variable pin.txt, so every
   point wrote one file. The name is now written compression_{$pin}.txt.
+
+Open results
+------------
+
+* **The 1 ps repeat of the sequence bench did not finish.** ``make sequence-fine`` was run once at tt. Its
+  1 ps run stopped at 288.6 ns with "timestep too small" on the vdd_logic supply branch, so the agreement of
+  the settle figures between the 5 ps and 1 ps steps is not shown yet. The 5 ps run of the same commit gave
+  11.2 ns to receive and 11.1 ns to transmit.
+* **Stretch insertion loss.** The 2.2 dB stretch row is missed at every corner (2.39 to 2.81 dB in the
+  sign-off run of the README). The finger width and the series size are the levers left.
+* **Gate oxide of the level shifters.** The full-supply devices see 3.63 V at fast_hot, above the 3.3 V of
+  the process specification, as the plan foresaw. A stacked driver would close it.

@@ -38,7 +38,50 @@ so that the bias node keeps no net charge.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, in the sign-off run
+`signoff run signoff/tr_switch.toml` made on 2026-12-22 from the commit that added this table (read from
+`build/signoff/tr_switch/spec/values.csv`). The core is not drawn yet, so no figure comes from an extracted
+layout, and the behavioural model is not built yet. Corners are tt (3.3 V, 1.2 V, 27 C), slow_cold and
+slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 85 C, passives
+bcs).
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Insertion loss ANT-TX, transmit, 9 to 11 GHz | <= 3.0 dB | 2.41 | 2.50 | 2.81 | 2.39 |
+| Insertion loss ANT-RX, receive, 9 to 11 GHz | <= 3.0 dB | 2.41 | 2.50 | 2.81 | 2.39 |
+| Isolation TX-RX, transmit, 10 GHz | >= 25 dB | 28.2 | 29.3 | 27.8 | 27.1 |
+| Return loss ANT, transmit | >= 10 dB | 20.2 | 20.0 | 18.2 | 20.4 |
+| Return loss TX, transmit | >= 10 dB | 21.3 | 20.9 | 18.9 | 21.6 |
+| Return loss ANT, receive | >= 10 dB | 20.2 | 20.0 | 18.2 | 20.4 |
+| Return loss RX, receive | >= 10 dB | 21.3 | 20.9 | 18.9 | 21.6 |
+| Loopback gain TX-RX, 10 GHz | -24 to -16 dB | -18.4 | -19.1 | -22.2 | -18.2 |
+| Input P1dB at TX, transmit, 10 GHz | >= 15 dBm | 26.9 | 26.0 | 26.0 | 27.5 |
+| Settling to 0.1 dB, transmit to receive | <= 20 ns | 11.2 | 14.1 | 17.6 | 9.7 |
+| Settling to 0.1 dB, receive to transmit | <= 20 ns | 11.1 | 13.8 | 17.1 | 9.7 |
+| Modes that do their job (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Gates at reset level after power-up (of 7) | >= 7 | 7 | 7 | 7 | 7 |
+
+Quiescent current from both supplies at tt with the clock stopped is 14.4 uA (limit 50 uA). The
+loopback gain over 10 mismatch samples at tt lies between -18.71 and -18.38 dB, and every one of 10
+mismatch samples of the power-up bench holds all seven gates at their reset level. The stretch insertion
+loss of 2.2 dB is missed at every corner (2.39 to 2.81 dB), and the stretch P1dB of 17 dBm is met.
+
+Other figures printed by the same run:
+
+- The loss error 20 ns after the switch from loopback to transmit is 0.04, 0.05, 0.08 and 0.03 dB at tt,
+  slow_cold, slow_hot and fast_hot. No row holds it.
+- The worst gate-oxide voltage of any HV device is 3.63 V at fast_hot in the powerup bench and 3.70 V
+  during switching in the sequence bench. It is set by the level-shifter devices, which carry the full
+  supply. This is above the 3.3 V of the process specification and is an open reliability item, which a
+  stacked driver would close.
+- P1dB does not compress before 26 dBm, because the DC blocks let the RF nodes bias themselves up once the
+  junctions start to conduct. Note that the off devices then see far more than 3.3 V across their oxide, so
+  the usable input power is set by reliability, not by compression.
+- In loopback, TX to ANT and ANT to RX leak at about -19 dB at tt, mostly through the shared vss return
+  (the 50 pH estimate of the benches). Loopback is judged on its TX to RX gain only.
+- The sequence bench runs the synthesised sequencer as a gate-level netlist in Icarus through d_cosim,
+  behind kit buffer cells, because on the kit's transistor cells one corner would take about half an hour.
+  The powerup and idle_current benches run it on the kit's transistor cells.
 
 ## Getting started
 
