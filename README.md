@@ -74,9 +74,9 @@ Other figures printed by the same run:
   during switching in the sequence bench. It is set by the level-shifter devices, which carry the full
   supply. This is above the 3.3 V of the process specification and is an open reliability item, which a
   stacked driver would close.
-- P1dB does not compress before 26 dBm, because the DC blocks let the RF nodes bias themselves up once the
-  junctions start to conduct. Note that the off devices then see far more than 3.3 V across their oxide, so
-  the usable input power is set by reliability, not by compression.
+- The path does not compress by 1 dB below 26 dBm, well above the plan's estimate of 16.5 dBm from
+  junction forward bias. Why has not been examined yet. Note that the off devices then see far more than
+  3.3 V across their oxide, so the usable input power is set by reliability, not by compression.
 - In loopback, TX to ANT and ANT to RX leak at about -19 dB at tt, mostly through the shared vss return
   (the 50 pH estimate of the benches). Loopback is judged on its TX to RX gain only.
 - The sequence bench runs the synthesised sequencer as a gate-level netlist in Icarus through d_cosim,
