@@ -1,5 +1,3 @@
-* rf_core: switch devices, bias and loopback
-
 .subckt rf_core tx_node ant_node rx_node gate_tx_series gate_rx_series gate_tx_shunt
 + gate_rx_shunt gate_ant_shunt gate_loop_tx gate_loop_rx vdd vss
 

@@ -1,5 +1,3 @@
-* rf_core_wires: estimated wire loads of rf_core, to vss
-
 * Estimates use the PDK's substrate capacitance of TopMetal1 (5.6 aF/um2 and
 * 37 aF/um of edge) and Metal3 (12 aF/um2 and 31 aF/um of edge), plus 5 fF for
 * the drain straps over the finger rows of each device on an RF node.

@@ -1,5 +1,3 @@
-* tr_switch: RF core, gate drive, port matches
-
 .include rf_core.spice
 .include rf_core_wires.spice
 

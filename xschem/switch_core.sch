@@ -78,7 +78,7 @@ C {lab_pin.sym} 1920 -330 0 0 {name=l17 lab=ant_node}
 C {lab_pin.sym} 1880 -300 0 0 {name=l18 lab=g_ant_shunt}
 C {lab_pin.sym} 1920 -270 0 0 {name=l19 lab=return_ant}
 C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=vss}
-T {240 um: Ron 26 ohm at slow hot, holds ant_node in loopback} 1960 -260 0 0 0.2 0.2 {}
+T {240 um: Ron 26 ohm at slow hot, small off load on ant_node} 1960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
 l=7.47e-6
