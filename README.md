@@ -39,8 +39,9 @@ so that the bias node keeps no net charge.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads, in the sign-off run
-`signoff run signoff/tr_switch.toml` made on 2026-12-22 from the commit that added this table (read from
-`build/signoff/tr_switch/spec/values.csv`). The core is not drawn yet, so no figure comes from an extracted
+`signoff run signoff/tr_switch.toml` made on 2026-12-22 on commit e62c7a0 (read from
+`build/signoff/tr_switch/spec/values.csv`). CI repeated it on a fresh clone of commit 9b11861 and wrote
+the same values. The core is not drawn yet, so no figure comes from an extracted
 layout, and the behavioural model is not built yet. Corners are tt (3.3 V, 1.2 V, 27 C), slow_cold and
 slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 85 C, passives
 bcs).
