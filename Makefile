@@ -79,9 +79,8 @@ typical: all
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
-# The sequence bench again at a 1 ps maximum step (gear), beside the 5 ps run
-# of CI (trapezoidal). Its settle figures are compared by hand and kept in the
-# design notes.
+# The sequence bench again at a 1 ps maximum step, beside the 5 ps run of CI.
+# Its settle figures are compared by hand and kept in the design notes.
 sequence-fine: all
 	signoff sim $(CONFIG) sequence --corner tt --out build/sequence-coarse
 	signoff sim $(CONFIG) sequence --corner tt --at tmax=1p --out build/sequence-fine

@@ -125,11 +125,6 @@ rrx rx 0 50
 
 .control
 set num_threads=1
-* At a 1 ps step the trapezoidal rule stalled on the vdd_logic branch, so
-* the 1 ps repeat integrates with gear.
-if tmax lt 2e-12
-  option method=gear
-end
 
 * ports, sources and enables for the fits
 save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)

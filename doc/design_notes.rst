@@ -97,13 +97,14 @@ Measurements
 Open results
 ------------
 
-* **The 1 ps repeat of the sequence bench.** ``make sequence-fine`` was first run once at tt with the
-  trapezoidal rule of CI. Its 1 ps run stopped at 288.6 ns with "timestep too small" on the vdd_logic
-  supply branch. The 1 ps repeat now integrates with gear. As a check of the method, gear at 5 ps gave
-  11.22 ns to receive, 11.04 ns to transmit and 0.036 dB after loopback, against 11.21 ns, 11.10 ns and
-  0.037 dB from the trapezoidal 5 ps run of CI (both at tt, signoff sim of the sequence bench).
-  The gear run at 1 ps had not finished when this note was written, so the agreement between the 5 ps
-  and 1 ps steps is still not shown.
+* **The 1 ps repeat of the sequence bench stops.** ``make sequence-fine`` was run at tt. Its 1 ps run
+  stopped at 288.6 ns with "timestep too small" on the vdd_logic supply branch, with the trapezoidal rule
+  of CI and again with gear, at the same instant. This is near the break edge of the switch into loopback,
+  and the cause (most likely the event timing of the XSPICE bridges at a 1 ps step) has not been found. The
+  agreement between the 5 ps and 1 ps steps is therefore not shown. As a check of the integration method
+  alone, gear at 5 ps gave 11.22 ns to receive, 11.04 ns to transmit and 0.036 dB after loopback, against
+  11.21 ns, 11.10 ns and 0.037 dB from the trapezoidal 5 ps run of CI (both at tt, signoff sim of the
+  sequence bench).
 * **Stretch insertion loss.** The 2.2 dB stretch row is missed at every corner (2.39 to 2.81 dB in the
   sign-off run of the README). The finger width and the series size are the levers left.
 * **Gate oxide of the level shifters.** The full-supply devices see 3.63 V at fast_hot, above the 3.3 V of
