@@ -37,8 +37,8 @@ circuit was simulated at that stage. The plan was fixed as below, and no limit w
      - serious
      - 5 ps maximum step, tones gated to the measurement windows, 1 ns Fourier fits, and a make target
        that repeats the run at 1 ps
-     - the wall time that CI prints, and ``make sequence-fine``, whose comparison is kept in the design
-       notes
+     - the wall time that CI prints (about 11 minutes on 8 cores), and ``make sequence-fine``, whose
+       1 ps run does not finish yet (design notes)
    * - 4
      - Gate oxide. With reset in isolate, the 0.45 um shunt devices saw about 3.5 V while bias charged at
        power-up, and the level-shifter devices see the full 3.63 V at fast_hot.

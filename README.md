@@ -100,6 +100,7 @@ make test       # measurement and netlist tests (pytest) and the sequencer's RTL
 
 `make signoff` runs the whole sign-off over the four corners and the mismatch samples, as CI does
 (`.ci/run`). `make sequence-fine` repeats the sequence bench at a 1 ps step beside the 5 ps step of CI.
+At present its 1 ps run stops with a timestep error at 288.6 ns, as the design notes record.
 
 ## Layout of the project
 
