@@ -156,20 +156,10 @@ if reference eq 0
   let stress = worse(stress, across(v(xdut.xcore.xswitch.g_ant_shunt), v(xdut.ant_node), v(xdut.xcore.xswitch.return_ant)))
   let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_tx), v(xdut.tx_node), v(xdut.xcore.xloop.inner_tx)))
   let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_rx), v(xdut.rx_node), v(xdut.xcore.xloop.inner_rx)))
-  let stress = worse(stress, across(v(xdut.xls_tx_series.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_tx_series.stage_2), v(xdut.gate_tx_series), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_rx_series.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_rx_series.stage_2), v(xdut.gate_rx_series), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_tx_shunt.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_tx_shunt.stage_2), v(xdut.gate_tx_shunt), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_rx_shunt.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_rx_shunt.stage_2), v(xdut.gate_rx_shunt), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_ant_shunt.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_ant_shunt.stage_2), v(xdut.gate_ant_shunt), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_loop_tx.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_loop_tx.stage_2), v(xdut.gate_loop_tx), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_loop_rx.stage_2), v(vdd), v(vss)))
-  let stress = worse(stress, across(v(xdut.xls_loop_rx.stage_2), v(xdut.gate_loop_rx), v(vss)))
+  foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
+    let stress = worse(stress, across(v(xdut.xls_{$gate}.stage_2), v(vdd), v(vss)))
+    let stress = worse(stress, across(v(xdut.xls_{$gate}.stage_2), v(xdut.gate_{$gate}), v(vss)))
+  end
   echo "gate_stress_v = $&stress"
 
   * REFERENCE RUNS

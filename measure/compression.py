@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure.tonefit import MeasureError, p1db, read_wrdata, run_folder, tone_amplitudes
+from measure.tonefit import MeasureError, NoCompression, p1db, read_wrdata, run_folder, tone_amplitudes
 
 TONE = 10e9
 WINDOW = 1e-9
@@ -35,10 +35,8 @@ def measure(folder):
     pin, pout = zip(*runs)
     try:
         return p1db(pin, pout), False
-    except MeasureError as error:
+    except NoCompression:
         # A sweep that never loses 1 dB proves the point is above its top.
-        if not str(error).startswith("gain falls at most"):
-            raise
         return max(pin), True
 
 

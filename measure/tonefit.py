@@ -15,6 +15,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NoCompression(MeasureError):
+    """The sweep never lost 1 dB of gain."""
+
+
 # TONE FIT
 
 def tone_amplitudes(t, v, start, freqs, window=1e-9):
@@ -134,7 +138,7 @@ def p1db(pin_dbm, pout_dbm):
     deficit = small_signal - gain
     below = np.nonzero(deficit >= 1.0)[0]
     if below.size == 0:
-        raise MeasureError(f"gain falls at most {deficit.max():.3f} dB, never 1 dB")
+        raise NoCompression(f"gain falls at most {deficit.max():.3f} dB, never 1 dB")
     first = below[0]
     if first < SMALL_SIGNAL_POINTS:
         raise MeasureError("gain is already compressed within the small-signal points")
