@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix. Figures
-name the run that gave them. All are from the schematic with estimated wire loads unless stated.
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix. All
+figures are from the schematic with estimated wire loads. Those of the RF core and level shifter sections
+come from block testbenches and ``signoff sim`` runs made while designing, at the corner named beside
+each. The later sections name their run.
 
 RF core
 -------
@@ -43,6 +45,8 @@ Level shifter
   device turns on.
 * **Contention at a crossing corner.** With a 2 um pMOS on latch_b, the shifter took 6 ns to flip at sf,
   3.63 V, 1.08 V and -20 C. A 1 um pMOS against the 40 um pull-down fixed it.
+* **Stray figures.** A ``meas`` in the control section prints ``name = value``, which the sign-off tool reads
+  as a figure. The powerup and idle_current benches compute with vectors after ``linearize`` instead.
 * **Break edge slower than the budget.** The falling delay is 1.25 to 2.16 ns against the 1 ns of the plan,
   and the rising delay is 1.04 to 1.13 ns at the slow corners. A stronger pMOS costs contention margin, as
   above. The break edge comes two clock cycles ahead of the make edge, so settling is measured after it.
@@ -70,12 +74,18 @@ Sequencer
 * **Reference runs came up in loopback.** The cosimulation gives no output in the operating point, so the
   first shell, which chose the held enables in Verilog, saw unknown mode pins and fell into its default
   case. The enables of a reference run are now chosen by XSPICE gates, which settle in the operating point.
+* **Icarus in the RTL test.** ``$isunknown`` of a concatenation returned 1 with every bit at 0, and a
+  reset given in a declaration made no negedge, so the asynchronous reset never fired. The test checks each
+  output on its own and drives the reset at time 0.
 * **Yosys output.** write_spice follows Yosys's own pin order rather than the Liberty file's, and numbers its
   instances, so the supply script reads the pin order from write_verilog -blackboxes and names each
   register after its output.
 
 Measurements
 ------------
+
+* **Scalar S-parameter.** ``sp lin 1`` returns scalars, so indexing ``s_3_1[0]`` failed in the loopback
+  bench. It takes ``db(s_3_1)`` directly.
 
 * **A ramping tone disturbed the fit of the other.** In the sequence bench at tt, the window in which the
   ANT tone turned on showed a TX to ANT loss of 0.55 dB against 2.37 dB around it, because the ANT port
