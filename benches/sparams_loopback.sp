@@ -1,4 +1,4 @@
-sparams_loopback: loopback gain at 10 GHz, ANT terminated
+sparams_loopback: loopback gain at 10 GHz, ANT terminated in r_ant
 
 .include spice/tr_switch.spice
 .include benches/modes.spice
@@ -6,8 +6,8 @@ sparams_loopback: loopback gain at 10 GHz, ANT terminated
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
-lgnd vss 0 50p
-rgnd vss 0 100
+* The return is a bench condition: each row holds at 1 pH and 50 pH.
+lgnd vss 0 {l_return}
 
 * MODE
 xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
@@ -18,13 +18,14 @@ xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
 
 * PORTS
 vtx tx 0 dc 0 ac 1 portnum 1 z0 50
-vant ant 0 dc 0 ac 1 portnum 2 z0 50
-vrx rx 0 dc 0 ac 1 portnum 3 z0 50
+* ANT is a load, not a port, at 50 ohm or open.
+rant ant 0 {r_ant}
+vrx rx 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
 sp lin 1 10e9 10e9 0
-let gain_db = db(s_3_1)
+let gain_db = db(s_2_1)
 print gain_db
 .endc
 .end

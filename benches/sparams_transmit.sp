@@ -6,8 +6,8 @@ sparams_transmit: S-parameters in transmit, 9 to 11 GHz
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
-lgnd vss 0 50p
-rgnd vss 0 100
+* The return is a bench condition: each row holds at 1 pH and 50 pH.
+lgnd vss 0 {l_return}
 
 * MODE
 xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt

@@ -30,28 +30,31 @@ C {lab_pin.sym} 400 20 0 0 {name=l5 lab=coil}
 C {lab_pin.sym} 400 80 0 0 {name=l6 lab=block}
 T {Lumped model of the inductor, Q = 10 at 10 GHz. It stays outside the drawn core.} 440 -160 0 0 0.2 0.2 {}
 T {4.24 ohm: 2 pi 10 GHz 0.675 nH / 10} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=C2
-model=cap_cmim
+C {sg13g2_pr/cap_rfcmim.sym} 700 -150 0 0 {name=C2
+model=cap_rfcmim
 w=68e-6
 l=68e-6
-m=1
+wfeed=5e-6
 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 0 {name=l7 lab=block}
 C {lab_pin.sym} 700 -120 0 0 {name=l8 lab=node}
-T {3 x 6.9 pF DC block} 720 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 850 -150 0 0 {name=C3
-model=cap_cmim
+C {lab_pin.sym} 670 -150 0 0 {name=l13 lab=vss}
+T {3 x 6.9 pF DC block, RF MIM model: bottom plate and substrate network on the node side} 720 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 850 -150 0 0 {name=C3
+model=cap_rfcmim
 w=68e-6
 l=68e-6
-m=1
+wfeed=5e-6
 spiceprefix=X}
 C {lab_pin.sym} 850 -180 0 0 {name=l9 lab=block}
 C {lab_pin.sym} 850 -120 0 0 {name=l10 lab=node}
-C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C4
-model=cap_cmim
+C {lab_pin.sym} 820 -150 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/cap_rfcmim.sym} 1000 -150 0 0 {name=C4
+model=cap_rfcmim
 w=68e-6
 l=68e-6
-m=1
+wfeed=5e-6
 spiceprefix=X}
 C {lab_pin.sym} 1000 -180 0 0 {name=l11 lab=block}
 C {lab_pin.sym} 1000 -120 0 0 {name=l12 lab=node}
+C {lab_pin.sym} 970 -150 0 0 {name=l15 lab=vss}
