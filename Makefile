@@ -7,7 +7,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-LEAVES := switch_core bias_divider loopback level_shifter port_match
+LEAVES := switch_core bias_divider loopback level_shifter port_match port_match_ant
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/tr_switch.toml
 
@@ -79,14 +79,63 @@ typical: all
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
-# The sequence bench again at a 1 ps maximum step, beside the 5 ps run of CI.
-# Its settle figures are compared by hand and kept in the design notes.
-sequence-fine: all
-	signoff sim $(CONFIG) sequence --corner tt --out build/sequence-coarse
-	signoff sim $(CONFIG) sequence --corner tt --at tmax=1p --out build/sequence-fine
-
 signoff: all
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# RECORDS
+# Runs outside CI, whose tables are kept in the design notes.
+.PHONY: crossings return-sweep
+RECORDS := build/records
+CROSSINGS := slow_cold_high,fast_hot_low,slow_bcs,fast_wcs,split_supply
+
+# The sequence bench again at a 2 ps maximum step, beside the 5 ps run of CI.
+# At 1 ps it stops with a timestep too small (see the design notes).
+sequence-fine: all
+	signoff sim -j 1 $(CONFIG) sequence --corner tt --out $(RECORDS)/sequence-coarse
+	signoff sim -j 1 $(CONFIG) sequence --corner tt --at tmax=2p --out $(RECORDS)/sequence-fine
+
+# Each block's shortest bench at the crossings of records/crossings.toml.
+crossings: all
+	signoff sim -j 2 records/crossings.toml sparams_transmit sparams_receive sparams_loopback powerup \
+	    --corner $(CROSSINGS) --samples 0 --out $(RECORDS)/crossings
+	python3 -m measure.records $(RECORDS)/crossings/spec/values.csv
+
+# Loss, isolation and loopback against the return inductance.
+return-sweep: all
+	signoff sim -j 2 $(CONFIG) sparams_transmit sparams_receive sparams_loopback --corner tt,slow_hot \
+	    --samples 0 --at l_return=1p,25p,50p,100p,200p --out $(RECORDS)/return-sweep
+	python3 -m measure.records $(RECORDS)/return-sweep/spec/values.csv
+
+# LAYOUT
+# The drawn RF core. Magic draws it with the kit's generators, and KLayout adds
+# the resistor layers that Magic's GDS lacks.
+.PHONY: layout layout-png layout-check
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/rf_core.gds build/layout/rf_core_extracted.spice
+
+build/layout/rf_core.gds: layout/rf_core.tcl layout/rf_core_gds.py
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl >build/layout/magic.log 2>&1 </dev/null
+	@! grep -E '^Error|error while' build/layout/magic.log || exit 1
+	@test -s build/layout/rf_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^rf_core:' build/layout/magic.log
+	cd build/layout && klayout -zz -r ../../layout/rf_core_gds.py -rd source=rf_core_magic.gds -rd target=rf_core.gds
+
+# Magic writes every finger as a device of its own. The kit's model sizes a
+# device's junction and bulk network by its finger count and expects the
+# extractor to give that count, so the fingers of each drawn device are merged
+# back into one, with all of Magic's wiring capacitance kept.
+build/layout/rf_core_extracted.spice: build/layout/rf_core.gds layout/merge_fingers.py $(NETLISTS)
+	signoff extract layout/extract.toml rf_core
+	python3 layout/merge_fingers.py build/extracted/rf_core.spice $@
+
+layout-png: build/layout/rf_core.gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/rf_core_png.py \
+	    -rd source=build/layout/rf_core.gds -rd target=doc/rf_core_layout.png
+
+layout-check: netlists build/layout/rf_core_extracted.spice
+	signoff run signoff/rf_core.toml

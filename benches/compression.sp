@@ -31,12 +31,40 @@ rrx rx 0 50
 .control
 set num_threads=1
 option method=gear
-save v(tx_src) v(ant)
+save v(tx_src) v(ant) v(vss)
+save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node) v(xdut.xcore.xswitch.return_tx)
++ v(xdut.xcore.xswitch.return_rx) v(xdut.xcore.xswitch.return_ant) v(xdut.xcore.xloop.inner_tx)
++ v(xdut.xcore.xloop.inner_rx)
+foreach gate g_tx_series g_rx_series g_tx_shunt g_rx_shunt g_ant_shunt
+  save v(xdut.xcore.xswitch.{$gate})
+end
+save v(xdut.xcore.xloop.g_loop_tx) v(xdut.xcore.xloop.g_loop_rx)
+
+* JUNCTION AND OXIDE
+* Each stress file holds two vectors: the largest forward bias of any
+* drain or source junction against the vss body, and the largest voltage
+* across the gate oxide of any switch, each at every time point.
+define worse(a, b) ((a ge b) * a + (a lt b) * b)
+define across(g, a, b) worse(abs(g - a), abs(g - b))
 foreach pin -10 -5 0 6 8 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   alterparam pin_dbm=$pin
   reset
   tran 0.5p 3n 0 1p
   wrdata compression_{$pin}.txt v(ant)
+  let body = v(vss)
+  let forward = body - v(xdut.tx_node)
+  foreach node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx
+  + xcore.xswitch.return_ant xcore.xloop.inner_tx xcore.xloop.inner_rx
+    let forward = worse(forward, body - v(xdut.{$node}))
+  end
+  let oxide = across(v(xdut.xcore.xswitch.g_tx_series), v(xdut.tx_node), v(xdut.ant_node))
+  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_rx_series), v(xdut.ant_node), v(xdut.rx_node)))
+  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_tx_shunt), v(xdut.tx_node), v(xdut.xcore.xswitch.return_tx)))
+  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_rx_shunt), v(xdut.rx_node), v(xdut.xcore.xswitch.return_rx)))
+  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_ant_shunt), v(xdut.ant_node), v(xdut.xcore.xswitch.return_ant)))
+  let oxide = worse(oxide, across(v(xdut.xcore.xloop.g_loop_tx), v(xdut.tx_node), v(xdut.xcore.xloop.inner_tx)))
+  let oxide = worse(oxide, across(v(xdut.xcore.xloop.g_loop_rx), v(xdut.rx_node), v(xdut.xcore.xloop.inner_rx)))
+  wrdata stress_{$pin}.txt forward oxide
 end
 .endc
 .end

@@ -6,24 +6,29 @@ powerup: supply ramps in both orders with reset held low
 
 * Copy a ramps vdd first and vdd_logic second, copy b the reverse. A gate
 * is defined while it stays within tolerance of vss, well under the switch
-* threshold, from the time its copy's vdd passes 10%.
+* threshold, from the time its copy's vdd passes 10%. The run ends at the
+* release of reset that the README states, hold after both supplies are
+* valid, where bias and the RF nodes are read.
 .param ramp=10u
 .param first=1u
 .param second=21u
-.param stop=41u
+.param hold=20u
+.param stop={second+ramp+hold}
 .param tolerance=0.3
 .csparam stop={stop}
 .csparam tolerance={tolerance}
 .csparam vdd_final={vdd}
 
 * SUPPLIES
-vdd_a vdd_a 0 pwl(0 0 {first} 0 {first+ramp} {vdd})
-vdd_logic_a vdd_logic_a 0 pwl(0 0 {second} 0 {second+ramp} {vdd_logic})
+* The dc values serve the operating point alone, which gives the final
+* levels; the transient starts from the ramps at zero.
+vdd_a vdd_a 0 dc {vdd} pwl(0 0 {first} 0 {first+ramp} {vdd})
+vdd_logic_a vdd_logic_a 0 dc {vdd_logic} pwl(0 0 {second} 0 {second+ramp} {vdd_logic})
 * Each return inductance is damped by 100 ohm, as in the idle bench.
 lgnd_a vss_a 0 50p
 rgnd_a vss_a 0 100
-vdd_b vdd_b 0 pwl(0 0 {second} 0 {second+ramp} {vdd})
-vdd_logic_b vdd_logic_b 0 pwl(0 0 {first} 0 {first+ramp} {vdd_logic})
+vdd_b vdd_b 0 dc {vdd} pwl(0 0 {second} 0 {second+ramp} {vdd})
+vdd_logic_b vdd_logic_b 0 dc {vdd_logic} pwl(0 0 {first} 0 {first+ramp} {vdd_logic})
 lgnd_b vss_b 0 50p
 rgnd_b vss_b 0 100
 
@@ -63,9 +68,19 @@ rrx_b rx_b 0 50
 
 .control
 set num_threads=1
-option method=gear
+* The re-sized leaves stopped slow_cold at 5 us with a timestep too small
+* on vss; the tighter tolerance carries it through.
+option method=gear reltol=1e-4
+
+* Bias comes first in the list of levels, then the RF nodes and the shunt
+* and loop returns.
+set levels = ( xcore.bias tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx
++ xcore.xswitch.return_ant xcore.xloop.inner_tx xcore.xloop.inner_rx )
 foreach copy a b
   save v(vdd_{$copy}) v(vss_{$copy})
+  foreach node $levels
+    save v(xdut_{$copy}.{$node})
+  end
   foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
     save v(xdut_{$copy}.gate_{$gate}) v(en_{$gate}_{$copy})
     save v(xdut_{$copy}.xls_{$gate}.in_b) v(xdut_{$copy}.xls_{$gate}.latch)
@@ -82,6 +97,22 @@ foreach copy a b
     save v(xdut_{$copy}.xcore.xloop.{$node})
   end
 end
+
+* FINAL LEVELS
+* The operating point takes the supplies' dc values, with reset held.
+op
+let finals = vector(18)
+let index = 0
+foreach copy a b
+  foreach node $levels
+    let finals[index] = v(xdut_{$copy}.{$node})
+    let index = index + 1
+  end
+end
+* A vector in the const plot outlives the change to the transient's plot.
+setplot const
+let finals = op1.finals
+
 tran 5n $&stop 0 50n
 let finished = vecmax(time) ge 0.999*$&stop
 
@@ -184,9 +215,55 @@ foreach copy a b
   end
 end
 
+* LEVELS AT RELEASE
+* The run ends at the release, so its last point is read, and each level
+* is also given as a share of its final value. Every figure starts from a
+* failing value, for a run that stops early.
+let last = length(time) - 1
+let bias_pct = 0
+let node_pct = 0
+let node_min = -1e3
+let node_max = 1e3
+if finished
+  let bias_pct = 1e3
+  let node_pct = 1e3
+  let node_min = 1e3
+  let node_max = -1e3
+  let index = 0
+  foreach copy a b
+    let first = index
+    foreach node $levels
+      let level = v(xdut_{$copy}.{$node})[last]
+      let share = 100*level/finals[index]
+      if index eq first
+        if share lt bias_pct
+          let bias_pct = share
+        end
+      else
+        if share lt node_pct
+          let node_pct = share
+        end
+        if level lt node_min
+          let node_min = level
+        end
+        if level gt node_max
+          let node_max = level
+        end
+      end
+      let index = index + 1
+    end
+  end
+end
+let bias_final = finals[0]
+
 let gate_error_mv = 1e3*gate_error
 echo "gates_defined = $&defined"
 echo "gate_error_mv = $&gate_error_mv"
 echo "gate_stress_v = $&stress"
+echo "bias_final_v = $&bias_final"
+echo "bias_at_release_pct = $&bias_pct"
+echo "rf_node_at_release_pct = $&node_pct"
+echo "rf_node_min_at_release_v = $&node_min"
+echo "rf_node_max_at_release_v = $&node_max"
 .endc
 .end

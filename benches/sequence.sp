@@ -13,6 +13,8 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 .param edge=100p
 .param tmax=5p
 .csparam tmax={tmax}
+* d_cosim's own default output delay, written out so that a record run can move it.
+.param cosim_delay=1n
 .param gated={reference==0 ? 1 : 0}
 .param amp_tx={reference==1 ? 0 : tone_amp}
 .param amp_ant={reference==2 ? 0 : tone_amp}
@@ -54,6 +56,7 @@ aintake [clk rst_n mode_1 mode_0] [d_clk d_rst_n d_mode_1 d_mode_0] logic_in
 aseq [d_clk d_rst_n d_mode_1 d_mode_0]
 + [d_tx_series d_rx_series d_tx_shunt d_rx_shunt d_ant_shunt d_loop_tx d_loop_rx d_busy] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
++ delay={cosim_delay}
 
 * Reference runs take the enables of their mode from fixed levels instead.
 * XSPICE gates settle in the operating point, where the cosimulation has

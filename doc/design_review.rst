@@ -64,3 +64,72 @@ circuit was simulated at that stage. The plan was fixed as below, and no limit w
 Isolation, return loss, compression, off-device margin, break-before-make with a change during dead time,
 quiescent current and the level-shifter states at power-up were worked through by the reviewers and found
 sound. Each is still held by its own row here.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists, benches and waveforms after it landed, and its sign-off run was
+repeated on a clean clone. Probe decks were run one corner at a time. The findings below changed the
+conditions of the locked rows: the small-signal rows now hold at a return inductance of 1 pH and 50 pH, and
+the loopback rows also with ANT at 50 ohm and open. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - Isolation and loss rested on the benches' shared 50 pH return. With 1 pH isolation TX-RX in
+       transmit was 24.3 dB at slow_hot, and with 100 pH loss was 3.38 dB at slow_hot. The shunts were too
+       weak against the off series device, and the return cancelled part of it.
+     - serious
+     - shunts sized for isolation with no help from the return, the return is the bench parameter
+       ``l_return``, and the datasheet states the return that the figures assume
+     - rows il_transmit, il_receive, isolation_transmit and return_loss_* at l_return 1 pH and 50 pH at
+       every corner, and ``make return-sweep`` (1 to 200 pH, design notes)
+   * - 8
+     - Loopback gain was not set by the attenuator. At slow_hot it was -27.2 dB with 1 pH and ANT at
+       50 ohm, -16.8 dB with 100 pH and -20.9 dB with ANT open, because the ANT shunt did not hold ant_node
+       at AC ground and the leak through the off series devices was as large as the attenuator path.
+     - serious
+     - ant_node held at AC ground in loopback, attenuator centred on its own path, ANT terminated in
+       ``r_ant`` in the loopback bench
+     - rows loopback_gain and loopback_gain_mismatch at both returns and r_ant 50 ohm and 1e6, every
+       corner and 10 samples
+   * - 9
+     - The 21 pF DC blocks carried a bottom plate to substrate that cap_cmim leaves out. With the kit's RF
+       MIM model loss was 3.23 dB at tt and 3.53 dB at slow_hot.
+     - serious
+     - DC blocks on the kit's RF MIM model (cap_rfcmim), sized to the switching charge and absorbed in the
+       match, and a loss budget by element at slow_hot before resizing
+     - il_* and return_loss_* rows with the plates in, and the loss budget in the design notes
+   * - 10
+     - At power-up bias charged with a time constant of about 19 us at slow_cold, so at the 20 us reset
+       release it stood at 74% of its final value.
+     - serious
+     - bias reaches 95% by the stated reset release at every corner, and the powerup bench prints bias and
+       the RF-node levels at that time
+     - bench powerup at every corner and 10 samples (figures bias_at_release_pct and the RF-node levels)
+   * - 11
+     - The P1dB of 26 to 27.5 dBm rested on the kit's weak forward-biased junction model, and above about
+       20 dBm the off gates' oxide passed 3.3 V.
+     - minor
+     - the compression bench also prints the input power at the first 0.5 V of junction forward bias and
+       at the first 3.3 V across a switch device's oxide
+     - bench compression at every corner (figures p_junction_dbm and p_oxide_dbm, printed)
+   * - 12
+     - The 1 ps repeat of the sequence bench stopped at 288.6 ns, so its agreement with the 5 ps step of CI
+       was not shown. Mode pin to settled loss takes about 36 ns at tt.
+     - minor
+     - the finer-step repeat finishes and its agreement is recorded, and the mode-pin latency is stated
+       beside the settling row
+     - ``make sequence-fine``, recorded in the design notes
+   * - 13
+     - Stale sizing comments on the gate nets of the series and shunt devices.
+     - minor
+     - comments follow the sizes
+     - reading of the leaves

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.tonefit import MeasureError, NoCompression, p1db, read_wrdata, run_folder, tone_amplitudes
 
 TONE = 10e9
@@ -12,6 +14,9 @@ WINDOW = 1e-9
 LOAD = 50.0
 LEAST_POINTS = 8
 NAME = re.compile(r"compression_(-?\d+(?:\.\d+)?)\.txt")
+STRESS_NAME = re.compile(r"stress_(-?\d+(?:\.\d+)?)\.txt")
+FORWARD_LIMIT = 0.5  # V of forward bias on a drain or source junction
+OXIDE_LIMIT = 3.3  # V across a gate oxide, the process maximum
 
 
 def output_dbm(path):
@@ -24,12 +29,8 @@ def output_dbm(path):
 
 
 def measure(folder):
-    runs = []
-    for path in sorted(Path(folder).glob("compression_*.txt")):
-        match = NAME.fullmatch(path.name)
-        if not match:
-            raise MeasureError(f"{path.name}: input power not in the name")
-        runs.append((float(match.group(1)), output_dbm(path)))
+    """Input 1 dB compression point of the sweep in folder, and whether it is only a bound."""
+    runs = [(power, output_dbm(path)) for power, path in sweep_files(folder, NAME, "compression")]
     if len(runs) < LEAST_POINTS:
         raise MeasureError(f"{len(runs)} sweep points in {folder}, at least {LEAST_POINTS} are needed")
     pin, pout = zip(*runs)
@@ -40,18 +41,102 @@ def measure(folder):
         return max(pin), True
 
 
+# JUNCTION AND OXIDE
+
+def peak_stress(path):
+    """Largest junction forward bias and largest oxide voltage over the last window of one run."""
+    time, vectors = read_wrdata(path, 2)
+    inside = time >= time[-1] - WINDOW
+    if time[-1] - time[0] < WINDOW or inside.sum() < 2:
+        raise MeasureError(f"{path}: shorter than the {WINDOW:g} s window")
+    forward, oxide = vectors[inside].max(axis=0)
+    return forward, oxide
+
+
+def first_crossing(pin_dbm, peaks, limit):
+    """Lowest input power at which peaks reaches limit, linear between sweep points; None if never."""
+    pin = np.asarray(pin_dbm, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if pin.shape != peaks.shape or pin.ndim != 1 or pin.size < 2:
+        raise MeasureError("input powers and peaks must be one-dimensional, equal and at least two")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(peaks))):
+        raise MeasureError("power or peak is not finite")
+    order = np.argsort(pin, kind="stable")
+    pin, peaks = pin[order], peaks[order]
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("input powers repeat")
+    reached = np.nonzero(peaks >= limit)[0]
+    if reached.size == 0:
+        return None
+    first = reached[0]
+    if first == 0:
+        raise MeasureError(f"{limit:g} V is reached already at the lowest input power, {pin[0]:g} dBm")
+    fraction = (limit - peaks[first - 1]) / (peaks[first] - peaks[first - 1])
+    return pin[first - 1] + fraction * (pin[first] - pin[first - 1])
+
+
+def sweep_files(folder, pattern, prefix):
+    """Input power and path of each run file of one kind, in order of power."""
+    runs = []
+    for path in sorted(Path(folder).glob(f"{prefix}_*.txt")):
+        match = pattern.fullmatch(path.name)
+        if not match:
+            raise MeasureError(f"{path.name}: input power not in the name")
+        runs.append((float(match.group(1)), path))
+    return sorted(runs)
+
+
+def measure_stress(folder, powers):
+    """Input powers of first 0.5 V junction forward bias and first 3.3 V oxide, each with a bound flag.
+
+    Every power of the compression sweep must have its stress file. A limit
+    that the sweep never reaches gives the top of the sweep as a lower bound.
+    """
+    runs = sweep_files(folder, STRESS_NAME, "stress")
+    found = [power for power, _ in runs]
+    if sorted(found) != sorted(powers):
+        missing = sorted(set(powers) - set(found))
+        raise MeasureError(f"stress files do not match the sweep, missing {missing or 'none'}, "
+                           f"{len(found)} found for {len(powers)} points")
+    peaks = np.array([peak_stress(path) for _, path in runs])
+    results = {}
+    for name, column, limit in (("junction", 0, FORWARD_LIMIT), ("oxide", 1, OXIDE_LIMIT)):
+        power = first_crossing(found, peaks[:, column], limit)
+        results[name] = (max(found), True) if power is None else (power, False)
+    return results
+
+
+def report(p1db_dbm, p1db_bound, stress):
+    """Print the figures, each bound with a line on stderr, and the rated power as the lowest of the three."""
+    if p1db_bound:
+        print(f"compression: no 1 dB compression up to {p1db_dbm:g} dBm, printed as a lower bound",
+              file=sys.stderr)
+    words = {"junction": f"junction forward bias of {FORWARD_LIMIT:g} V",
+             "oxide": f"{OXIDE_LIMIT:g} V across a gate oxide"}
+    for name, (power, bound) in stress.items():
+        if bound:
+            print(f"compression: no {words[name]} up to {power:g} dBm, printed as a lower bound",
+                  file=sys.stderr)
+    rated = min(p1db_dbm, stress["junction"][0], stress["oxide"][0])
+    print(f"p1db_in_dbm = {p1db_dbm:.4g}")
+    print(f"p_junction_dbm = {stress['junction'][0]:.4g}")
+    print(f"p_oxide_dbm = {stress['oxide'][0]:.4g}")
+    print(f"p_max_in_dbm = {rated:.4g}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Input 1 dB compression point of the compression bench")
+    parser = argparse.ArgumentParser(description="Compression point and stress powers of the compression bench")
     parser.add_argument("folder", nargs="?", default=None, help="run folder, default $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     try:
-        value, bound = measure(run_folder(args.folder))
+        folder = run_folder(args.folder)
+        value, bound = measure(folder)
+        powers = [power for power, _ in sweep_files(folder, NAME, "compression")]
+        stress = measure_stress(folder, powers)
     except MeasureError as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
-    if bound:
-        print(f"compression: no 1 dB compression up to {value:g} dBm, printed as a lower bound")
-    print(f"p1db_in_dbm = {value:.4g}")
+    report(value, bound, stress)
     return 0
 
 

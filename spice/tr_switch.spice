@@ -21,7 +21,7 @@ xls_loop_rx en_loop_rx gate_loop_rx vdd_logic vdd vss level_shifter
 
 * PORT MATCHES
 xmatch_tx tx tx_node vss port_match
-xmatch_ant ant ant_node vss port_match
+xmatch_ant ant ant_node vss port_match_ant
 xmatch_rx rx rx_node vss port_match
 
 .ends tr_switch

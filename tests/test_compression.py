@@ -32,6 +32,34 @@ def write_sweep(folder, powers, p1db_in=16.0, sign=1.0):
         np.savetxt(folder / f"compression_{power:g}.txt", np.column_stack([time, values]), fmt="%.9e")
 
 
+def swing(power):
+    """Peak swing in V of a 50 ohm node driven at the available power."""
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+
+
+def write_stress(folder, powers, junction_at=16.0, oxide_at=19.0, late=False):
+    """Stress files whose forward bias reaches 0.5 V at junction_at and oxide 3.3 V at oxide_at.
+
+    The forward bias is a sine about -1.5 V, so only its positive peak
+    reaches the limit. With late, each peak stands in the last period alone.
+    """
+    time = np.arange(0, 3e-9 + STEP / 2, STEP)
+    wave = np.sin(2 * math.pi * 10e9 * time)
+    if late:
+        wave = wave * np.where(time > 2.9e-9, 1.0, 0.5)
+    for power in powers:
+        forward = 2.0 * swing(power) / swing(junction_at) * wave - 1.5
+        oxide = 1.65 + 1.65 * swing(power) / swing(oxide_at) * np.abs(wave)
+        table = np.column_stack([time, forward, time, oxide])
+        np.savetxt(folder / f"stress_{power:g}.txt", table, fmt="%.9e")
+
+
+def figures(text):
+    """The name = value lines of a printout, as a dict."""
+    pairs = (line.split(" = ") for line in text.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
 POWERS = [-10, -5, 0, 6, 8, 10, 12, 13, 14, 15, 16, 17, 18, 19, 20]
 
 
@@ -58,9 +86,10 @@ def test_short_sweep_fails(tmp_path):
 
 def test_sweep_that_never_compresses_gives_its_top_as_a_bound(tmp_path, capsys):
     write_sweep(tmp_path, POWERS, 40.0)
+    write_stress(tmp_path, POWERS)
     assert compression.main([str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "lower bound" in out and out.strip().endswith("p1db_in_dbm = 20")
+    captured = capsys.readouterr()
+    assert "1 dB compression up to 20 dBm" in captured.err and "p1db_in_dbm = 20" in captured.out.splitlines()
 
 
 def test_sweep_compressed_from_its_start_fails(tmp_path):
@@ -79,11 +108,97 @@ def test_missing_folder_fails(tmp_path):
     assert compression.main([str(tmp_path / "absent")]) == 1
 
 
-def test_prints_the_figure(tmp_path, capsys):
+def test_prints_the_figures(tmp_path, capsys):
     write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS, junction_at=17.3, oxide_at=18.6)
     assert compression.main([str(tmp_path)]) == 0
-    name, value = capsys.readouterr().out.strip().split(" = ")
-    assert name == "p1db_in_dbm" and float(value) == pytest.approx(16.0, abs=0.15)
+    printed = figures(capsys.readouterr().out)
+    assert printed == {"p1db_in_dbm": pytest.approx(16.0, abs=0.15),
+                       "p_junction_dbm": pytest.approx(17.3, abs=0.05),
+                       "p_oxide_dbm": pytest.approx(18.6, abs=0.05),
+                       "p_max_in_dbm": pytest.approx(16.0, abs=0.15)}
+
+
+# JUNCTION AND OXIDE
+
+@pytest.mark.parametrize("late", [False, True])
+def test_known_stress_powers(tmp_path, late):
+    write_stress(tmp_path, POWERS, junction_at=14.5, oxide_at=17.2, late=late)
+    result = compression.measure_stress(tmp_path, POWERS)
+    assert result == {"junction": (pytest.approx(14.5, abs=0.05), False),
+                      "oxide": (pytest.approx(17.2, abs=0.05), False)}
+
+
+def test_peaks_of_a_known_run(tmp_path):
+    write_stress(tmp_path, [16], junction_at=16.0, oxide_at=19.0)
+    forward, oxide = compression.peak_stress(tmp_path / "stress_16.txt")
+    # a swapped sign would give -3.5 V, a doubled swing 2.5 V
+    assert forward == pytest.approx(0.5, abs=0.01)
+    assert oxide == pytest.approx(1.65 + 1.65 * swing(16) / swing(19), abs=0.01)
+
+
+def test_only_the_last_window_counts(tmp_path):
+    write_stress(tmp_path, [16], junction_at=16.0)
+    path = tmp_path / "stress_16.txt"
+    table = np.loadtxt(path)
+    table[10, 1] = 5.0  # a spike in the first nanosecond, before the window
+    np.savetxt(path, table, fmt="%.9e")
+    assert compression.peak_stress(path)[0] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("junction_at, oxide_at", [(15.5, 18.5), (18.5, 15.5)])
+def test_rated_power_is_the_lowest(tmp_path, capsys, junction_at, oxide_at):
+    write_sweep(tmp_path, POWERS, 40.0)
+    write_stress(tmp_path, POWERS, junction_at=junction_at, oxide_at=oxide_at)
+    assert compression.main([str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["p_max_in_dbm"] == pytest.approx(15.5, abs=0.05)
+
+
+def test_crossing_picks_the_first_in_either_order():
+    powers = [10, 11, 12, 13, 14]
+    peaks = [0.1, 0.3, 0.7, 0.4, 0.9]
+    assert compression.first_crossing(powers, peaks, 0.5) == pytest.approx(11.5)
+    assert compression.first_crossing(powers[::-1], peaks[::-1], 0.5) == pytest.approx(11.5)
+
+
+def test_stress_never_reached_gives_the_top_as_a_bound(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS, junction_at=17.0, oxide_at=35.0)
+    assert compression.main([str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert figures(captured.out)["p_oxide_dbm"] == 20
+    assert "3.3 V across a gate oxide up to 20 dBm" in captured.err
+
+
+def test_stress_reached_at_the_lowest_power_fails(tmp_path):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS, junction_at=-12.0)
+    assert compression.main([str(tmp_path)]) == 1
+
+
+def test_missing_stress_file_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS)
+    (tmp_path / "stress_14.txt").unlink()
+    assert compression.main([str(tmp_path)]) == 1
+    assert "missing [14.0]" in capsys.readouterr().err
+
+
+def test_stress_file_with_one_vector_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS)
+    table = np.loadtxt(tmp_path / "stress_12.txt")
+    np.savetxt(tmp_path / "stress_12.txt", table[:, :2], fmt="%.9e")
+    assert compression.main([str(tmp_path)]) == 1
+    assert "1 vectors, expected 2" in capsys.readouterr().err
+
+
+def test_garbled_stress_file_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS)
+    (tmp_path / "stress_13.txt").write_text("0.0 -1.5 0.0 1.65\n1e-12 -1.4 1e-12 oops\n")
+    assert compression.main([str(tmp_path)]) == 1
+    assert "not a numeric row" in capsys.readouterr().err
 
 
 def test_no_folder_and_no_environment_fails(monkeypatch, capsys):

@@ -87,3 +87,66 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1300 -180 0 0 {name=l17 lab=bias}
 C {lab_pin.sym} 1300 -120 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=R3
+w=0.5e-6
+l=196e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 270 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 200 330 0 0 {name=l20 lab=reference}
+T {580 kohm: reference 50 mV under mid-rail with R4, 3 uA} 220 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 500 0 0 {name=R4
+w=0.5e-6
+l=175e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 470 0 0 {name=l21 lab=reference}
+C {lab_pin.sym} 200 530 0 0 {name=l22 lab=vss}
+T {520 kohm} 220 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 550 300 0 0 {name=R5
+w=0.5e-6
+l=1150e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 550 270 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 550 330 0 0 {name=l24 lab=follower_gate}
+T {3.4 Mohm: 0.2 uA through the replica} 570 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 500 0 0 {name=M1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 570 470 0 0 {name=l25 lab=follower_gate}
+C {lab_pin.sym} 530 500 0 0 {name=l26 lab=follower_gate}
+C {lab_pin.sym} 570 530 0 0 {name=l27 lab=reference}
+C {lab_pin.sym} 570 500 0 0 {name=l28 lab=vss}
+T {replica diode: follower gate one Vgs over reference} 610 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 500 0 0 {name=M2
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 470 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 880 500 0 0 {name=l30 lab=follower_gate}
+C {lab_pin.sym} 920 530 0 0 {name=l31 lab=bias}
+C {lab_pin.sym} 920 500 0 0 {name=l32 lab=vss}
+T {10 x replica: charges bias at power-up, nearly off once it settles} 960 490 0 0 0.2 0.2 {}
+T {The divider alone charged bias and its 145 pF of loads with a 19 us time constant at slow_cold. The follower brings bias within 50 mV of mid-rail in a few us.} 200 620 0 0 0.2 0.2 {}

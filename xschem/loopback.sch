@@ -12,8 +12,8 @@ C {iopin.sym} 0 -300 0 0 {name=p5 lab=bias}
 C {iopin.sym} 0 -340 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
 l=0.45u
-w=70u
-ng=46
+w=72u
+ng=72
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -22,11 +22,11 @@ C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=tx_node}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=g_loop_tx}
 C {lab_pin.sym} 320 -270 0 0 {name=l3 lab=inner_tx}
 C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
-T {70 um: Ron 90 ohm at slow hot, 9 fF off} 360 -260 0 0 0.2 0.2 {}
+T {72 um: Ron 87 ohm at slow hot, 48 ohm at tt, 16 fF off} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
-w=70u
-ng=46
+w=72u
+ng=72
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -35,10 +35,10 @@ C {lab_pin.sym} 720 -330 0 0 {name=l5 lab=rx_node}
 C {lab_pin.sym} 680 -300 0 0 {name=l6 lab=g_loop_rx}
 C {lab_pin.sym} 720 -270 0 0 {name=l7 lab=inner_rx}
 C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=vss}
-T {70 um: Ron 90 ohm at slow hot, 9 fF off} 760 -260 0 0 0.2 0.2 {}
+T {72 um: Ron 87 ohm at slow hot, 48 ohm at tt, 16 fF off} 760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
-l=7.47e-6
+l=85.65e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -47,10 +47,10 @@ m=1
 }
 C {lab_pin.sym} 300 -130 0 0 {name=l9 lab=gate_loop_tx}
 C {lab_pin.sym} 300 -70 0 0 {name=l10 lab=g_loop_tx}
-T {2 kohm gate} 320 -110 0 0 0.2 0.2 {}
+T {22.3 kohm: 3.7 ns gate} 320 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R2
 w=1e-6
-l=7.47e-6
+l=85.65e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -59,10 +59,10 @@ m=1
 }
 C {lab_pin.sym} 700 -130 0 0 {name=l11 lab=gate_loop_rx}
 C {lab_pin.sym} 700 -70 0 0 {name=l12 lab=g_loop_rx}
-T {2 kohm gate} 720 -110 0 0 0.2 0.2 {}
+T {22.3 kohm: 3.7 ns gate} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R3
 w=2e-6
-l=0.96e-6
+l=1.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -71,10 +71,10 @@ m=1
 }
 C {lab_pin.sym} 300 70 0 0 {name=l13 lab=inner_tx}
 C {lab_pin.sym} 300 130 0 0 {name=l14 lab=inner_rx}
-T {160 ohm: centres the loopback gain on the corners} 320 90 0 0 0.2 0.2 {}
+T {285 ohm: centres the loopback gain on the corners, both returns and both ANT loads} 320 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 550 100 0 0 {name=R4
 w=2e-6
-l=5.90e-6
+l=119.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -83,10 +83,10 @@ m=1
 }
 C {lab_pin.sym} 550 70 0 0 {name=l15 lab=inner_tx}
 C {lab_pin.sym} 550 130 0 0 {name=l16 lab=arm_tx}
-T {800 ohm shunt arm} 570 90 0 0 0.2 0.2 {}
+T {15.6 kohm arm: nearly open, so the series arm and the leak set the gain} 570 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R5
 w=2e-6
-l=5.90e-6
+l=119.92e-6
 model=rppd
 body=vss
 spiceprefix=X

@@ -16,8 +16,8 @@ C {iopin.sym} 0 -460 0 0 {name=p9 lab=bias}
 C {iopin.sym} 0 -500 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
 l=0.45u
-w=800u
-ng=534
+w=577u
+ng=577
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -26,11 +26,11 @@ C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=tx_node}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=g_tx_series}
 C {lab_pin.sym} 320 -270 0 0 {name=l3 lab=ant_node}
 C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
-T {800 um: Ron 7.8 ohm at slow hot, 1.5 um fingers} 360 -260 0 0 0.2 0.2 {}
+T {577 um: Ron 10.8 ohm at slow hot against the off load it puts on ant_node, 1 um fingers} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
-w=800u
-ng=534
+w=577u
+ng=577
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -39,11 +39,11 @@ C {lab_pin.sym} 720 -330 0 0 {name=l5 lab=ant_node}
 C {lab_pin.sym} 680 -300 0 0 {name=l6 lab=g_rx_series}
 C {lab_pin.sym} 720 -270 0 0 {name=l7 lab=rx_node}
 C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=vss}
-T {800 um: Ron 7.8 ohm at slow hot, 1.5 um fingers} 760 -260 0 0 0.2 0.2 {}
+T {577 um: Ron 10.8 ohm at slow hot against the off load it puts on ant_node, 1 um fingers} 760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M3
 l=0.45u
-w=560u
-ng=374
+w=535u
+ng=535
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -52,11 +52,11 @@ C {lab_pin.sym} 1120 -330 0 0 {name=l9 lab=tx_node}
 C {lab_pin.sym} 1080 -300 0 0 {name=l10 lab=g_tx_shunt}
 C {lab_pin.sym} 1120 -270 0 0 {name=l11 lab=return_tx}
 C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=vss}
-T {560 um: isolation 28 dB at slow hot} 1160 -260 0 0 0.2 0.2 {}
+T {535 um: isolation 25 dB or more at 1 pH without help from the return} 1160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=M4
 l=0.45u
-w=560u
-ng=374
+w=535u
+ng=535
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -65,11 +65,11 @@ C {lab_pin.sym} 1520 -330 0 0 {name=l13 lab=rx_node}
 C {lab_pin.sym} 1480 -300 0 0 {name=l14 lab=g_rx_shunt}
 C {lab_pin.sym} 1520 -270 0 0 {name=l15 lab=return_rx}
 C {lab_pin.sym} 1520 -300 0 0 {name=l16 lab=vss}
-T {560 um: isolation 28 dB at slow hot} 1560 -260 0 0 0.2 0.2 {}
+T {535 um: isolation 25 dB or more at 1 pH without help from the return} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M5
 l=0.45u
-w=240u
-ng=160
+w=304u
+ng=304
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -78,10 +78,10 @@ C {lab_pin.sym} 1920 -330 0 0 {name=l17 lab=ant_node}
 C {lab_pin.sym} 1880 -300 0 0 {name=l18 lab=g_ant_shunt}
 C {lab_pin.sym} 1920 -270 0 0 {name=l19 lab=return_ant}
 C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=vss}
-T {240 um: Ron 26 ohm at slow hot, small off load on ant_node} 1960 -260 0 0 0.2 0.2 {}
+T {304 um: holds ant_node in loopback, Ron 21 ohm at slow hot} 1960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
-l=7.47e-6
+l=10.46e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -90,10 +90,10 @@ m=1
 }
 C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=gate_tx_series}
 C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=g_tx_series}
-T {2 kohm: 2.7 ns with 1.3 pF on} 320 -110 0 0 0.2 0.2 {}
+T {2.8 kohm: 3.7 ns with 1.33 pF on} 320 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R2
 w=1e-6
-l=7.47e-6
+l=10.46e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -102,10 +102,10 @@ m=1
 }
 C {lab_pin.sym} 700 -130 0 0 {name=l23 lab=gate_rx_series}
 C {lab_pin.sym} 700 -70 0 0 {name=l24 lab=g_rx_series}
-T {2 kohm: 2.7 ns with 1.3 pF on} 720 -110 0 0 0.2 0.2 {}
+T {2.8 kohm: 3.7 ns with 1.33 pF on} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R3
 w=1e-6
-l=8.24e-6
+l=11.31e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -114,10 +114,10 @@ m=1
 }
 C {lab_pin.sym} 1100 -130 0 0 {name=l25 lab=gate_tx_shunt}
 C {lab_pin.sym} 1100 -70 0 0 {name=l26 lab=g_tx_shunt}
-T {2.2 kohm: 2.1 ns with 0.95 pF on} 1120 -110 0 0 0.2 0.2 {}
+T {3.0 kohm: 3.7 ns with 1.23 pF on} 1120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R4
 w=1e-6
-l=8.24e-6
+l=11.31e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -126,10 +126,10 @@ m=1
 }
 C {lab_pin.sym} 1500 -130 0 0 {name=l27 lab=gate_rx_shunt}
 C {lab_pin.sym} 1500 -70 0 0 {name=l28 lab=g_rx_shunt}
-T {2.2 kohm: 2.1 ns with 0.95 pF on} 1520 -110 0 0 0.2 0.2 {}
+T {3.0 kohm: 3.7 ns with 1.23 pF on} 1520 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R5
 w=1e-6
-l=15.21e-6
+l=21.73e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -138,7 +138,7 @@ m=1
 }
 C {lab_pin.sym} 1900 -130 0 0 {name=l29 lab=gate_ant_shunt}
 C {lab_pin.sym} 1900 -70 0 0 {name=l30 lab=g_ant_shunt}
-T {4 kohm: 1.6 ns with 0.4 pF on} 1920 -110 0 0 0.2 0.2 {}
+T {5.7 kohm: 4.0 ns with 0.70 pF on} 1920 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R6
 w=0.5e-6
 l=6.66e-6

@@ -1,0 +1,590 @@
+# SIZES FROM THE SCHEMATIC
+set series_w 577.0 ;# switch_core M1 M2
+set series_ng 577
+set shunt_w 535.0 ;# switch_core M3 M4
+set shunt_ng 535
+set ant_shunt_w 304.0 ;# switch_core M5
+set ant_shunt_ng 304
+set loop_w 72.0 ;# loopback M1 M2
+set loop_ng 72
+set switch_l 0.45
+
+set gate_series_l 10.46 ;# rppd, w = 1
+set gate_shunt_l 11.31
+set gate_ant_shunt_l 21.73
+set gate_loop_l 85.65
+set gate_w 1.0
+
+set choke_w 0.5 ;# rhigh from bias to each RF node, return and inner node
+set choke_l 6.66
+set divider_w 0.5 ;# rhigh, each half of the divider
+set divider_l 37.10
+set reference_w 0.5 ;# rhigh, vdd to reference to vss
+set reference_upper_l 196.0
+set reference_lower_l 175.0
+set follower_gate_l 1150.0 ;# rhigh, vdd to the follower gate
+set diode_w 1.0 ;# sg13_hv_nmos from the follower gate to reference
+set diode_l 1.0
+set follower_w 10.0 ;# sg13_hv_nmos from vdd to bias
+set follower_l 1.0
+
+set attenuator_w 2.0 ;# rppd pi
+set through_l 1.92
+set arm_l 119.92
+
+set cap_side 70.0 ;# every cap_cmim is one 70 um square
+set return_caps 3 ;# each shunt return
+set bias_caps 7
+set arm_caps 1
+
+# DRAWING CHOICES
+set series_rows 6 ;# the rows of a device are parallel devices of the same finger width
+set shunt_rows 5
+set ant_shunt_rows 2 ;# in each mirrored half
+set loop_rows 1
+set finger_pitch [expr {$switch_l + 0.38}] ;# the generator's finger pitch
+set bus_height 2.4
+set bus_metal 5 ;# buses on Metal3 up to this metal; Metal3 alone has a fifth less drain-source capacitance
+set trunk_width 6.0
+set cap_pitch 74.0
+set piece_length 30.0 ;# longest piece of a resistor drawn as a meander
+set gate_piece 15.0 ;# longest gate resistor piece under the devices
+set arm_piece 45.0
+set output [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+set band_top -8.0 ;# top pads of the resistors under the devices
+set rail_y -27.0 ;# bias rail on Metal2
+set loop_top -30.5
+
+# HELPERS
+proc at {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Metals 1 to 6 (6 is TopMetal1) over one rectangle, and the cuts between them inside it.
+proc stack {x1 y1 x2 y2 low high} {
+    set cuts {via1 via2 via3 via4 via5}
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.4 : 0.1}]
+        rect [lindex $cuts [expr {$level - 1}]] [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
+proc place {device name parameters x y} {
+    box [at $x] [at $y] [at $x] [at $y]
+    magic::gencell sg13g2::$device $name {*}$parameters
+    select clear
+}
+
+# Moves an instance so that its abutment box is centred on x y.
+proc centre {name x y} {
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    select cell $name
+    move [at [expr {$x - ($x1 + $x2) / 2.0}]] [at [expr {$y - ($y1 + $y2) / 2.0}]]
+    select clear
+}
+
+proc device_width {ng rows} {
+    global finger_pitch trunk_width
+    return [expr {2 * $trunk_width + 6.4 + (($ng + $rows - 1) / $rows) * $finger_pitch}]
+}
+
+proc device_height {w ng rows} {
+    global bus_height
+    return [expr {$rows * (round($w / $ng * 100.0) / 100.0 + 1.2 + $bus_height) + $bus_height}]
+}
+
+# A Metal3 path from a trunk down to a Metal2 pad, with the via at the pad. The
+# pad grows to the minimum Metal2 area.
+proc link {trunk_x trunk_y pad_x pad_y} {
+    rect metal2 [expr {$pad_x - 0.18}] [expr {$pad_y - 0.3}] [expr {$pad_x + 0.18}] [expr {$pad_y + 0.3}]
+    rect metal3 [expr {$trunk_x - 0.4}] $trunk_y [expr {$trunk_x + 0.4}] [expr {$pad_y - 0.4}]
+    rect metal3 [expr {min($trunk_x, $pad_x) - 0.4}] [expr {$pad_y - 0.4}] [expr {max($trunk_x, $pad_x) + 0.4}] [expr {$pad_y + 0.4}]
+    rect via2 [expr {$pad_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$pad_x + 0.1}] [expr {$pad_y + 0.1}]
+}
+
+# A resistor hung from its top pad at x y.
+proc hang {device name w l x y} {
+    return [resistor $device $name $w $l $x [expr {$y - $l / 2.0 - 0.24}]]
+}
+
+# A meander of equal pieces hung from y, the first at x and each next one a
+# step further, joined alternately at the bottom and the top. Returns the pads
+# of its two ends.
+proc chain {device name w l pieces x step y} {
+    set length [expr {round($l / $pieces * 200.0) / 200.0}]
+    for {set n 0} {$n < $pieces} {incr n} {
+        set pads [hang $device ${name}_$n $w $length [expr {$x + $n * $step}] $y]
+        if {$n == 0} {
+            set first [lindex $pads 0]
+        } else {
+            set end [expr {$n % 2 ? 1 : 0}]
+            lassign [lindex $previous $end] x1 y1
+            lassign [lindex $pads $end] x2 y2
+            rect metal2 $x1 [expr {$y1 - 0.185}] $x2 [expr {$y1 + 0.185}]
+        }
+        set previous $pads
+    }
+    return [list $first [lindex $previous [expr {$pieces % 2 ? 1 : 0}]]]
+}
+
+# Pieces no longer than longest; an odd count ends at the bottom, an even one at the top.
+proc pieces {l longest {parity any}} {
+    set count [expr {int(ceil($l / $longest - 1e-9))}]
+    if {($parity eq "odd" && $count % 2 == 0) || ($parity eq "even" && $count % 2)} {
+        incr count
+    }
+    return $count
+}
+
+# The label sits on a piece of its metal in this cell, since a pad that belongs
+# to a generated device does not count as drawn in the top cell.
+proc label_on {text layer x y} {
+    if {$layer ne "metal6"} {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    box [at $x] [at $y] [at $x] [at $y]
+    label $text c $layer
+    port make
+}
+
+# RESISTOR
+# Vertical, centred on x y, with 'bar 0' (CntB.h1). Returns the centres of its top and bottom Metal2 pads.
+proc resistor {device name w l x y} {
+    set parameters [sg13g2::${device}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters bar 0
+    place $device $name $parameters $x $y
+    centre $name $x $y
+    set end [expr {$l / 2.0 + 0.24}]
+    return [list [list $x [expr {$y + $end}]] [list $x [expr {$y - $end}]]]
+}
+
+# MIM CAPACITOR
+# Top plate on TopMetal1, bottom plate on Metal5.
+proc capacitor {name side x y} {
+    set parameters [sg13g2::cap_cmim_defaults]
+    foreach key {w l wmax lmax} {
+        dict set parameters $key $side
+    }
+    place cap_cmim $name $parameters $x $y
+    centre $name $x $y
+}
+
+# SWITCH DEVICE
+# Rows of fingers between horizontal buses on Metal3 to Metal5. Buses alternate
+# between the two channel ends and meet vertical trunks (Metal3 to TopMetal1) at
+# the left (even columns) and right (odd columns). The gates are strapped on
+# Metal1 to a trunk beside the right trunk, and a substrate tap runs beside the
+# left one. mirror = -1 draws the block flipped left to right about x.
+proc switch_device {name w ng rows x y mirror} {
+    global switch_l finger_pitch bus_height bus_metal trunk_width
+    set finger [expr {round($w / $ng * 100.0) / 100.0}]
+    set widest [expr {($ng + $rows - 1) / $rows}]
+    set pitch [expr {$finger + 1.2 + $bus_height}]
+
+    set tap_left [expr {$trunk_width + 1.0}]
+    set diffusion_left [expr {$tap_left + 2.0}]
+    set centre [expr {$diffusion_left + 0.15 + $widest * $finger_pitch / 2.0}]
+    set diffusion_right [expr {2 * $centre - $diffusion_left}]
+    set gate_left [expr {$diffusion_right + 1.0}]
+    set gate_right [expr {$gate_left + 0.6}]
+    set right_trunk [expr {$gate_right + 1.5}]
+    set width [expr {$right_trunk + $trunk_width}]
+    set top [expr {$rows * $pitch + $bus_height}]
+
+    # x_of maps an x across the block to the core, flipped where mirror is -1.
+    proc ::x_of {local} "return \[expr {$x + $mirror * (\$local - $width / 2.0)}\]"
+
+    # rows
+    set left_over $ng
+    for {set row 0} {$row < $rows} {incr row} {
+        set fingers [expr {$left_over / ($rows - $row)}]
+        set left_over [expr {$left_over - $fingers}]
+        set row_y [expr {$y + $row * $pitch + $bus_height + 0.6 + $finger / 2.0}]
+        set parameters [sg13g2::sg13_hv_nmos_defaults]
+        dict set parameters w $finger
+        dict set parameters l $switch_l
+        dict set parameters nf $fingers
+        dict set parameters viagate 0
+        set instance ${name}_$row
+        place sg13_hv_nmos $instance $parameters [x_of $centre] $row_y
+        centre $instance [x_of $centre] $row_y
+
+        # columns to the buses, even ones up on even rows
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set column_x [x_of [expr {$centre + ($column - $fingers / 2.0) * $finger_pitch}]]
+            set up [expr {($column + $row) % 2 == 0}]
+            if {$up} {
+                set bus_y [expr {$y + ($row + 1) * $pitch}]
+                rect metal2 [expr {$column_x - 0.1}] $row_y [expr {$column_x + 0.1}] [expr {$bus_y + 0.45}]
+                rect via2 [expr {$column_x - 0.1}] [expr {$bus_y + 0.15}] [expr {$column_x + 0.1}] [expr {$bus_y + 0.35}]
+            } else {
+                set bus_y [expr {$y + $row * $pitch + $bus_height}]
+                rect metal2 [expr {$column_x - 0.1}] $row_y [expr {$column_x + 0.1}] [expr {$bus_y - 0.45}]
+                rect via2 [expr {$column_x - 0.1}] [expr {$bus_y - 0.15}] [expr {$column_x + 0.1}] [expr {$bus_y - 0.35}]
+            }
+        }
+
+        # gate straps over the poly contacts, top and bottom
+        set first_gate [expr {$centre - $fingers / 2.0 * $finger_pitch + $finger_pitch / 2.0 - 0.215}]
+        foreach side {1 -1} {
+            set near [expr {$row_y + $side * ($finger / 2.0 + 0.115)}]
+            set far [expr {$row_y + $side * ($finger / 2.0 + 0.325)}]
+            rect metal1 [x_of $first_gate] $near [x_of $gate_right] $far
+        }
+    }
+
+    # buses: odd numbered ones carry the even columns to the left trunk
+    for {set bus 0} {$bus <= $rows} {incr bus} {
+        set bottom [expr {$y + $bus * $pitch}]
+        set bus_top [expr {$bottom + $bus_height}]
+        if {$bus % 2} {
+            set from 0
+            set to [expr {$diffusion_right + 0.3}]
+        } else {
+            set from [expr {$diffusion_left - 0.3}]
+            set to $width
+        }
+        rect metal3 [x_of $from] $bottom [x_of $to] $bus_top
+        for {set level 4} {$level <= $bus_metal} {incr level} {
+            rect metal$level [x_of $from] [expr {$bottom + 0.6}] [x_of $to] [expr {$bus_top - 0.6}]
+        }
+        # The cuts stop short of the trunks, whose own cuts lie on another grid.
+        set from [expr {max($from, $trunk_width + 0.5)}]
+        set to [expr {min($to, $right_trunk - 0.5)}]
+        stack [x_of $from] [expr {$bottom + 0.6}] [x_of $to] [expr {$bus_top - 0.6}] 3 $bus_metal
+    }
+
+    # trunks
+    foreach {from to} [list 0 $trunk_width $right_trunk $width] {
+        stack [x_of $from] $y [x_of $to] [expr {$y + $top}] 3 6
+    }
+
+    # gate trunk and substrate tap
+    rect metal1 [x_of $gate_left] [expr {$y - 5.5}] [x_of $gate_right] [expr {$y + $top - $bus_height}]
+    set gate_x [x_of [expr {($gate_left + $gate_right) / 2.0}]]
+    stack [expr {$gate_x - 0.5}] [expr {$y - 5.5}] [expr {$gate_x + 0.5}] [expr {$y - 4.5}] 1 2
+    rect hvpsd [x_of $tap_left] [expr {$y + 0.5}] [x_of [expr {$tap_left + 0.5}]] [expr {$y + $top - 0.5}]
+    rect hvpsc [x_of [expr {$tap_left + 0.1}]] [expr {$y + 0.6}] [x_of [expr {$tap_left + 0.4}]] [expr {$y + $top - 0.6}]
+    rect metal1 [x_of [expr {$tap_left + 0.05}]] [expr {$y + 0.55}] [x_of [expr {$tap_left + 0.45}]] [expr {$y + $top + 4.0}]
+
+    return [dict create \
+        left [list [x_of 0] [x_of $trunk_width]] \
+        right [list [x_of $right_trunk] [x_of $width]] \
+        gate $gate_x \
+        tap [list [x_of [expr {$tap_left + 0.05}]] [x_of [expr {$tap_left + 0.45}]]] \
+        bottom $y top [expr {$y + $top}] width $width]
+}
+
+# START FROM NOTHING
+file mkdir $output
+cd $output
+file delete {*}[glob -nocomplain *.mag]
+load rf_core -quiet
+
+# SWITCH DEVICES
+# TX half, ANT shunt in two halves about x = 0, RX half mirrored. Neighbours
+# share the trunk of their common node.
+set ant_width [device_width [expr {$ant_shunt_ng / 2}] $ant_shunt_rows]
+set series_width [device_width $series_ng $series_rows]
+set shunt_width [device_width $shunt_ng $shunt_rows]
+set ant_edge [expr {$trunk_width / 2.0 - $ant_width}] ;# left edge of the left ANT half
+set series_edge [expr {$ant_edge + $trunk_width - $series_width}]
+set shunt_edge [expr {$series_edge + $trunk_width - $shunt_width}]
+
+foreach side {1 -1} half {tx rx} {
+    set blocks(${half}_shunt) [switch_device ${half}_shunt $shunt_w $shunt_ng $shunt_rows \
+        [expr {$side * ($shunt_edge + $shunt_width / 2.0)}] 0 $side]
+    set blocks(${half}_series) [switch_device ${half}_series $series_w $series_ng $series_rows \
+        [expr {$side * ($series_edge + $series_width / 2.0)}] 0 $side]
+    set blocks(ant_shunt_$half) [switch_device ant_shunt_$half [expr {$ant_shunt_w / 2.0}] [expr {$ant_shunt_ng / 2}] \
+        $ant_shunt_rows [expr {$side * ($ant_edge + $ant_width / 2.0)}] 0 $side]
+}
+set device_top [dict get $blocks(tx_series) top]
+
+# trunk centres by node
+proc middle {block key} {
+    global blocks
+    return [expr {[tcl::mathop::+ {*}[dict get $blocks($block) $key]] / 2.0}]
+}
+set node(return_tx) [middle tx_shunt left]
+set node(tx_node) [middle tx_shunt right]
+set node(ant_node) [middle tx_series right]
+set node(return_ant) [middle ant_shunt_tx right]
+set node(rx_node) [middle rx_shunt right]
+set node(return_rx) [middle rx_shunt left]
+
+# The two ANT node trunks meet under the ANT shunt, clear of its return trunk.
+foreach block {tx_series rx_series} {
+    set x [middle $block right]
+    rect metal6 [expr {$x - $trunk_width / 2.0}] -6.0 [expr {$x + $trunk_width / 2.0}] 1.0
+}
+rect metal6 [middle tx_series right] -6.0 [middle rx_series right] -3.0
+
+# RETURN CAPACITORS
+# One row above the devices: TX, ANT and RX groups, each centred over its shunt
+# return, with every bottom plate in one Metal5 sheet (vss).
+set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set top_row [expr {$device_top + 10.0 + $cap_half}]
+set columns [expr {3 * $return_caps}]
+set first_column [expr {-($columns - 1) / 2.0}]
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {($first_column + $column) * $cap_pitch}]
+    set group [lindex {return_tx return_ant return_rx} [expr {$column / $return_caps}]]
+    capacitor ${group}_cap$column $cap_side $x $top_row
+    set plate [expr {$cap_side / 2.0 - 0.2}]
+    if {$column % $return_caps} {
+        rect metal6 [expr {$x - $cap_pitch + $plate}] [expr {$top_row - $plate}] [expr {$x - $plate}] [expr {$top_row + $plate}]
+    }
+}
+set core_left [expr {$first_column * $cap_pitch - $cap_half - 4.0}]
+set core_right [expr {-$core_left}]
+set sheet_bottom [expr {$device_top + 2.0}]
+rect metal5 $core_left $sheet_bottom $core_right [expr {$top_row + $cap_half}]
+
+# returns up to their caps
+foreach group {return_tx return_ant return_rx} block {tx_shunt ant_shunt_tx rx_shunt} {
+    set x $node($group)
+    set bottom [expr {[dict get $blocks($block) top] - 1.0}]
+    rect metal6 [expr {$x - $trunk_width / 2.0}] $bottom [expr {$x + $trunk_width / 2.0}] $top_row
+}
+
+# substrate taps to the sheet
+foreach block [array names blocks] {
+    set x [tcl::mathop::+ {*}[dict get $blocks($block) tap]]
+    set x [expr {$x / 2.0}]
+    set top [dict get $blocks($block) top]
+    rect metal1 [expr {$x - 0.2}] $top [expr {$x + 0.2}] [expr {$sheet_bottom + 1.5}]
+    stack [expr {$x - 0.8}] [expr {$sheet_bottom}] [expr {$x + 0.8}] [expr {$sheet_bottom + 1.6}] 1 5
+}
+
+# GATE RESISTORS
+# Each hangs under its gate trunk; its far pad is the gate port. The two ANT
+# shunt halves share one resistor through a Metal2 bridge.
+foreach half {tx rx} side {1 -1} {
+    foreach {kind length} [list series $gate_series_l shunt $gate_shunt_l] {
+        set x [dict get $blocks(${half}_$kind) gate]
+        rect metal2 [expr {$x - 0.2}] -5.0 [expr {$x + 0.2}] $band_top
+        set pads [chain rppd gate_${half}_$kind $gate_w $length [pieces $length $gate_piece] $x [expr {-3.0 * $side}] $band_top]
+        label_on gate_${half}_$kind metal2 {*}[lindex $pads 1]
+    }
+}
+set x_tx [dict get $blocks(ant_shunt_tx) gate]
+set x_rx [dict get $blocks(ant_shunt_rx) gate]
+rect metal2 [expr {$x_tx - 0.5}] -5.5 [expr {$x_rx + 0.5}] -4.5
+rect metal2 [expr {$x_tx - 0.2}] -5.0 [expr {$x_tx + 0.2}] $band_top
+set pads [chain rppd gate_ant_shunt $gate_w $gate_ant_shunt_l [pieces $gate_ant_shunt_l $gate_piece] $x_tx -3.0 $band_top]
+label_on gate_ant_shunt metal2 {*}[lindex $pads 1]
+
+# CHOKES
+# Beside each node's trunk, from the trunk's foot to the bias rail.
+set rail_left [expr {min(-3.5 * $cap_pitch, $node(return_tx)) - 2.0}]
+rect metal2 $rail_left [expr {$rail_y - 0.5}] [expr {-$rail_left}] [expr {$rail_y + 0.5}]
+foreach name {return_tx tx_node ant_node return_ant rx_node return_rx} offset {0 3 3 0 -3 0} {
+    set trunk $node($name)
+    set x [expr {$trunk + $offset}]
+    set pads [hang rhigh choke_$name $choke_w $choke_l $x $band_top]
+    link $trunk 0.5 {*}[lindex $pads 0]
+    rect metal2 [expr {$x - 0.18}] [lindex $pads 1 1] [expr {$x + 0.18}] $rail_y
+}
+
+# LOOPBACK PATH
+# Each loop switch hangs under its node's trunk with its inner node towards the
+# middle, where the through arm of the pi sits. The shunt arms drop to their
+# caps in the bottom row.
+set loop_width [device_width $loop_ng $loop_rows]
+set loop_height [device_height $loop_w $loop_ng $loop_rows]
+set loop_bottom [expr {$loop_top - $loop_height}]
+set through_top [expr {$rail_y - 6.0}]
+foreach side {1 -1} half {tx rx} {
+    set trunk $node(${half}_node)
+    set blocks(loop_$half) [switch_device loop_$half $loop_w $loop_ng $loop_rows \
+        [expr {$trunk - $side * $trunk_width / 2.0 + $side * $loop_width / 2.0}] $loop_bottom $side]
+    set block $blocks(loop_$half)
+    set inner [middle loop_$half right]
+    rect metal6 [expr {$trunk - $trunk_width / 2.0}] [expr {$loop_top - 1.0}] [expr {$trunk + $trunk_width / 2.0}] 1.0
+
+    set x [dict get $block gate]
+    rect metal2 [expr {$x - 0.2}] [expr {$loop_bottom - 5.0}] [expr {$x + 0.2}] [expr {$loop_bottom - 8.0}]
+    set pieces [pieces $gate_loop_l $piece_length]
+    set pads [chain rppd gate_loop_$half $gate_w $gate_loop_l $pieces $x [expr {-3.0 * $side}] [expr {$loop_bottom - 8.0}]]
+    label_on gate_loop_$half metal2 {*}[lindex $pads 1]
+    set loop_gate_end($half) [expr {$x - 3.0 * $side * $pieces}]
+
+    set x [expr {$inner + $side * 6.0}]
+    set pads [hang rhigh choke_inner_$half $choke_w $choke_l $x [expr {$rail_y - 1.5}]]
+    rect metal2 [expr {$x - 0.18}] [lindex $pads 0 1] [expr {$x + 0.18}] $rail_y
+    link $inner [lindex $pads 1 1] {*}[lindex $pads 1]
+
+    set x [expr {$inner + $side * 11.0}]
+    set pads [chain rppd arm_$half $attenuator_w $arm_l [pieces $arm_l $arm_piece odd] $x [expr {4.0 * $side}] [expr {$rail_y - 4.0}]]
+    link $inner [lindex $pads 0 1] {*}[lindex $pads 0]
+    lassign [lindex $pads 1] x y
+    rect metal2 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y - 3.0}]
+    stack [expr {$x - 1.0}] [expr {$y - 5.0}] [expr {$x + 1.0}] [expr {$y - 3.0}] 2 6
+    set arm($half) [list $x [expr {$y - 5.0}]]
+    set inner_x($half) $inner
+}
+set pads [hang rppd through $attenuator_w $through_l 0 $through_top]
+link $inner_x(tx) [lindex $pads 0 1] {*}[lindex $pads 0]
+link $inner_x(rx) [lindex $pads 1 1] {*}[lindex $pads 1]
+
+# MID-RAIL BIAS
+# The divider halves in two series pieces each, interleaved (upper, lower,
+# upper, lower) about x = 0. The long reference and follower-gate resistors are
+# meanders of equal pieces, the follower gate one beyond the TX loop switch, the
+# follower and its diode at the right.
+set divider_top [expr {$through_top - 11.0}]
+set vdd_rail [expr {$divider_top + 1.5}]
+set follower_rail [expr {$divider_top + 2.7}]
+set piece [expr {$divider_l / 2.0}]
+foreach name {upper_1 lower_1 upper_2 lower_2} x {-6.0 -2.0 2.0 6.0} {
+    set divider($name) [hang rhigh divider_$name $divider_w $piece $x $divider_top]
+}
+set bottom_y [lindex $divider(upper_1) 1 1]
+foreach name {upper_1 upper_2} {
+    set x [lindex $divider($name) 1 0]
+    rect metal2 [expr {$x - 0.18}] $bottom_y [expr {$x + 0.18}] [expr {$bottom_y - 2.5}]
+    rect metal2 [expr {$x - 0.3}] [expr {$bottom_y - 2.7}] [expr {$x + 0.3}] [expr {$bottom_y - 2.1}]
+    rect via2 [expr {$x - 0.1}] [expr {$bottom_y - 2.5}] [expr {$x + 0.1}] [expr {$bottom_y - 2.3}]
+}
+rect metal3 [expr {[lindex $divider(upper_1) 1 0] - 0.4}] [expr {$bottom_y - 2.8}] [expr {[lindex $divider(upper_2) 1 0] + 0.4}] [expr {$bottom_y - 2.0}]
+foreach name {lower_1 lower_2} {
+    lassign [lindex $divider($name) 1] x y
+    stack [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] 2 4
+}
+rect metal4 [lindex $divider(lower_1) 1 0] [expr {$bottom_y - 0.5}] [lindex $divider(lower_2) 1 0] [expr {$bottom_y + 0.5}]
+rect metal2 [lindex $divider(lower_1) 0 0] [expr {$divider_top - 0.2}] [lindex $divider(upper_2) 0 0] [expr {$divider_top + 0.2}]
+
+set follower_chain [chain rhigh follower_gate $reference_w $follower_gate_l [pieces $follower_gate_l $piece_length] \
+    [expr {$loop_gate_end(tx) - 2.0}] -2.6 $divider_top]
+set upper_pieces [pieces $reference_upper_l $piece_length even]
+set upper_chain [chain rhigh reference_upper $reference_w $reference_upper_l $upper_pieces 10.0 2.6 $divider_top]
+set lower_x [expr {10.0 + $upper_pieces * 2.6}]
+set lower_pieces [pieces $reference_lower_l $piece_length odd] ;# ends at the bottom, clear of the reference strap over its top pads
+set lower_chain [chain rhigh reference_lower $reference_w $reference_lower_l $lower_pieces $lower_x 2.6 $divider_top]
+lassign [lindex $upper_chain 1] x1 y1
+lassign [lindex $lower_chain 0] x2 y2
+rect metal2 $x1 [expr {$y1 - 0.18}] $x2 [expr {$y1 + 0.18}]
+set reference [lindex $lower_chain 0]
+
+# vdd rail on Metal3, follower gate rail on Metal4
+set vdd_ends [list [lindex $divider(upper_1) 0] [lindex $follower_chain 0] [lindex $upper_chain 0]]
+set follower_x [expr {$lower_x + $lower_pieces * 2.6 + 8.0}]
+rect metal3 [expr {[lindex $follower_chain 0 0] - 0.4}] [expr {$vdd_rail - 0.3}] [expr {$follower_x}] [expr {$vdd_rail + 0.3}]
+foreach end $vdd_ends {
+    lassign $end x y
+    rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$vdd_rail + 0.3}]
+    rect via2 [expr {$x - 0.1}] [expr {$vdd_rail - 0.1}] [expr {$x + 0.1}] [expr {$vdd_rail + 0.1}]
+}
+lassign [lindex $follower_chain 1] x y
+stack [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] 2 4
+rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$follower_rail + 0.3}]
+rect metal4 [expr {$x - 0.3}] [expr {$follower_rail - 0.3}] [expr {$follower_x}] [expr {$follower_rail + 0.3}]
+label_on vdd metal3 [expr {$follower_x - 1.0}] $vdd_rail
+
+# follower and diode, single fingers
+proc single {name w l x y} {
+    set parameters [sg13g2::sg13_hv_nmos_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters viagate 0
+    place sg13_hv_nmos $name $parameters $x $y
+    centre $name $x $y
+    set half [expr {($l + 0.38) / 2.0}]
+    return [list [expr {$x - $half}] [expr {$x + $half}] [expr {$y + $w / 2.0 + 0.115}] [expr {$y + $w / 2.0 + 0.325}]]
+}
+# Its gate bar runs left to a via stack that rises to the follower gate rail.
+proc gate_to_rail {gate_x pad_low pad_high stack_x} {
+    global follower_rail
+    rect metal1 [expr {$stack_x - 0.5}] $pad_low [expr {$gate_x + 0.2}] $pad_high
+    stack [expr {$stack_x - 0.5}] [expr {$pad_low - 0.3}] [expr {$stack_x + 0.5}] [expr {$pad_high + 0.3}] 1 4
+    rect metal4 [expr {$stack_x - 0.3}] $pad_high [expr {$stack_x + 0.3}] $follower_rail
+}
+set diode_x [expr {$follower_x - 6.0}]
+set diode_y [expr {$divider_top - 4.0}]
+lassign [single diode $diode_w $diode_l $diode_x $diode_y] drain source low high
+gate_to_rail $diode_x $low $high [expr {$drain - 1.5}]
+rect metal1 [expr {$drain - 0.15}] [expr {$diode_y + $diode_w / 2.0 - 0.1}] [expr {$drain + 0.15}] $high
+lassign $reference x y
+rect metal2 [expr {$source - 0.1}] $diode_y [expr {$source + 0.1}] [expr {$y + 0.9}]
+rect metal2 $x [expr {$y + 0.5}] [expr {$source + 0.1}] [expr {$y + 0.9}]
+rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$y + 0.9}]
+
+set follower_y [expr {$divider_top - 4.0 - $follower_w / 2.0}]
+lassign [single follower $follower_w $follower_l $follower_x $follower_y] drain source low high
+gate_to_rail $follower_x $low $high [expr {$drain - 1.5}]
+rect metal2 [expr {$drain - 0.1}] $follower_y [expr {$drain + 0.1}] [expr {$vdd_rail + 0.3}]
+rect via2 [expr {$drain - 0.1}] [expr {$vdd_rail - 0.1}] [expr {$drain + 0.1}] [expr {$vdd_rail + 0.1}]
+rect metal2 [expr {$source - 0.1}] $follower_y [expr {$source + 0.1}] $rail_y
+
+# BIAS AND BOTTOM CAPACITORS
+# The arm caps sit under their loop switches, the bias caps fill the row.
+if {$bias_caps + 2 * $arm_caps != $columns || $arm_caps != 1} {
+    error "the bottom row holds one arm cap each side and [expr {$columns - 2}] bias caps"
+}
+set bottom_row [expr {$divider_top - $piece_length - 12.0 - $cap_half}]
+set nets [list]
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {($first_column + $column) * $cap_pitch}]
+    set net [expr {abs($first_column + $column) == 2 ? ($x < 0 ? "arm_tx" : "arm_rx") : "bias"}]
+    capacitor ${net}_cap$column $cap_side $x $bottom_row
+    if {$column && [lindex $nets end] eq $net} {
+        rect metal6 [expr {$x - $cap_pitch + $plate}] [expr {$bottom_row - $plate}] [expr {$x - $plate}] [expr {$bottom_row + $plate}]
+    }
+    lappend nets $net
+}
+set row_top [expr {$bottom_row + $cap_half}]
+rect metal5 $core_left [expr {$bottom_row - $cap_half}] $core_right [expr {$row_top + 4.0}]
+
+# arms down to their caps
+foreach half {tx rx} side {-1 1} {
+    lassign $arm($half) x y
+    set cap_x [expr {$side * 2 * $cap_pitch}]
+    set turn [expr {$row_top + 6.0}]
+    rect metal6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$turn - 1.0}]
+    rect metal6 [expr {min($x, $cap_x) - 1.0}] [expr {$turn - 1.0}] [expr {max($x, $cap_x) + 1.0}] [expr {$turn + 1.0}]
+    rect metal6 [expr {$cap_x - 1.0}] [expr {$turn + 1.0}] [expr {$cap_x + 1.0}] [expr {$bottom_row}]
+}
+
+# bias from the rail to the divider and the caps
+foreach x [list [expr {-3.5 * $cap_pitch}] 0 [expr {3.5 * $cap_pitch}]] {
+    stack [expr {$x - 1.5}] [expr {$rail_y - 1.0}] [expr {$x + 1.5}] [expr {$rail_y + 1.0}] 2 6
+    rect metal6 [expr {$x - 1.0}] $rail_y [expr {$x + 1.0}] $bottom_row
+}
+stack -1.5 [expr {$divider_top - 1.5}] 1.5 [expr {$divider_top + 0.5}] 2 6
+
+# divider and reference feet to the vss sheet
+foreach end [list [lindex $divider(lower_2) 0] [lindex $lower_chain 1]] {
+    lassign $end x y
+    stack [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}] 2 5
+    rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] $row_top
+}
+
+# VSS AND PORTS
+# Both cap rows' Metal5 sheets join at the core's edges.
+foreach x [list $core_left [expr {$core_right - 4.0}]] {
+    rect metal5 $x [expr {$bottom_row - $cap_half}] [expr {$x + 4.0}] [expr {$top_row + $cap_half}]
+}
+label_on vss metal5 [expr {$core_left + 2.0}] 0
+foreach name {tx_node ant_node rx_node} {
+    label_on $name metal6 $node($name) [expr {$device_top / 2.0}]
+}
+
+# WRITE
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "rf_core: %.1f x %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+writeall force
+gds write rf_core_magic.gds
+quit -noprompt
