@@ -13,7 +13,7 @@ CONFIG := signoff/tr_switch.toml
 
 .PHONY: all netlists sequencer typical sequence-fine test pytest signoff clean
 
-all: netlists build/stdcells.spice sequencer
+all: netlists build/stdcells.spice sequencer layout
 
 # XSCHEM LEAVES
 netlists: $(NETLISTS)
