@@ -32,13 +32,16 @@ rrx rx 0 50
 set num_threads=1
 option method=gear
 save v(tx_src) v(ant) v(vss)
-save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node) v(xdut.xcore.xswitch.return_tx)
-+ v(xdut.xcore.xswitch.return_rx) v(xdut.xcore.xswitch.return_ant) v(xdut.xcore.xloop.inner_tx)
-+ v(xdut.xcore.xloop.inner_rx)
-foreach gate g_tx_series g_rx_series g_tx_shunt g_rx_shunt g_ant_shunt
-  save v(xdut.xcore.xswitch.{$gate})
+* Inner nets are named whole, so that the names of the extracted core can
+* stand in for them.
+set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
++ xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
++ xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
+save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+foreach node $inner
+  save v(xdut.{$node})
 end
-save v(xdut.xcore.xloop.g_loop_tx) v(xdut.xcore.xloop.g_loop_rx)
 
 * JUNCTION AND OXIDE
 * Each stress file holds two vectors: the largest forward bias of any
@@ -53,17 +56,16 @@ foreach pin -10 -5 0 6 8 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 2
   wrdata compression_{$pin}.txt v(ant)
   let body = v(vss)
   let forward = body - v(xdut.tx_node)
-  foreach node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx
-  + xcore.xswitch.return_ant xcore.xloop.inner_tx xcore.xloop.inner_rx
+  foreach node ant_node rx_node $inner[8-12]
     let forward = worse(forward, body - v(xdut.{$node}))
   end
-  let oxide = across(v(xdut.xcore.xswitch.g_tx_series), v(xdut.tx_node), v(xdut.ant_node))
-  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_rx_series), v(xdut.ant_node), v(xdut.rx_node)))
-  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_tx_shunt), v(xdut.tx_node), v(xdut.xcore.xswitch.return_tx)))
-  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_rx_shunt), v(xdut.rx_node), v(xdut.xcore.xswitch.return_rx)))
-  let oxide = worse(oxide, across(v(xdut.xcore.xswitch.g_ant_shunt), v(xdut.ant_node), v(xdut.xcore.xswitch.return_ant)))
-  let oxide = worse(oxide, across(v(xdut.xcore.xloop.g_loop_tx), v(xdut.tx_node), v(xdut.xcore.xloop.inner_tx)))
-  let oxide = worse(oxide, across(v(xdut.xcore.xloop.g_loop_rx), v(xdut.rx_node), v(xdut.xcore.xloop.inner_rx)))
+  let oxide = across(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node))
+  let oxide = worse(oxide, across(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node)))
+  let oxide = worse(oxide, across(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8])))
+  let oxide = worse(oxide, across(v(xdut.$inner[4]), v(xdut.rx_node), v(xdut.$inner[9])))
+  let oxide = worse(oxide, across(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10])))
+  let oxide = worse(oxide, across(v(xdut.$inner[6]), v(xdut.tx_node), v(xdut.$inner[11])))
+  let oxide = worse(oxide, across(v(xdut.$inner[7]), v(xdut.rx_node), v(xdut.$inner[12])))
   wrdata stress_{$pin}.txt forward oxide
 end
 .endc

@@ -74,6 +74,12 @@ option method=gear reltol=1e-4
 
 * Bias comes first in the list of levels, then the RF nodes and the shunt
 * and loop returns.
+* Inner nets are named whole, so that the names of the extracted core can
+* stand in for them.
+set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
++ xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
++ xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
 set levels = ( xcore.bias tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx
 + xcore.xswitch.return_ant xcore.xloop.inner_tx xcore.xloop.inner_rx )
 foreach copy a b
@@ -90,11 +96,8 @@ foreach copy a b
   foreach node tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant
     save v(xdut_{$copy}.{$node})
   end
-  foreach node g_tx_series g_rx_series g_tx_shunt g_rx_shunt g_ant_shunt
-    save v(xdut_{$copy}.xcore.xswitch.{$node})
-  end
-  foreach node g_loop_tx g_loop_rx inner_tx inner_rx
-    save v(xdut_{$copy}.xcore.xloop.{$node})
+  foreach node $inner
+    save v(xdut_{$copy}.{$node})
   end
 end
 
@@ -181,18 +184,18 @@ foreach copy a b
   let tx_node = v(xdut_{$copy}.tx_node)
   let ant_node = v(xdut_{$copy}.ant_node)
   let rx_node = v(xdut_{$copy}.rx_node)
-  let return_tx = v(xdut_{$copy}.xcore.xswitch.return_tx)
-  let return_rx = v(xdut_{$copy}.xcore.xswitch.return_rx)
-  let return_ant = v(xdut_{$copy}.xcore.xswitch.return_ant)
-  let g_tx_series = v(xdut_{$copy}.xcore.xswitch.g_tx_series)
-  let g_rx_series = v(xdut_{$copy}.xcore.xswitch.g_rx_series)
-  let g_tx_shunt = v(xdut_{$copy}.xcore.xswitch.g_tx_shunt)
-  let g_rx_shunt = v(xdut_{$copy}.xcore.xswitch.g_rx_shunt)
-  let g_ant_shunt = v(xdut_{$copy}.xcore.xswitch.g_ant_shunt)
-  let g_loop_tx = v(xdut_{$copy}.xcore.xloop.g_loop_tx)
-  let g_loop_rx = v(xdut_{$copy}.xcore.xloop.g_loop_rx)
-  let inner_tx = v(xdut_{$copy}.xcore.xloop.inner_tx)
-  let inner_rx = v(xdut_{$copy}.xcore.xloop.inner_rx)
+  let return_tx = v(xdut_{$copy}.$inner[8])
+  let return_rx = v(xdut_{$copy}.$inner[9])
+  let return_ant = v(xdut_{$copy}.$inner[10])
+  let g_tx_series = v(xdut_{$copy}.$inner[1])
+  let g_rx_series = v(xdut_{$copy}.$inner[2])
+  let g_tx_shunt = v(xdut_{$copy}.$inner[3])
+  let g_rx_shunt = v(xdut_{$copy}.$inner[4])
+  let g_ant_shunt = v(xdut_{$copy}.$inner[5])
+  let g_loop_tx = v(xdut_{$copy}.$inner[6])
+  let g_loop_rx = v(xdut_{$copy}.$inner[7])
+  let inner_tx = v(xdut_{$copy}.$inner[11])
+  let inner_rx = v(xdut_{$copy}.$inner[12])
   let pair_1 = abs(g_tx_series - tx_node)
   let pair_2 = abs(g_tx_series - ant_node)
   let pair_3 = abs(g_rx_series - rx_node)

@@ -133,15 +133,19 @@ set num_threads=1
 save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)
 + v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
 * gate, drain and source of every switch, and each shifter's output stage
-save v(xdut.xcore.xswitch.g_tx_series) v(xdut.tx_node) v(xdut.ant_node) v(xdut.xcore.xswitch.g_rx_series)
-+ v(xdut.rx_node) v(xdut.xcore.xswitch.g_tx_shunt) v(xdut.xcore.xswitch.return_tx) v(xdut.xcore.xswitch.g_rx_shunt)
-+ v(xdut.xcore.xswitch.return_rx) v(xdut.xcore.xswitch.g_ant_shunt) v(xdut.xcore.xswitch.return_ant)
-+ v(xdut.xcore.xloop.g_loop_tx) v(xdut.xcore.xloop.inner_tx) v(xdut.xcore.xloop.g_loop_rx)
-+ v(xdut.xcore.xloop.inner_rx) v(xdut.xls_tx_series.stage_2) v(vdd) v(vss) v(xdut.gate_tx_series)
-+ v(xdut.xls_rx_series.stage_2) v(xdut.gate_rx_series) v(xdut.xls_tx_shunt.stage_2)
-+ v(xdut.gate_tx_shunt) v(xdut.xls_rx_shunt.stage_2) v(xdut.gate_rx_shunt) v(xdut.xls_ant_shunt.stage_2)
-+ v(xdut.gate_ant_shunt) v(xdut.xls_loop_tx.stage_2) v(xdut.gate_loop_tx) v(xdut.xls_loop_rx.stage_2)
-+ v(xdut.gate_loop_rx)
+* Inner nets are named whole, so that the names of the extracted core can
+* stand in for them.
+set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
++ xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
++ xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
+foreach node $inner
+  save v(xdut.{$node})
+end
+save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node) v(vdd) v(vss)
+foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
+  save v(xdut.xls_{$gate}.stage_2) v(xdut.gate_{$gate})
+end
 
 if reference eq 0
   tran 1p 461n 0 $&tmax
@@ -152,13 +156,13 @@ if reference eq 0
   define worse(a, b) ((a ge b) * a + (a lt b) * b)
   define across(g, a, b) worse(vecmax(abs(g - a)), vecmax(abs(g - b)))
   let stress = 0
-  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_tx_series), v(xdut.tx_node), v(xdut.ant_node)))
-  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_rx_series), v(xdut.ant_node), v(xdut.rx_node)))
-  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_tx_shunt), v(xdut.tx_node), v(xdut.xcore.xswitch.return_tx)))
-  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_rx_shunt), v(xdut.rx_node), v(xdut.xcore.xswitch.return_rx)))
-  let stress = worse(stress, across(v(xdut.xcore.xswitch.g_ant_shunt), v(xdut.ant_node), v(xdut.xcore.xswitch.return_ant)))
-  let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_tx), v(xdut.tx_node), v(xdut.xcore.xloop.inner_tx)))
-  let stress = worse(stress, across(v(xdut.xcore.xloop.g_loop_rx), v(xdut.rx_node), v(xdut.xcore.xloop.inner_rx)))
+  let stress = worse(stress, across(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node)))
+  let stress = worse(stress, across(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node)))
+  let stress = worse(stress, across(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8])))
+  let stress = worse(stress, across(v(xdut.$inner[4]), v(xdut.rx_node), v(xdut.$inner[9])))
+  let stress = worse(stress, across(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10])))
+  let stress = worse(stress, across(v(xdut.$inner[6]), v(xdut.tx_node), v(xdut.$inner[11])))
+  let stress = worse(stress, across(v(xdut.$inner[7]), v(xdut.rx_node), v(xdut.$inner[12])))
   foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
     let stress = worse(stress, across(v(xdut.xls_{$gate}.stage_2), v(vdd), v(vss)))
     let stress = worse(stress, across(v(xdut.xls_{$gate}.stage_2), v(xdut.gate_{$gate}), v(vss)))

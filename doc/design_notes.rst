@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix. All
-figures are from the schematic with estimated wire loads. Those of the RF core and level shifter sections
-come from block testbenches and ``signoff sim`` runs made while designing, at the corner named beside
-each. The later sections name their run.
+Each entry is a failure met while the switch was brought up, with its cause and the fix. The first
+sections cover the first circuit, on the schematic with estimated wire loads; their figures come from
+block testbenches and ``signoff sim`` runs made while designing, at the corner named beside each. The
+sections from "Honest conditions" on cover the re-sized and drawn core, and each names its run.
 
 RF core
 -------
@@ -104,18 +104,193 @@ Measurements
 * **Loop variable in a file name.** ngspice read compression_$pin.txt as the variable pin.txt, so every
   point wrote one file. The name is now written compression_{$pin}.txt.
 
-Open results
-------------
+Honest conditions
+-----------------
 
-* **The 1 ps repeat of the sequence bench stops.** ``make sequence-fine`` was run at tt. Its 1 ps run
-  stopped at 288.6 ns with "timestep too small" on the vdd_logic supply branch, with the trapezoidal rule
-  of CI and again with gear, at the same instant. This is near the break edge of the switch into loopback,
-  and the cause (most likely the event timing of the XSPICE bridges at a 1 ps step) has not been found. The
-  agreement between the 5 ps and 1 ps steps is therefore not shown. As a check of the integration method
-  alone, gear at 5 ps gave 11.22 ns to receive, 11.04 ns to transmit and 0.036 dB after loopback, against
-  11.21 ns, 11.10 ns and 0.037 dB from the trapezoidal 5 ps run of CI (both at tt, signoff sim of the
-  sequence bench).
-* **Stretch insertion loss.** The 2.2 dB stretch row is missed at every corner (2.39 to 2.81 dB in the
-  sign-off run of the README). The finger width and the series size are the levers left.
-* **Gate oxide of the level shifters.** The full-supply devices see 3.63 V at fast_hot, above the 3.3 V of
-  the process specification, as the plan foresaw. A stacked driver would close it.
+The S-parameter benches take the return inductance from vss to the bench ground as ``l_return`` (1 pH and
+50 pH, undamped), and the loopback bench terminates ANT in ``r_ant`` (50 ohm and open) with ports at TX
+and RX only. The DC blocks of the port matches use the kit's RF MIM model (cap_rfcmim), which carries the
+bottom plate and its substrate network. On the sizes of the first circuit, ``signoff sim
+signoff/tr_switch.toml sparams_transmit --corner slow_hot`` then gave 3.30 / 3.46 dB of loss at 1 / 50 pH
+and 24.9 dB of isolation at 1 pH, and the loopback bench -27.5 dB (1 pH, ANT at 50 ohm) to -21.3 dB.
+
+Loss budget at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Taken before any resizing, on the sizes of the first circuit (series 800 um, shunts 560 um, ANT shunt
+240 um, loop switches 70 um, 1.5 um fingers, three 68 um RF MIM DC blocks a port, 0.675 nH at Q = 10).
+Each element was made ideal in turn in a private copy of the whole switch, with the match left as it
+was, so the rows overlap and do not add up. An ideal DC block or return is a 1 uF capacitor, so that
+every node keeps its operating point. Schematic with estimated wire loads.
+
+==========================================  ==============  ===============
+Element made ideal                          Saved at 1 pH   Saved at 50 pH
+==========================================  ==============  ===============
+Inductor loss (Q = 10 to lossless)          1.47 dB         1.35 dB
+Series on-resistance (channel shorted)      0.82            0.83
+DC blocks (ideal capacitor)                 0.46            0.71
+DC blocks, bottom plate and substrate only  0.46            0.70
+Off RX series device (removed)              0.44            0.54
+Off TX shunt (removed)                      0.19            0.33
+Wire loads (removed)                        0.16            0.30
+Gate resistors (ideal choke)                0.16            0.13
+Off ANT shunt (removed)                     0.15            0.21
+Off loop switches (removed)                 0.12            0.14
+Level shifters (ideal source to vss)        0.00            0.12
+RF node chokes (ideal choke)                0.02            0.02
+Shunt returns, bias divider                 0.00            0.00
+==========================================  ==============  ===============
+
+The inductors cost most, and the inductance that a match needs grows with the capacitance on its node,
+so the off devices, the plates and the wire loads are paid again in the inductor row. The DC blocks cost
+only through their bottom plate. The level shifters cost loss only with a return inductance, because an
+on gate then hangs on vdd, which is not vss at RF.
+
+Re-sizing on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes were found by coordinate descent in a private parametrised copy of the switch over the four
+corners, both returns and both ANT loads, and every result was confirmed with ``signoff sim``. The cost was
+the slow_hot loss plus penalties for isolation, return loss and loopback gain near their limits.
+
+* **Sizes.** Series 577 um, shunts 535 um, ANT shunt 304 um and loop switches 72 um, all with 1 um
+  fingers. Gate resistors follow the widths at a 3.7 ns time constant (4 ns for the ANT shunt). The
+  attenuator is a 285 ohm series arm with 15.6 kohm shunt arms.
+* **DC block at the port.** Each match is now port, shunt MIM, DC block, inductor, node. Next to the
+  inductor the block's bottom plate loaded a node inside the match whichever way it faced. At the port it
+  meets 50 ohm, and the re-tuned match lost 0.10 dB less.
+* **Separate ANT match.** ant_node carries both series devices and the ANT shunt, so it has a leaf of its
+  own, port_match_ant.
+* **Loopback leak through the return.** With the loop switches removed and a 1000 um ANT shunt, TX to RX
+  in loopback was -38 dB at 1 pH but -20 dB at 50 pH at tt, and no single element carried it. The return
+  currents of every capacitance to vss in the detuned TX match come back through the return. The loop
+  path is therefore centred on the sum of path and leak, and the attenuator is nearly a plain series
+  resistor, because shunt arms of 800 ohm made the gain follow the detuned matches, which moved it by 3 to
+  4 dB between tt and slow_hot.
+* **Slow tail after the make edge.** With 3.3 pF and 4.7 pF DC blocks the loss at slow_hot was still
+  0.17 dB off its final value 20 ns after the make edge, and the settle rows gave no value there. The make
+  edge draws channel charge from a node group that only the DC blocks hold, and faster chokes did not
+  help. Fixed with 13.8 pF (two 6.9 pF RF MIMs) at every port, absorbed in the match, at about 0.03 dB of
+  loss (eleven variants run in the sequence bench at slow_hot, 3.3 pF to 20.7 pF).
+* **Ideal DC block that moved the operating point.** The first budget replaced the blocks by 1 mohm,
+  which tied the RF nodes to the 0 V ports and doubled the on gate drive, so the blocks seemed to cost
+  1.0 dB. Ideal parts on a DC boundary are now 1 uF.
+* **Gate resistors in the gigaohms.** The search first counted the width twice when it sized the gate
+  resistors from the time constant, which gave 14 dB of loss at tt. The widths are now used once.
+
+On the schematic with estimated wire loads (``signoff sim`` of the three S-parameter benches at each
+corner, before the core was drawn) loss was 2.39 / 2.55 dB at tt and 2.90 / 2.98 dB at slow_hot, isolation
+25.9 dB or more, return loss 17.1 dB or more, and loopback -23.6 to -16.5 dB over the corners, returns,
+ANT loads and 10 mismatch samples.
+
+**Loss at most 2.8 dB at slow_hot on the schematic**, the room left for extraction, was missed. Attempts,
+each at slow_hot, 1 / 50 pH:
+
+1. Coordinate descent over widths, matches and attenuator (12 variables, converged) with 3.3 pF and
+   4.7 pF DC blocks: 2.79 / 2.96 dB. These blocks fail the settle rows.
+2. Gate time constant of the series devices and shunts from 3.7 to 5 ns: 2.73 / 2.89 dB with the small
+   blocks. Not kept, because settling at slow_hot has no margin.
+3. One 7.4 pF return MIM a shunt in place of three: 2.76 / 2.92 dB, isolation 25.7 dB.
+4. Coordinate descent again with the 13.8 pF blocks fixed: no loss under 2.98 dB at 50 pH inside the
+   loopback margins.
+
+**Body floating** was tried once, in the private copy only: each switch device on the kit's isolated
+p-well (isolbox, deep n-well at vdd), its body fed at mid-rail through 20 kohm of rhigh, match not tuned
+again. Loss at slow_hot fell from 2.90 / 2.98 dB to 2.68 / 2.80 dB, isolation at 1 pH rose from 25.9 to
+26.5 dB, and the loopback gain rose by 0.5 to 1.5 dB. An isolated device drawn in Magic with
+``hvdeep_nwell_draw`` and a tap matched a schematic without isolbox, with body and deep n-well as ports,
+but Magic extracts no isolbox, so its well junctions are missing, and signoff refuses the isolbox in the
+schematic unless the project gives its own extraction. It also showed a TGO.f error at the deep n-well
+ring that was not mended. The leaves keep their bodies at vss.
+
+**Transmit at slow_hot in the sequence bench.** On these schematic sizes the sequence bench read
+3.05 dB TX to ANT at 10 GHz at slow_hot, against the bench's 3.0 dB pass threshold, so modes_correct was
+3 there. The S-parameter bench gives 2.94 dB at 10 GHz for the same path, and the 0.07 dB left over
+appeared only with the larger DC blocks. Its cause has not been found.
+
+Drawn core
+----------
+
+layout/rf_core.tcl draws rf_core in Magic with the kit's generators. ``signoff run signoff/rf_core.toml``
+passes the kit's DRC deck and LVS. Each switch device is a set of rows of 1 um fingers, which LVS merges
+into the schematic's device. The TX and RX halves are mirrored about the ANT shunt, which is drawn as two
+mirrored halves on one return trunk.
+
+* **Magic writes every finger as a device.** Magic's extraction gives each 1 um finger as a device of its
+  own, with its share of the diffusion as junction area. The kit's sg13_hv_nmos takes the finger count
+  (ng) into its bulk and junction network and states that an extractor must supply it. With the fingers
+  as devices of their own, an on 577 um device with drain and source shorted showed 1.66 pF and 2.1 mS to
+  ground at 10 GHz, against 0.14 pF and 26 mS as one device of 577 fingers, and a series device alone
+  between 50 ohm ports lost 2.28 dB against 0.80 dB (tt, probe decks). The netlist that both
+  configurations simulate is therefore Magic's, with the fingers of each drawn device merged back into one
+  device of their count by layout/merge_fingers.py (``extracted`` in the configurations). Every wiring
+  capacitance of Magic's extraction is kept. Which of the two forms is nearer the silicon is not settled
+  here; the merged form is the one the kit's model is written for.
+* **Wiring capacitance of the first drawing.** With finger straps on Metal1 and Metal2, buses on Metal3
+  to Metal5 and two Metal1 gate straps along every row, the extraction put 429 fF on tx_node and 562 fF
+  on ant_node, 105 fF of it across each series device, 97 fF across each off shunt and about 70 fF to
+  each gate. Loss on the extraction was 6.45 / 7.40 dB at tt and 6.97 / 7.75 dB at slow_hot, with return
+  loss of 5 to 6 dB. The second drawing keeps every contact strip on Metal1, joins the gates in a poly
+  bar above each row, and runs the buses on Metal2 only. Across a series device the coupling fell to
+  46 fF and across a shunt to 42 fF, and the totals to 236 fF on tx_node and 319 fF on ant_node. Coupling
+  to vss rose from 67 to 86 fF on tx_node, from the longer Metal1 strips over bare substrate.
+* **Layout script.** The script deletes its own cells before drawing, because painting over a reloaded
+  cell left stale vias. Cuts are inset 0.1 um in their metal (0.4 um for TopVia1, TV1.d). A generated
+  instance is moved by its abutment box, not its origin. Bus cuts stop 0.5 um short of the trunks, whose
+  cuts lie on another grid (V3.b, V4.b). A label on a generated resistor's pad is not drawn in the top
+  cell, so each port label sits on a small piece of metal of its own. The two ant_node trunks meet in a
+  TopMetal1 strip under the ANT shunt. Magic's GDS lacks EXTBlock on rppd and rhigh and nSD on rhigh,
+  which layout/rf_core_gds.py adds.
+* **Resistance not extracted.** The extraction carries capacitance only. The Metal2 buses come to about
+  0.4 to 0.5 ohm a node and the poly gate bars to about 2 kohm in series with the gate resistors, by hand.
+
+Power-up
+--------
+
+* **Bias too slow for the reset release.** The divider charged about 125 pF through the chokes plus its
+  own 52 pF through 55 kohm, so at the 20 us release bias stood at 74% of its final value at slow_cold.
+  The divider now has a fast path: a 1 um / 1 um sg13_hv_nmos diode on a reference about 50 mV under
+  mid-rail drives the gate of a 10 um / 1 um follower from vdd into bias. Both sit at the same source
+  potential, so the follower conducts hard while bias is low and sits a decade under the diode's current
+  density once the divider has settled. Idle current at tt rose from 14.4 to 16.7 uA, and bias sits 6 to
+  27 mV above mid-rail (slow_cold to fast_hot), from the follower's leakage. The 20 us hold stands.
+* **Bench stopped before the release.** The powerup bench ended at 41 us, before the 51 us release it
+  stands for (supplies valid at 31 us). It now runs to the release, prints bias and the RF-node levels
+  there against their final values from an operating point, and keeps the gate and oxide figures.
+* **Timestep too small at slow_cold.** The re-sized leaves stopped powerup at 5 us on vss. Fixed with
+  reltol = 1e-4 in the bench.
+* **Inner probes of the extracted core.** A probe written with a loop variable inside its hierarchical
+  name (``xdut_{$copy}.xcore.xswitch.return_tx``) was not renamed to the extracted core's flat name, and
+  the run failed, and so did one behind the bench's own instance (``xdut.xcore.xswitch.g_tx_series``).
+  The powerup, compression and sequence benches now name every inner net whole, from the core's
+  instance down, in one list.
+
+Compression
+-----------
+
+The compression bench writes, at every input power, the largest forward bias of any drain or source
+junction against the vss body (RF nodes, shunt returns and loop inner nodes) and the largest voltage
+across any switch device's gate oxide. measure/compression.py takes each over the last 1 ns and prints the
+input power of the first 0.5 V of forward bias (p_junction_dbm), of the first 3.3 V across an oxide
+(p_oxide_dbm) and the lowest of these and P1dB (p_max_in_dbm). A run lasts 3 ns, far shorter than the
+choke time constants, so the self-bias that rectification would build on the DC blocks is not in these
+figures.
+
+Finer step of the sequence bench
+--------------------------------
+
+``make sequence-fine`` repeats the sequence bench at a 2 ps maximum step. At tt, on the re-sized
+schematic, the 5 ps run of CI and the 2 ps run of the same deck gave 14.828 and 14.799 ns to receive,
+13.576 and 13.551 ns to transmit, and 0.0959 and 0.0956 dB 20 ns after loopback to transmit, with every
+mode doing its job in both.
+
+* **The 1 ps run stops.** Four runs at 1 ps ended with "timestep too small" on the vdd_logic branch, with
+  a step of 1.25e-24 s. With the cosimulation's output delay at 1 ns the stop was at 288.6 ns, where the
+  break edge into loopback reaches the circuit. With that delay moved by a few picoseconds the run passed
+  288.6 ns and stopped at 340.100 ns, the end of a mode pin's ramp, where a bridge event also falls. Both
+  stops lie where a logic event meets an analog breakpoint, and nothing changes in the circuit there.
+  The cosimulation cannot take back a time step, so a step cut after it has advanced cannot be redone.
+  What makes the Newton iteration fail at that point inside ngspice was not traced further.
+* **Hidden output delay.** d_cosim adds 1 ns to every sequencer output by default, which the bench did
+  not say. It is now the parameter cosim_delay. The mode-pin latency read from the bench includes this
+  1 ns, which the chip does not have.

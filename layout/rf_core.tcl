@@ -43,9 +43,11 @@ set shunt_rows 5
 set ant_shunt_rows 2 ;# in each mirrored half
 set loop_rows 1
 set finger_pitch [expr {$switch_l + 0.38}] ;# the generator's finger pitch
-set bus_height 2.4
-set bus_metal 5 ;# buses on Metal3 up to this metal; Metal3 alone has a fifth less drain-source capacitance
-set trunk_width 6.0
+set bus_height 2.6 ;# Metal2 alone, as wide as the old Metal3 and Metal4 pair in conductance
+set bus_metal 2 ;# buses on Metal2 alone; a Metal3 strap over them adds a sixth to the drain-source capacitance
+set gap_below 0.3 ;# from a row's diffusion down to its lower bus
+set gap_above 0.8 ;# from a row's diffusion up to its upper bus, over the poly bar
+set trunk_width 4.0 ;# TopMetal1 carries the current, a narrow trunk has less edge over the substrate
 set cap_pitch 74.0
 set piece_length 30.0 ;# longest piece of a resistor drawn as a meander
 set gate_piece 15.0 ;# longest gate resistor piece under the devices
@@ -98,8 +100,8 @@ proc device_width {ng rows} {
 }
 
 proc device_height {w ng rows} {
-    global bus_height
-    return [expr {$rows * (round($w / $ng * 100.0) / 100.0 + 1.2 + $bus_height) + $bus_height}]
+    global bus_height gap_below gap_above
+    return [expr {$rows * (round($w / $ng * 100.0) / 100.0 + $gap_below + $gap_above + $bus_height) + $bus_height}]
 }
 
 # A Metal3 path from a trunk down to a Metal2 pad, with the via at the pad. The
@@ -181,16 +183,19 @@ proc capacitor {name side x y} {
 }
 
 # SWITCH DEVICE
-# Rows of fingers between horizontal buses on Metal3 to Metal5. Buses alternate
-# between the two channel ends and meet vertical trunks (Metal3 to TopMetal1) at
-# the left (even columns) and right (odd columns). The gates are strapped on
-# Metal1 to a trunk beside the right trunk, and a substrate tap runs beside the
-# left one. mirror = -1 draws the block flipped left to right about x.
+# Rows of fingers between horizontal buses on Metal2 (bus_metal), which meet
+# vertical trunks (Metal2 to TopMetal1) at the left (even columns) and right
+# (odd columns). Each finger's contact strip stays on Metal1 and runs straight
+# to its own bus, up or down, so drain and source strips face each other only
+# across the channel. The gates join in a poly bar above each row, under the
+# strips that run up, and the bars meet a Metal1 gate trunk right of the rows.
+# A substrate tap runs beside the left trunk. mirror = -1 draws the block
+# flipped left to right about x.
 proc switch_device {name w ng rows x y mirror} {
-    global switch_l finger_pitch bus_height bus_metal trunk_width
+    global switch_l finger_pitch bus_height bus_metal trunk_width gap_below gap_above
     set finger [expr {round($w / $ng * 100.0) / 100.0}]
     set widest [expr {($ng + $rows - 1) / $rows}]
-    set pitch [expr {$finger + 1.2 + $bus_height}]
+    set pitch [expr {$bus_height + $gap_below + $finger + $gap_above}]
 
     set tap_left [expr {$trunk_width + 1.0}]
     set diffusion_left [expr {$tap_left + 2.0}]
@@ -210,38 +215,41 @@ proc switch_device {name w ng rows x y mirror} {
     for {set row 0} {$row < $rows} {incr row} {
         set fingers [expr {$left_over / ($rows - $row)}]
         set left_over [expr {$left_over - $fingers}]
-        set row_y [expr {$y + $row * $pitch + $bus_height + 0.6 + $finger / 2.0}]
+        set row_y [expr {$y + $row * $pitch + $bus_height + $gap_below + $finger / 2.0}]
         set parameters [sg13g2::sg13_hv_nmos_defaults]
         dict set parameters w $finger
         dict set parameters l $switch_l
         dict set parameters nf $fingers
         dict set parameters viagate 0
+        dict set parameters viasrc 0 ;# no Metal2 over the fingers
+        dict set parameters viadrn 0
+        dict set parameters topc 0 ;# gates joined by the poly bar below
+        dict set parameters botc 0
         set instance ${name}_$row
         place sg13_hv_nmos $instance $parameters [x_of $centre] $row_y
         centre $instance [x_of $centre] $row_y
 
-        # columns to the buses, even ones up on even rows
+        # strips to the buses, even columns up on even rows
+        set upper_bus [expr {$y + ($row + 1) * $pitch}]
+        set lower_bus [expr {$y + $row * $pitch + $bus_height}]
         for {set column 0} {$column <= $fingers} {incr column} {
             set column_x [x_of [expr {$centre + ($column - $fingers / 2.0) * $finger_pitch}]]
-            set up [expr {($column + $row) % 2 == 0}]
-            if {$up} {
-                set bus_y [expr {$y + ($row + 1) * $pitch}]
-                rect metal2 [expr {$column_x - 0.1}] $row_y [expr {$column_x + 0.1}] [expr {$bus_y + 0.45}]
-                rect via2 [expr {$column_x - 0.1}] [expr {$bus_y + 0.15}] [expr {$column_x + 0.1}] [expr {$bus_y + 0.35}]
+            if {($column + $row) % 2 == 0} {
+                set via_y [expr {$upper_bus + 0.3}]
+                rect metal1 [expr {$column_x - 0.13}] $row_y [expr {$column_x + 0.13}] [expr {$via_y + 0.2}]
             } else {
-                set bus_y [expr {$y + $row * $pitch + $bus_height}]
-                rect metal2 [expr {$column_x - 0.1}] $row_y [expr {$column_x + 0.1}] [expr {$bus_y - 0.45}]
-                rect via2 [expr {$column_x - 0.1}] [expr {$bus_y - 0.15}] [expr {$column_x + 0.1}] [expr {$bus_y - 0.35}]
+                set via_y [expr {$lower_bus - 0.3}]
+                rect metal1 [expr {$column_x - 0.13}] [expr {$via_y - 0.2}] [expr {$column_x + 0.13}] $row_y
             }
+            rect via1 [expr {$column_x - 0.1}] [expr {$via_y - 0.1}] [expr {$column_x + 0.1}] [expr {$via_y + 0.1}]
         }
 
-        # gate straps over the poly contacts, top and bottom
-        set first_gate [expr {$centre - $fingers / 2.0 * $finger_pitch + $finger_pitch / 2.0 - 0.215}]
-        foreach side {1 -1} {
-            set near [expr {$row_y + $side * ($finger / 2.0 + 0.115)}]
-            set far [expr {$row_y + $side * ($finger / 2.0 + 0.325)}]
-            rect metal1 [x_of $first_gate] $near [x_of $gate_right] $far
-        }
+        # poly bar over the gate ends, contacted on the gate trunk
+        set first_gate [expr {$centre - ($fingers / 2.0 - 0.5) * $finger_pitch - $switch_l / 2.0}]
+        set bar_y [expr {$row_y + $finger / 2.0 + 0.27}]
+        rect poly [x_of $first_gate] [expr {$bar_y - 0.15}] [x_of [expr {$gate_right - 0.1}]] [expr {$bar_y + 0.15}]
+        set gate_x [x_of [expr {($gate_left + $gate_right) / 2.0}]]
+        rect polycont [expr {$gate_x - 0.08}] [expr {$bar_y - 0.08}] [expr {$gate_x + 0.08}] [expr {$bar_y + 0.08}]
     }
 
     # buses: odd numbered ones carry the even columns to the left trunk
@@ -255,23 +263,21 @@ proc switch_device {name w ng rows x y mirror} {
             set from [expr {$diffusion_left - 0.3}]
             set to $width
         }
-        rect metal3 [x_of $from] $bottom [x_of $to] $bus_top
-        for {set level 4} {$level <= $bus_metal} {incr level} {
-            rect metal$level [x_of $from] [expr {$bottom + 0.6}] [x_of $to] [expr {$bus_top - 0.6}]
-        }
+        rect metal2 [x_of $from] $bottom [x_of $to] $bus_top
         # The cuts stop short of the trunks, whose own cuts lie on another grid.
         set from [expr {max($from, $trunk_width + 0.5)}]
         set to [expr {min($to, $right_trunk - 0.5)}]
-        stack [x_of $from] [expr {$bottom + 0.6}] [x_of $to] [expr {$bus_top - 0.6}] 3 $bus_metal
+        stack [x_of $from] [expr {$bottom + 0.6}] [x_of $to] [expr {$bus_top - 0.6}] 2 $bus_metal
     }
 
     # trunks
     foreach {from to} [list 0 $trunk_width $right_trunk $width] {
-        stack [x_of $from] $y [x_of $to] [expr {$y + $top}] 3 6
+        stack [x_of $from] $y [x_of $to] [expr {$y + $top}] 2 6
     }
 
     # gate trunk and substrate tap
-    rect metal1 [x_of $gate_left] [expr {$y - 5.5}] [x_of $gate_right] [expr {$y + $top - $bus_height}]
+    set last_bar [expr {$y + ($rows - 1) * $pitch + $bus_height + $gap_below + $finger + 0.62}]
+    rect metal1 [x_of $gate_left] [expr {$y - 5.5}] [x_of $gate_right] $last_bar
     set gate_x [x_of [expr {($gate_left + $gate_right) / 2.0}]]
     stack [expr {$gate_x - 0.5}] [expr {$y - 5.5}] [expr {$gate_x + 0.5}] [expr {$y - 4.5}] 1 2
     rect hvpsd [x_of $tap_left] [expr {$y + 0.5}] [x_of [expr {$tap_left + 0.5}]] [expr {$y + $top - 0.5}]
