@@ -97,15 +97,17 @@ sequence-fine: all
 	signoff sim -j 1 $(CONFIG) sequence --corner tt --out $(RECORDS)/sequence-coarse
 	signoff sim -j 1 $(CONFIG) sequence --corner tt --at tmax=2p --out $(RECORDS)/sequence-fine
 
-# Each block's shortest bench at the crossings of records/crossings.toml.
+# Each block's shortest bench at the crossings of records/crossings.toml. signoff
+# sim exits 1 when a row is missed, which a record keeps, so the table is
+# written all the same; a run that gave no values fails in measure.records.
 crossings: all
-	signoff sim -j 2 records/crossings.toml sparams_transmit sparams_receive sparams_loopback powerup \
+	-signoff sim -j 2 records/crossings.toml sparams_transmit sparams_receive sparams_loopback powerup \
 	    --corner $(CROSSINGS) --samples 0 --out $(RECORDS)/crossings
 	python3 -m measure.records $(RECORDS)/crossings/spec/values.csv
 
 # Loss, isolation and loopback against the return inductance.
 return-sweep: all
-	signoff sim -j 2 $(CONFIG) sparams_transmit sparams_receive sparams_loopback --corner tt,slow_hot \
+	-signoff sim -j 2 $(CONFIG) sparams_transmit sparams_receive sparams_loopback --corner tt,slow_hot \
 	    --samples 0 --at l_return=1p,25p,50p,100p,200p --out $(RECORDS)/return-sweep
 	python3 -m measure.records $(RECORDS)/return-sweep/spec/values.csv
 

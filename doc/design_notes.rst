@@ -294,3 +294,91 @@ mode doing its job in both.
 * **Hidden output delay.** d_cosim adds 1 ns to every sequencer output by default, which the bench did
   not say. It is now the parameter cosim_delay. The mode-pin latency read from the bench includes this
   1 ns, which the chip does not have.
+
+Loss on the extracted core
+--------------------------
+
+Every bench of both configurations simulates the drawn core from its extraction, with estimated loads
+for the routes outside it (12 fF a port route, 10 fF a gate route). The insertion loss rows, at most
+3.0 dB, are missed there. Attempts, on the extraction, worst of transmit and receive at 1 / 50 pH (each
+from ``signoff sim`` of sparams_transmit and sparams_receive unless stated):
+
+1. First drawing, matches tuned on the schematic: 6.45 / 7.40 dB at tt and 6.97 / 7.75 dB at slow_hot,
+   return loss 5 to 6 dB.
+2. Second drawing (Metal1 finger strips, poly gate bars, Metal2 buses), same matches: 4.85 / 5.68 dB at
+   tt.
+3. Matches tuned again on the second drawing (grid, then coordinate descent over both matches at tt,
+   slow_hot and fast_hot in a private copy that reproduced ``signoff sim`` to 0.01 dB): 3.63 / 3.66 dB at
+   tt and 4.37 / 4.32 dB at slow_hot. TX and RX now take a 0.36 pF port shunt and 0.650 nH, ANT 0.30 pF
+   and 0.601 nH. The loss optimum is flat within 0.1 dB there.
+
+What is left, from probe runs of the private copy at slow_hot on the second drawing:
+
+* With every wiring capacitance of the extraction removed and the schematic's matches, loss is 2.98 /
+  2.93 dB, so the devices as drawn agree with the schematic and the rest is wiring.
+* The gate nets between each gate resistor and its device carry about 92 fF (series) and 85 fF (shunt)
+  to vss. Alone they cost about 0.5 dB, because the gate of an on series device must follow the RF swing
+  through its resistor.
+* With lossless inductors (Q = 100) the first re-tuned match lost about 2.2 dB less: the node capacitance
+  sets a large circulating current in the Q = 10 inductors.
+* The ant_node to tx_node coupling across each series device (46 fF) moves loopback at slow_hot with
+  1 pH from -31.3 to -25.6 dB when removed, and isolation from 25.9 to 28.9 dB.
+* Turning the DC block's bottom plate toward the node saved 0.025 dB, and moving the block to the node
+  side cost 0.5 dB.
+
+4. Narrower poly gate bars (0.13 um at the minimum spacing from the diffusion, in a private clone): the
+   gate nets lost 17 fF each and loss fell by 0.045 dB, to 4.33 / 4.28 dB at slow_hot. DRC and LVS
+   passed. Not taken into this run, because 0.045 dB does not change any row and the settle rows were not
+   run with it. Removing every gate-to-vss capacitance in a probe gave 4.07 dB at slow_hot, but isolation
+   fell to 24.7 dB, since that capacitance helps the off devices.
+
+Loopback on the extracted core
+------------------------------
+
+On the schematic the attenuator, a 285 ohm series arm with nearly open shunt arms, held the loopback gain
+inside -24 to -16 dB at every corner, return and ANT load (-23.6 to -16.5 dB with 10 samples). On the
+extraction it is met with 50 pH of return and at tt and fast_hot, but with 1 pH it is -31.3 dB at slow_hot
+(ANT at 50 ohm), -24.6 dB at slow_hot (ANT open) and -25.1 dB at slow_cold. The leak through the off
+series devices, now with 46 fF of drawn coupling across each, arrives nearly out of phase with the loop
+path, and a 50 pH return adds a leak that lifts the sum. Attempts, on the extraction:
+
+1. Matches tuned with a heavy weight on loopback (first drawing): loss rose to 5.65 / 4.99 dB at slow_hot
+   before the gain came inside, and the search was stopped.
+2. Matches tuned with a weight of 0.3 on loopback (second drawing): 1.7 dB of loopback gain at slow_hot
+   cost 0.28 dB of loss (4.28 to 4.56 dB at 1 pH), still outside the window.
+3. Drawing changes in a private clone: a 0.5 um gap above each row moved loopback 0.45 dB further out; a
+   0.8 um gap below it cut the coupling across the series device by 3.1 fF and added 11 to 15 fF to vss;
+   the narrower gate bars moved it from -31.26 to -31.12 dB.
+
+The attenuator itself was not changed on the extraction, and the leak path's coupling is set by the
+finger contacts of the series devices (79 aF a finger).
+
+Switching on the extracted core
+-------------------------------
+
+The sequence bench on the extraction, in the sign-off run of the README, gives 17.4 / 16.5 ns to receive
+/ transmit at tt and 14.8 / 14.3 ns at fast_hot, but 24.0 / 21.0 ns at slow_cold, and at slow_hot the loss
+is not within 0.1 dB of its 4.33 dB final by the end of its window, so the settle rows have no value
+there. On the schematic the same DC blocks settled in 19.1 / 18.1 ns at slow_hot. The matches now carry
+the extracted node capacitance with smaller inductors, and the DC blocks were not sized again. No attempt
+on the extraction has been made yet.
+
+Return sweep
+------------
+
+``make return-sweep`` on the extracted core at commit 82701e0 (the run of the README), ANT at 50 ohm for
+loopback, worst loss from 9 to 11 GHz, tt / slow_hot:
+
+===========  ==============  ==============  ================
+Return       Loss (dB)       Isolation (dB)  Loopback (dB)
+===========  ==============  ==============  ================
+1 pH         3.63 / 4.37     29.3 / 25.9     -23.5 / -31.3
+25 pH        3.56 / 4.21     32.4 / 28.1     -20.7 / -24.2
+50 pH        3.66 / 4.32     34.7 / 29.2     -18.0 / -19.7
+100 pH       4.50 / 4.98     28.3 / 24.9     -14.3 / -14.6
+200 pH       7.71 / 7.90     21.3 / 18.5     -11.1 / -10.4
+===========  ==============  ==============  ================
+
+From 100 pH on, loss, isolation (slow_hot) and loopback miss their rows, and at 200 pH return loss at ANT
+falls to 9.5 dB at tt. The return up to 50 pH costs little loss and lifts isolation, and it moves the
+loopback gain by 5 to 12 dB, which is why the loopback rows hold at both ends of that range.

@@ -18,10 +18,14 @@ so that the bias node keeps no net charge.
                         |                     |                      |
                       cmim              [shunt ANT]                cmim
                                               |
-                                            cmim     ANT o--[port_match]--ant_node
- bias_divider (rhigh, cmim bypass) --rhigh chokes--> every RF node and shunt return
+                                            cmim     ANT o--[port_match_ant]--ant_node
+ bias_divider (rhigh, cmim bypass, start-up follower) --rhigh chokes--> every RF node and shunt return
  sequencer (200 MHz, 1.2 V) --> 7 x level_shifter (1.2 V to 3.3 V) --rppd--> 7 gates
 ```
+
+The drawn core (rf_core) holds the switch devices, the loopback path, the bias divider, the gate and bias
+resistors and the return and bypass capacitors. The port matches, with their Q = 10 inductors and their
+DC blocks, and the level shifters stay outside it.
 
 ## Ports
 
@@ -38,55 +42,70 @@ so that the bias node keeps no net charge.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the sign-off run
-`signoff run signoff/tr_switch.toml` made on 2026-12-22 on commit e62c7a0 (read from
-`build/signoff/tr_switch/spec/values.csv`). CI repeated it on a fresh clone of commit 9b11861 and wrote
-the same values. The core is not drawn yet, so no figure comes from an extracted
-layout, and the behavioural model is not built yet. Corners are tt (3.3 V, 1.2 V, 27 C), slow_cold and
-slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 85 C, passives
-bcs).
+Every figure below comes from the sign-off runs `signoff run signoff/tr_switch.toml` and `signoff run
+signoff/rf_core.toml` made on 2026-12-23 in the work tree at commit 82701e0 (read from
+`build/signoff/*/spec/values.csv` and the runs' logs). The RF core is simulated from its extracted
+layout (capacitance only, with the fingers of each device merged back into one device, see the design
+notes); the level shifters, port matches and sequencer from their schematics and netlists, with estimated
+loads for the routes outside the core. The behavioural model is not built yet. Corners are tt (3.3 V,
+1.2 V, 27 C), slow_cold and slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff,
+3.63 V, 1.32 V, 85 C, passives bcs). The small-signal figures hold for a return inductance from the IP's
+vss to the chip ground of 1 pH and 50 pH (each cell gives 1 pH / 50 pH), and the loopback figures for ANT
+at 50 ohm and open. A figure in bold misses its limit.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Insertion loss ANT-TX, transmit, 9 to 11 GHz | <= 3.0 dB | 2.41 | 2.50 | 2.81 | 2.39 |
-| Insertion loss ANT-RX, receive, 9 to 11 GHz | <= 3.0 dB | 2.41 | 2.50 | 2.81 | 2.39 |
-| Isolation TX-RX, transmit, 10 GHz | >= 25 dB | 28.2 | 29.3 | 27.8 | 27.1 |
-| Return loss ANT, transmit | >= 10 dB | 20.2 | 20.0 | 18.2 | 20.4 |
-| Return loss TX, transmit | >= 10 dB | 21.3 | 20.9 | 18.9 | 21.6 |
-| Return loss ANT, receive | >= 10 dB | 20.2 | 20.0 | 18.2 | 20.4 |
-| Return loss RX, receive | >= 10 dB | 21.3 | 20.9 | 18.9 | 21.6 |
-| Loopback gain TX-RX, 10 GHz | -24 to -16 dB | -18.4 | -19.1 | -22.2 | -18.2 |
-| Input P1dB at TX, transmit, 10 GHz | >= 15 dBm | 26.9 | 26.0 | 26.0 | 27.5 |
-| Settling to 0.1 dB, transmit to receive | <= 20 ns | 11.2 | 14.1 | 17.6 | 9.7 |
-| Settling to 0.1 dB, receive to transmit | <= 20 ns | 11.1 | 13.8 | 17.1 | 9.7 |
-| Modes that do their job (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Insertion loss ANT-TX, transmit, 9 to 11 GHz (dB) | <= 3.0 | **3.63 / 3.66** | **3.85 / 3.69** | **4.37 / 4.32** | **3.56 / 3.75** |
+| Insertion loss ANT-RX, receive, 9 to 11 GHz (dB) | <= 3.0 | **3.63 / 3.66** | **3.85 / 3.69** | **4.37 / 4.32** | **3.56 / 3.75** |
+| Isolation TX-RX, transmit, 10 GHz (dB) | >= 25 | 29.3 / 34.7 | 28.6 / 30.4 | 25.9 / 29.2 | 29.4 / 42.7 |
+| Return loss ANT, transmit and receive (dB) | >= 10 | 14.1 / 12.2 | 14.7 / 13.3 | 13.0 / 12.0 | 12.9 / 11.0 |
+| Return loss TX in transmit, RX in receive (dB) | >= 10 | 17.5 / 15.3 | 14.0 / 16.6 | 14.5 / 14.5 | 16.1 / 13.5 |
+| Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB) | -24 to -16 | -23.5 / -18.0 | **-25.1** / -18.4 | **-31.3** / -19.7 | -22.7 / -17.9 |
+| Loopback gain TX-RX, 10 GHz, ANT open (dB) | -24 to -16 | -21.6 / -17.8 | -22.3 / -17.8 | **-24.6** / -18.6 | -21.3 / -17.9 |
+| Input P1dB at TX, transmit, 10 GHz (dBm) | >= 15 | 26.3 | 24.3 | 24.4 | 27.7 |
+| Settling to 0.1 dB, transmit to receive (ns) | <= 20 | 17.4 | **24.0** | **no value** | 14.8 |
+| Settling to 0.1 dB, receive to transmit (ns) | <= 20 | 16.5 | **21.0** | **no value** | 14.3 |
+| Modes that do their job (of 4) | >= 4 | **2** | **2** | **no value** | **2** |
 | Gates at reset level after power-up (of 7) | >= 7 | 7 | 7 | 7 | 7 |
+| Bias at the reset release, share of final (%) | printed | 99.7 | 98.8 | 99.2 | 99.97 |
 
-Quiescent current from both supplies at tt with the clock stopped is 14.4 uA (limit 50 uA). The
-loopback gain over 10 mismatch samples at tt lies between -18.71 and -18.38 dB, and every one of 10
-mismatch samples of the power-up bench holds all seven gates at their reset level. The stretch insertion
-loss of 2.2 dB is missed at every corner (2.39 to 2.81 dB), and the stretch P1dB of 17 dBm is met.
+Quiescent current from both supplies at tt with the clock stopped is 16.6 uA (limit 50 uA). Over 10
+mismatch samples at tt the loopback gain lies between -23.71 and -17.80 dB over both returns and ANT
+loads, and every sample of the power-up bench holds all seven gates at their reset level with bias at
+99.4% of its final value or more at the release. The drawn core is 671 by 269 um (180,690 um2), passes
+the kit's DRC deck and matches its schematic in LVS. The stretch insertion loss of 2.2 dB is missed at
+every corner and the stretch P1dB of 17 dBm is met. In the sequence bench transmit and receive are not
+counted as doing their job because their loss is over 3.0 dB; isolate and loopback are.
+
+The misses stand in `signoff/pending`, and the attempts at each are in `doc/design_notes.rst`. Before
+the core was drawn the same switch met every row on the schematic with estimated wire loads except the
+transmit mode at slow_hot in the sequence bench (loss 2.39 / 2.55 dB at tt and 2.90 / 2.98 dB at
+slow_hot); the drawn wiring adds about 240 fF to tx_node and rx_node and 320 fF to ant_node, which the
+Q = 10 inductors of the matches turn into about 1.4 dB of loss at slow_hot.
 
 Other figures printed by the same run:
 
-- The loss error 20 ns after the switch from loopback to transmit is 0.04, 0.05, 0.08 and 0.03 dB at tt,
-  slow_cold, slow_hot and fast_hot. No row holds it.
+- The rated maximum input power is set by junction forward bias, not by P1dB: an RF node or return is
+  first forward-biased by 0.5 V at 19.4, 18.6, 18.1 and 20.1 dBm at tt, slow_cold, slow_hot and fast_hot,
+  and a switch device's oxide first reaches 3.3 V at 20.1, 20.1, 19.7 and 19.4 dBm. These come from 3 ns
+  runs, which leave out the slow self-bias of the DC blocks.
+- The loss error 20 ns after the switch from loopback to transmit is 0.08, 0.11 and 0.07 dB at tt,
+  slow_cold and fast_hot (no value at slow_hot). No row holds it.
 - The worst gate-oxide voltage of any HV device is 3.63 V at fast_hot in the powerup bench and 3.70 V
-  during switching in the sequence bench. It is set by the level-shifter devices, which carry the full
-  supply. This is above the 3.3 V of the process specification and is an open reliability item, which a
-  stacked driver would close.
-- The path does not compress by 1 dB below 26 dBm, well above the plan's estimate of 16.5 dBm from
-  junction forward bias. Why has not been examined yet. Note that the off devices then see far more than
-  3.3 V across their oxide, so the usable input power is set by reliability, not by compression.
-- In loopback, TX to ANT and ANT to RX leak at about -19 dB at tt, mostly through the shared vss return
-  (the 50 pH estimate of the benches). Loopback is judged on its TX to RX gain only.
+  during switching in the sequence bench, on the level-shifter devices, which carry the full supply.
+  This is above the 3.3 V of the process specification and is an open reliability item, which a stacked
+  driver would close.
+- With a return inductance of 100 pH or more, loss, isolation and loopback all miss their rows (design
+  notes, return sweep). The IP needs a return of 50 pH or less to the chip ground.
+- The mode-pin to make-edge latency is at most 6 clocks (30 ns); settling is counted from the make edge.
+  The sequence bench's cosimulation adds 1 ns to every sequencer output, which the chip does not have.
 - The sequence bench runs the synthesised sequencer as a gate-level netlist in Icarus through d_cosim,
-  behind kit buffer cells, because on the kit's transistor cells one corner would take about half an hour.
-  The powerup and idle_current benches run it on the kit's transistor cells.
+  behind kit buffer cells, because on the kit's transistor cells one corner would take about half an
+  hour. The powerup and idle_current benches run it on the kit's transistor cells.
 
 ## Getting started
 
-The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 PDK under
+The project needs ngspice 45, xschem, Magic, KLayout, Yosys, Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 PDK under
 `PDK_ROOT` (default `/opt/pdk`) and the `signoff` command, which judges every figure against the
 specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until then the open items
 stand in `signoff/pending`. pytest is installed from PyPI by `make test` when it is missing.
@@ -94,23 +113,30 @@ stand in `signoff/pending`. pytest is installed from PyPI by `make test` when it
 On a fresh machine these two commands do all the set-up:
 
 ```
-make typical    # netlists, synthesis, then every bench at the typical corner, with its table
+make typical    # netlists, synthesis, layout and extraction, then every bench at the typical corner
 make test       # measurement and netlist tests (pytest) and the sequencer's RTL test (Icarus)
 ```
 
-`make signoff` runs the whole sign-off over the four corners and the mismatch samples, as CI does
-(`.ci/run`). `make sequence-fine` repeats the sequence bench at a 1 ps step beside the 5 ps step of CI.
-At present its 1 ps run stops with a timestep error at 288.6 ns, as the design notes record.
+`make signoff` runs the whole sign-off of the switch over the four corners and the mismatch samples, and
+`make layout-check` that of the drawn core (DRC, LVS and loss on the extraction); CI runs both
+(`.ci/run`). Records that CI does not run are make targets whose results stand in the design notes:
+`make sequence-fine` repeats the sequence bench at a 2 ps step, `make return-sweep` runs loss, isolation
+and loopback from 1 to 200 pH of return, and `make crossings` runs each block's shortest bench at the
+crossings of the supply, temperature, process and passive ranges (records/crossings.toml).
+`make layout-png` draws doc/rf_core_layout.png.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: switch_core, bias_divider, loopback, level_shifter, port_match |
-| spice/ | rf_core, its estimated wire loads, and the tr_switch top level |
+| xschem/ | leaf cells: switch_core, bias_divider, loopback, level_shifter, port_match, port_match_ant |
+| spice/ | rf_core, the estimated loads of the routes outside it, and the tr_switch top level |
+| layout/ | the Magic script of rf_core, its GDS layer fix, the finger merge of its extraction, its picture |
 | rtl/, tb/ | the sequencer and its RTL test |
 | benches/ | ngspice testbenches, one for each group of rows |
 | measure/ | tone fits, settling and compression measurements used by the benches |
 | scripts/ | the supply rewrite of the synthesised netlist |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations of the switch and the drawn core, the locked limits, the pending list |
+| records/ | the crossing corners of `make crossings` |
+| tests/ | measurement and netlist tests, their cases, and the planted faults (tests/faults/) |
+| doc/ | design review, design notes, layout picture |
