@@ -382,3 +382,33 @@ Return       Loss (dB)       Isolation (dB)  Loopback (dB)
 From 100 pH on, loss, isolation (slow_hot) and loopback miss their rows, and at 200 pH return loss at ANT
 falls to 9.5 dB at tt. The return up to 50 pH costs little loss and lifts isolation, and it moves the
 loopback gain by 5 to 12 dB, which is why the loopback rows hold at both ends of that range.
+
+Crossings
+---------
+
+``make crossings`` on the extracted core at commit 82701e0, once, outside CI. The crossings are those of
+records/crossings.toml: slow_cold_high (ss, 3.63 V, 1.32 V, -20 C, wcs passives), fast_hot_low (ff,
+2.97 V, 1.08 V, 85 C, bcs), slow_bcs (ss, 2.97 V, 1.08 V, 85 C, bcs), fast_wcs (ff, 3.63 V, 1.32 V, 85 C,
+wcs) and split_supply (sf, 3.63 V with 1.08 V, -20 C). Slow and cold at low supply is the slow_cold
+corner of CI. Loss is the worst of transmit and receive; each cell gives 1 pH / 50 pH.
+
+========================  ==============  ==============  ==============  ==============  ==============
+Figure                    slow_cold_high  fast_hot_low    slow_bcs        fast_wcs        split_supply
+========================  ==============  ==============  ==============  ==============  ==============
+Loss (dB)                 3.54 / 3.42     3.88 / 4.09     4.30 / 4.52     3.69 / 3.56     3.40 / 3.43
+Isolation (dB)            31.3 / 31.1     27.4 / 38.2     25.5 / 34.6     29.9 / 31.0     31.5 / 35.6
+Worst return loss (dB)    13.5 / 14.2     12.3 / 10.6     11.5 / 10.0     13.5 / 13.9     14.8 / 12.6
+Loopback, ANT 50 ohm      -22.5 / -17.5   -25.3 / -18.8   -29.6 / -19.9   -23.7 / -17.8   -21.7 / -17.4
+Loopback, ANT open        -21.0 / -17.3   -22.7 / -18.6   -24.4 / -19.4   -21.6 / -17.5   -20.6 / -17.4
+Gates defined (of 7)      no value        7               7               7               7
+Bias at release (%)       no value        99.94           99.91           99.62           99.62
+========================  ==============  ==============  ==============  ==============  ==============
+
+* **Loss and loopback.** The crossings miss the same rows as the corners of CI, and slow_bcs is the worst
+  loss of all (4.52 dB at 50 pH) and its loopback with 1 pH the second lowest (-29.6 dB). Both are listed
+  in signoff/pending under their rows.
+* **Return loss at slow_bcs.** ANT return loss is 10.02 dB with 50 pH, on its limit.
+* **Powerup at slow_cold_high does not run.** The bench stops at 4.35 us with a timestep too small on vss
+  of the copy that ramps vdd_logic first. The start-up of the circuit at that crossing is therefore not
+  shown, and it is listed in signoff/pending.
+* **Level-shifter oxide.** The level-shifter devices see 3.63 V at every 3.63 V crossing, as at fast_hot.
