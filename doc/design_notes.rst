@@ -360,8 +360,16 @@ The sequence bench on the extraction, in the sign-off run of the README, gives 1
 / transmit at tt and 14.8 / 14.3 ns at fast_hot, but 24.0 / 21.0 ns at slow_cold, and at slow_hot the loss
 is not within 0.1 dB of its 4.33 dB final by the end of its window, so the settle rows have no value
 there. On the schematic the same DC blocks settled in 19.1 / 18.1 ns at slow_hot. The matches now carry
-the extracted node capacitance with smaller inductors, and the DC blocks were not sized again. No attempt
-on the extraction has been made yet.
+the extracted node capacitance with smaller inductors. Attempts on the extraction, each a ``signoff sim``
+of the sequence bench in a private clone with more 6.9 pF RF MIMs in every DC block and the matches not
+tuned again, settle to receive / transmit:
+
+1. 20.7 pF blocks: 20.7 / 19.0 ns at slow_cold, no value at slow_hot; loss at slow_hot 4.51 / 4.31 dB.
+2. 27.6 pF blocks: 19.5 / 18.0 ns at slow_cold, 24.8 / 21.8 ns at slow_hot; loss at slow_hot 4.70 /
+   4.34 dB.
+
+Neither was taken in. Larger blocks shorten the tail at slow_cold but not enough at slow_hot, and they
+cost loss, so the tail is not only the DC blocks' charge. Its cause on the extraction has not been found.
 
 Return sweep
 ------------
