@@ -72,14 +72,14 @@ set num_threads=1
 * on vss; the tighter tolerance carries it through.
 option method=gear reltol=1e-4
 
-* Bias comes first in the list of levels, then the RF nodes and the shunt
-* and loop returns.
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
 set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
 + xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
 + xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
 + xcore.xloop.inner_rx )
+* Bias comes first in the list of levels, then the RF nodes and the shunt
+* and loop returns.
 set levels = ( xcore.bias tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx
 + xcore.xswitch.return_ant xcore.xloop.inner_tx xcore.xloop.inner_rx )
 foreach copy a b
@@ -92,9 +92,6 @@ foreach copy a b
     save v(xdut_{$copy}.xls_{$gate}.in_b) v(xdut_{$copy}.xls_{$gate}.latch)
     save v(xdut_{$copy}.xls_{$gate}.latch_b) v(xdut_{$copy}.xls_{$gate}.stage_1)
     save v(xdut_{$copy}.xls_{$gate}.stage_2)
-  end
-  foreach node tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant
-    save v(xdut_{$copy}.{$node})
   end
   foreach node $inner
     save v(xdut_{$copy}.{$node})
