@@ -264,6 +264,11 @@ Power-up
   the run failed, and so did one behind the bench's own instance (``xdut.xcore.xswitch.g_tx_series``).
   The powerup, compression and sequence benches now name every inner net whole, from the core's
   instance down, in one list.
+* **Mismatch samples at slow_cold stop.** With the 3.9 kohm chokes (Switching on the extracted core),
+  ``signoff sim`` of powerup at slow_cold with its 10 mismatch samples gave 7 gates defined, 98.9% bias
+  at the release and 98.9% on the RF nodes for the nominal run, but 6 of the 10 samples stopped with a
+  timestep too small at 25.0 us on vss_a. The row startup_mismatch samples at tt, where the sign-off run
+  judges it; the stops at slow_cold were not traced, and that corner's samples are not shown to start.
 
 Compression
 -----------
@@ -332,6 +337,10 @@ What is left, from probe runs of the private copy at slow_hot on the second draw
    run with it. Removing every gate-to-vss capacitance in a probe gave 4.07 dB at slow_hot, but isolation
    fell to 24.7 dB, since that capacitance helps the off devices.
 
+The halved gate resistors and the 3.9 kohm chokes that the settle rows needed (Switching on the
+extracted core, item 3) cost about 0.1 dB more at every corner; the figures of the README come from the
+run with them.
+
 Loopback on the extracted core
 ------------------------------
 
@@ -356,7 +365,7 @@ finger contacts of the series devices (79 aF a finger).
 Switching on the extracted core
 -------------------------------
 
-The sequence bench on the extraction, in the sign-off run of the README, gives 17.4 / 16.5 ns to receive
+The sequence bench on the extraction, in the sign-off run at commit 82701e0, gives 17.4 / 16.5 ns to receive
 / transmit at tt and 14.8 / 14.3 ns at fast_hot, but 24.0 / 21.0 ns at slow_cold, and at slow_hot the loss
 is not within 0.1 dB of its 4.33 dB final by the end of its window, so the settle rows have no value
 there. On the schematic the same DC blocks settled in 19.1 / 18.1 ns at slow_hot. The matches now carry
@@ -369,7 +378,27 @@ tuned again, settle to receive / transmit:
    4.34 dB.
 
 Neither was taken in. Larger blocks shorten the tail at slow_cold but not enough at slow_hot, and they
-cost loss, so the tail is not only the DC blocks' charge. Its cause on the extraction has not been found.
+cost loss, so the tail is not only the DC blocks' charge.
+
+3. **Cause, and the fix taken in.** The RF-node levels of the slow_hot run, written from a copy of its
+   deck, show two tails behind each make edge. The gate of the device that turns on approaches vdd with
+   the time constant of its rppd (2.8 kohm) and its gate capacitance, about 4 ns, and is still 11 mV short
+   22 ns after the make edge. And the nodes of the through path sit 25 to 40 mV above the bias: the
+   channel charge drawn by the device that turns on, and the charge of the one that turns off, do not
+   cancel on every node, and what is left decays through the 22 kohm rhigh chokes with the DC blocks, in
+   about 300 ns. The loss at slow_hot is sensitive to both: a current forced into ant_node and rx_node of
+   the receive reference that raised every node by 245 mV raised the loss by 1.57 dB (6.4 dB/V). In
+   private copies of the extracted netlist at slow_hot: chokes of 2.22 um alone moved the loss by under
+   0.03 dB at any time; chokes of 1.11 um alone settled in 27.8 / 23.9 ns; the gate resistors halved
+   alone made the edge fast but left a 0.12 dB step above the final loss; chokes of 2.22 um with 20.7 pF
+   blocks settled in 25.3 / 22.5 ns; chokes of 1.11 um with the gate resistors halved settled in 17.4 /
+   14.5 ns. (Resistances here are the kit's typical values.) So the series and TX/RX
+   shunt gate resistors are now 5.23 and 5.655 um (1.4 and 1.5 kohm, 1.9 ns), and the chokes of the RF
+   nodes and shunt returns 1.11 um (3.9 kohm, 55 ns with the DC blocks); the loopback chokes and the ANT
+   shunt's gate resistor are unchanged. Cost: 0.12 dB more loss at slow_hot (4.37 to 4.50 dB at 1 pH,
+   sparams_transmit on the copy). The sequence bench on the redrawn, re-extracted core (``signoff sim``
+   at the four corners, before the sign-off run of the README) settles to receive / transmit in 9.5 /
+   9.2 ns at tt, 12.1 / 11.3 ns at slow_cold, 17.4 / 14.6 ns at slow_hot and 8.3 / 8.0 ns at fast_hot.
 
 Return sweep
 ------------

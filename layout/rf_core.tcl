@@ -9,14 +9,15 @@ set loop_w 72.0 ;# loopback M1 M2
 set loop_ng 72
 set switch_l 0.45
 
-set gate_series_l 10.46 ;# rppd, w = 1
-set gate_shunt_l 11.31
+set gate_series_l 5.23 ;# rppd, w = 1
+set gate_shunt_l 5.655
 set gate_ant_shunt_l 21.73
 set gate_loop_l 85.65
 set gate_w 1.0
 
-set choke_w 0.5 ;# rhigh from bias to each RF node, return and inner node
-set choke_l 6.66
+set choke_w 0.5 ;# rhigh from bias to each RF node and return
+set choke_l 1.11
+set inner_choke_l 6.66 ;# rhigh from bias to each inner node of the loopback path
 set divider_w 0.5 ;# rhigh, each half of the divider
 set divider_l 37.10
 set reference_w 0.5 ;# rhigh, vdd to reference to vss
@@ -428,7 +429,7 @@ foreach side {1 -1} half {tx rx} {
     set loop_gate_end($half) [expr {$x - 3.0 * $side * $pieces}]
 
     set x [expr {$inner + $side * 6.0}]
-    set pads [hang rhigh choke_inner_$half $choke_w $choke_l $x [expr {$rail_y - 1.5}]]
+    set pads [hang rhigh choke_inner_$half $choke_w $inner_choke_l $x [expr {$rail_y - 1.5}]]
     rect metal2 [expr {$x - 0.18}] [lindex $pads 0 1] [expr {$x + 0.18}] $rail_y
     link $inner [lindex $pads 1 1] {*}[lindex $pads 1]
 

@@ -81,7 +81,7 @@ C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=vss}
 T {304 um: holds ant_node in loopback, Ron 21 ohm at slow hot} 1960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
-l=10.46e-6
+l=5.23e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -90,10 +90,10 @@ m=1
 }
 C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=gate_tx_series}
 C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=g_tx_series}
-T {2.8 kohm: 3.7 ns with 1.33 pF on} 320 -110 0 0 0.2 0.2 {}
+T {1.4 kohm: 1.9 ns with 1.33 pF on, so the gate settles within the make window} 320 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R2
 w=1e-6
-l=10.46e-6
+l=5.23e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -102,10 +102,10 @@ m=1
 }
 C {lab_pin.sym} 700 -130 0 0 {name=l23 lab=gate_rx_series}
 C {lab_pin.sym} 700 -70 0 0 {name=l24 lab=g_rx_series}
-T {2.8 kohm: 3.7 ns with 1.33 pF on} 720 -110 0 0 0.2 0.2 {}
+T {1.4 kohm: 1.9 ns with 1.33 pF on, so the gate settles within the make window} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R3
 w=1e-6
-l=11.31e-6
+l=5.655e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -114,10 +114,10 @@ m=1
 }
 C {lab_pin.sym} 1100 -130 0 0 {name=l25 lab=gate_tx_shunt}
 C {lab_pin.sym} 1100 -70 0 0 {name=l26 lab=g_tx_shunt}
-T {3.0 kohm: 3.7 ns with 1.23 pF on} 1120 -110 0 0 0.2 0.2 {}
+T {1.5 kohm: 1.9 ns with 1.23 pF on, as the series gates} 1120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R4
 w=1e-6
-l=11.31e-6
+l=5.655e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -126,7 +126,7 @@ m=1
 }
 C {lab_pin.sym} 1500 -130 0 0 {name=l27 lab=gate_rx_shunt}
 C {lab_pin.sym} 1500 -70 0 0 {name=l28 lab=g_rx_shunt}
-T {3.0 kohm: 3.7 ns with 1.23 pF on} 1520 -110 0 0 0.2 0.2 {}
+T {1.5 kohm: 1.9 ns with 1.23 pF on, as the series gates} 1520 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R5
 w=1e-6
 l=21.73e-6
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1900 -70 0 0 {name=l30 lab=g_ant_shunt}
 T {5.7 kohm: 4.0 ns with 0.70 pF on} 1920 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R6
 w=0.5e-6
-l=6.66e-6
+l=1.11e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -150,10 +150,10 @@ m=1
 }
 C {lab_pin.sym} 300 70 0 0 {name=l31 lab=bias}
 C {lab_pin.sym} 300 130 0 0 {name=l32 lab=tx_node}
-T {20 kohm choke: 0.01 dB} 320 90 0 0 0.2 0.2 {}
+T {3.9 kohm choke: switching charge on the DC blocks decays in 55 ns} 320 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 550 100 0 0 {name=R7
 w=0.5e-6
-l=6.66e-6
+l=1.11e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -164,7 +164,7 @@ C {lab_pin.sym} 550 70 0 0 {name=l33 lab=bias}
 C {lab_pin.sym} 550 130 0 0 {name=l34 lab=ant_node}
 C {sg13g2_pr/rhigh.sym} 800 100 0 0 {name=R8
 w=0.5e-6
-l=6.66e-6
+l=1.11e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -175,7 +175,7 @@ C {lab_pin.sym} 800 70 0 0 {name=l35 lab=bias}
 C {lab_pin.sym} 800 130 0 0 {name=l36 lab=rx_node}
 C {sg13g2_pr/rhigh.sym} 1050 100 0 0 {name=R9
 w=0.5e-6
-l=6.66e-6
+l=1.11e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1050 70 0 0 {name=l37 lab=bias}
 C {lab_pin.sym} 1050 130 0 0 {name=l38 lab=return_tx}
 C {sg13g2_pr/rhigh.sym} 1300 100 0 0 {name=R10
 w=0.5e-6
-l=6.66e-6
+l=1.11e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1300 70 0 0 {name=l39 lab=bias}
 C {lab_pin.sym} 1300 130 0 0 {name=l40 lab=return_rx}
 C {sg13g2_pr/rhigh.sym} 1550 100 0 0 {name=R11
 w=0.5e-6
-l=6.66e-6
+l=1.11e-6
 model=rhigh
 body=vss
 spiceprefix=X
