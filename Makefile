@@ -65,8 +65,14 @@ test-rtl:
 	iverilog -g2012 -Wall -Wno-timescale -o $(SEQUENCER)/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	vvp -n $(SEQUENCER)/sequencer_reset_tb.vvp
 
+# The sign-off command bench sequencer_tb: the bench around the model and the
+# reset test, failing on any failed check or unknown output.
+.PHONY: sequencer-tb
+sequencer-tb:
+	python3 scripts/sequencer_tb.py --strict --out $(SEQUENCER)/tb
+
 # TESTS
-test: pytest test-rtl
+test: pytest test-rtl sequencer-tb
 
 pytest:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
@@ -84,6 +90,37 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# SEQUENCER FLOW
+# The stock ORFS flow on the sequencer, from synthesis to the routed layout under
+# build/flow, then its slack at the slow and fast corners and its route violations.
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
+# MODEL
+# Records of the behavioural model in Icarus, outside CI. They take the model's
+# default parameters (the typical run named in it), or those of a model bench
+# run: make model-frame MODEL_RUN=build/typical/spec/model/tt
+.PHONY: model-frame model-compression
+MODEL_RECORDS := build/records/model
+MODEL_RUN ?=
+MODEL_FLAGS := -g2012 -Wall -Wno-timescale $(if $(MODEL_RUN),-DMODEL_PARAMETERS -I$(MODEL_RUN))
+
+# A radar frame: the sequencer RTL drives the model through four pulses and a loopback check.
+model-frame:
+	@mkdir -p $(MODEL_RECORDS)
+	iverilog $(MODEL_FLAGS) -o $(MODEL_RECORDS)/frame.vvp rtl/sequencer.sv model/tr_switch_model.sv model/frame_tb.sv
+	vvp -n $(MODEL_RECORDS)/frame.vvp >$(MODEL_RECORDS)/frame.txt
+	@cat $(MODEL_RECORDS)/frame.txt
+
+# Compression ANT-TX in transmit at 10 GHz from -10 to 35 dBm.
+model-compression:
+	@mkdir -p $(MODEL_RECORDS)
+	iverilog $(MODEL_FLAGS) -o $(MODEL_RECORDS)/compression.vvp model/tr_switch_model.sv model/compression_tb.sv
+	vvp -n $(MODEL_RECORDS)/compression.vvp >$(MODEL_RECORDS)/compression.txt
+	@cat $(MODEL_RECORDS)/compression.txt
 
 # RECORDS
 # Runs outside CI, whose tables are kept in the design notes.
@@ -141,3 +178,12 @@ layout-png: build/layout/rf_core.gds
 
 layout-check: netlists build/layout/rf_core_extracted.spice
 	signoff run signoff/rf_core.toml
+
+# DATASHEET
+# The datasheet's plots, from the run folders that `make signoff` leaves in
+# build/signoff/tr_switch. RUN names that run in every plot.
+.PHONY: datasheet-plots
+RUN ?= the sign-off run in build/signoff/tr_switch
+datasheet-plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 -m scripts.datasheet_plots build/signoff/tr_switch "$(RUN)" --out doc

@@ -24,8 +24,11 @@ vrx rx 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin 1 10e9 10e9 0
-let gain_db = db(s_2_1)
+sp lin 81 9e9 11e9 0
+* 81 points put 10 GHz at index 40
+let gain_db = db(s_2_1[40])
 print gain_db
+* curve for the datasheet: frequency, then TX-RX gain in dB
+wrdata sparams_loopback.txt db(s_2_1)
 .endc
 .end

@@ -28,5 +28,7 @@ let il_max_db = -vecmin(db(s_3_2))
 let rl_ant_min_db = -vecmax(db(s_2_2))
 let rl_rx_min_db = -vecmax(db(s_3_3))
 print il_max_db rl_ant_min_db rl_rx_min_db
+* curves for the datasheet: frequency, then ANT-RX, TX-RX, ANT and RX return, in dB
+wrdata sparams_receive.txt db(s_3_2) db(s_3_1) db(s_2_2) db(s_3_3)
 .endc
 .end

@@ -30,5 +30,7 @@ let il_max_db = -vecmin(db(s_2_1))
 let rl_ant_min_db = -vecmax(db(s_2_2))
 let rl_tx_min_db = -vecmax(db(s_1_1))
 print il_max_db isolation_tx_rx_db rl_ant_min_db rl_tx_min_db
+* curves for the datasheet: frequency, then TX-ANT, TX-RX, TX and ANT return, in dB
+wrdata sparams_transmit.txt db(s_2_1) db(s_3_1) db(s_1_1) db(s_2_2)
 .endc
 .end

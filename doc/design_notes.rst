@@ -423,29 +423,148 @@ loopback gain by 5 to 12 dB, which is why the loopback rows hold at both ends of
 Crossings
 ---------
 
-``make crossings`` on the extracted core at commit 82701e0, once, outside CI. The crossings are those of
-records/crossings.toml: slow_cold_high (ss, 3.63 V, 1.32 V, -20 C, wcs passives), fast_hot_low (ff,
-2.97 V, 1.08 V, 85 C, bcs), slow_bcs (ss, 2.97 V, 1.08 V, 85 C, bcs), fast_wcs (ff, 3.63 V, 1.32 V, 85 C,
-wcs) and split_supply (sf, 3.63 V with 1.08 V, -20 C). Slow and cold at low supply is the slow_cold
-corner of CI. Loss is the worst of transmit and receive; each cell gives 1 pH / 50 pH.
+``make crossings`` on the extracted core in the work tree after commit d5a6911 (halved gate resistors,
+3.9 kohm chokes), once, outside CI. The crossings are those of records/crossings.toml: slow_cold_high
+(ss, 3.63 V, 1.32 V, -20 C, wcs passives), fast_hot_low (ff, 2.97 V, 1.08 V, 85 C, bcs), slow_bcs (ss,
+2.97 V, 1.08 V, 85 C, bcs), fast_wcs (ff, 3.63 V, 1.32 V, 85 C, wcs) and split_supply (sf, 3.63 V with
+1.08 V, -20 C). Slow and cold at low supply is the slow_cold corner of CI. Loss is the worst of transmit
+and receive; each cell gives 1 pH / 50 pH.
 
 ========================  ==============  ==============  ==============  ==============  ==============
 Figure                    slow_cold_high  fast_hot_low    slow_bcs        fast_wcs        split_supply
 ========================  ==============  ==============  ==============  ==============  ==============
-Loss (dB)                 3.54 / 3.42     3.88 / 4.09     4.30 / 4.52     3.69 / 3.56     3.40 / 3.43
-Isolation (dB)            31.3 / 31.1     27.4 / 38.2     25.5 / 34.6     29.9 / 31.0     31.5 / 35.6
-Worst return loss (dB)    13.5 / 14.2     12.3 / 10.6     11.5 / 10.0     13.5 / 13.9     14.8 / 12.6
-Loopback, ANT 50 ohm      -22.5 / -17.5   -25.3 / -18.8   -29.6 / -19.9   -23.7 / -17.8   -21.7 / -17.4
-Loopback, ANT open        -21.0 / -17.3   -22.7 / -18.6   -24.4 / -19.4   -21.6 / -17.5   -20.6 / -17.4
+Loss (dB)                 3.64 / 3.50     4.03 / 4.21     4.46 / 4.65     3.81 / 3.65     3.51 / 3.52
+Isolation (dB)            31.3 / 31.1     27.6 / 38.4     25.7 / 34.8     30.0 / 31.0     31.6 / 35.6
+Worst return loss (dB)    13.3 / 14.4     12.6 / 10.8     11.8 / 10.3     13.2 / 14.1     15.2 / 12.8
+Loopback, ANT 50 ohm      -22.6 / -17.6   -25.5 / -19.0   -29.8 / -20.0   -23.8 / -17.9   -21.9 / -17.6
+Loopback, ANT open        -21.1 / -17.4   -22.9 / -18.8   -24.6 / -19.6   -21.8 / -17.6   -20.7 / -17.5
 Gates defined (of 7)      no value        7               7               7               7
-Bias at release (%)       no value        99.94           99.91           99.62           99.62
+Bias at release (%)       no value        99.96           99.93           99.69           99.68
 ========================  ==============  ==============  ==============  ==============  ==============
 
 * **Loss and loopback.** The crossings miss the same rows as the corners of CI, and slow_bcs is the worst
-  loss of all (4.52 dB at 50 pH) and its loopback with 1 pH the second lowest (-29.6 dB). Both are listed
-  in signoff/pending under their rows.
-* **Return loss at slow_bcs.** ANT return loss is 10.02 dB with 50 pH, on its limit.
-* **Powerup at slow_cold_high does not run.** The bench stops at 4.35 us with a timestep too small on vss
-  of the copy that ramps vdd_logic first. The start-up of the circuit at that crossing is therefore not
-  shown, and it is listed in signoff/pending.
+  loss of all (4.65 dB at 50 pH) and its loopback with 1 pH the lowest (-29.8 dB). Both are listed in
+  signoff/pending under their rows.
+* **Return loss at slow_bcs.** ANT return loss is 10.26 dB with 50 pH, 0.26 dB over its limit. Before
+  the change of the gate resistors and chokes it was 10.02 dB (run at commit 82701e0).
+* **Powerup at slow_cold_high does not run.** The bench stops at 24.3 us (4.35 us before the change)
+  with a timestep too small on vss of the copy that ramps vdd first, while its vdd_logic ramps. The
+  start-up of the circuit at that crossing is therefore not shown, and it is listed in signoff/pending.
 * **Level-shifter oxide.** The level-shifter devices see 3.63 V at every 3.63 V crossing, as at fast_hot.
+
+Behavioural model
+-----------------
+
+The model (model/tr_switch_model.sv) takes its per-mode S21 at 10 GHz from the cascade of block
+two-ports cut at tx_node, ant_node and rx_node: both port matches, and the core block (core, wires,
+level shifters) in each mode and path with the node off the path ended by its match into 50 ohm. Block
+and whole-switch runs use a 1 pH return. P1dB and the switching response come from transients of the
+whole switch at the 50 pH, 100 ohm damped return of the compression and sequence benches. First runs of
+the model bench (``signoff sim`` at each corner, on the extracted core with the 3.9 kohm chokes):
+
+=========  ====================  ================  ==========  ==========  ================
+Corner     Model IL ANT-TX (dB)  Transistors (dB)  Error (dB)  P1dB (dBm)  Delay / tau (ns)
+=========  ====================  ================  ==========  ==========  ================
+tt         3.524                 3.514             0.010       26.83       0.52 / 1.81
+slow_cold  3.681                 3.669             0.013       25.02       1.43 / 1.97
+slow_hot   4.292                 4.278             0.014       25.57       1.64 / 2.30
+fast_hot   3.526                 3.517             0.008       28.03       0.04 / 1.71
+=========  ====================  ================  ==========  ==========  ================
+
+* The cascade misses the deep isolation path TX-RX in isolate by 4.6 dB at tt (-45.6 dB against
+  -50.1 dB), because each block run has its own return while the whole switch shares one. With no
+  return inductance both give -49.56 dB. Through paths agree within 0.014 dB.
+* Delay and time constant put the model's 1 dB and 0.1 dB entries at the simulated times after one make
+  edge, from receive through 10 ns of dead time, starting from a settled operating point. The simulated
+  response starts about 2 ns after the edge and is steeper than first order. The model settles in about
+  7 ns at tt, sooner than the sequence bench, whose nodes carry the charge of earlier changes, so frame
+  records through the model understate settling.
+* In the break (every enable low) the transistors pass TX-ANT at about 12 dB of loss at tt, while the
+  model gives isolate's 24 dB.
+
+Failures met:
+
+* **Operating point of one large deck.** One deck holding all twelve core copies did not finish its
+  operating point within the 10 minute limit. Each block now has a deck of its own, at 0.7 s each.
+* **Enables at time zero.** The model missed enables set at time zero, because its response waited on an
+  event that raced with the bench, and the compression record read isolate's loss. The response now
+  waits on the level (mode against target).
+* **Icarus warnings.** always_comb on real outputs drew warnings. The outputs are now continuous
+  assignments, with the 1 dB amplitude as a localparam.
+* **Return in the transients.** With a 1 pH return in the transients, P1dB at tt read 27.18 dBm against
+  26.83 dBm at the compression bench's return. The transients now take that bench's 50 pH damped by
+  100 ohm.
+
+Model records at tt (``make model-frame``, ``make model-compression``, default parameters from the tt run
+of the model bench above). Radar frame, losses in dB at each window's end; settled is counted from the
+mode-pin change to the last 0.1 ns sample outside 0.1 dB of the window-end loss of the through path:
+
+==============  =========  ============  ======  ======  ======
+Window          Busy (ns)  Settled (ns)  TX-ANT  ANT-RX  TX-RX
+==============  =========  ============  ======  ======  ======
+isolate         0          0             23.99   23.99   45.58
+transmit (x4)   22.5       30.9          3.52    27.21   29.22
+receive (x4)    22.5       30.9          27.21   3.52    29.22
+loopback        22.5       30.9          18.95   18.95   23.79
+isolate         22.5       20.6          23.99   23.99   45.58
+==============  =========  ============  ======  ======  ======
+
+Compression ANT-TX in transmit at 10 GHz, dB below small signal (transistors: the compression bench at
+tt; a dash where it has no point):
+
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Pin (dBm)    0      10     20     24     26     27     28     30     35
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Model        0.002  0.022  0.221  0.542  0.838  1.037  1.279  1.917  4.666
+Transistors  0      -      0.251  0.503  0.834  1.035  1.166  -      -
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+Sequencer bench
+---------------
+
+The sequencer bench (``make sequencer-tb``, sign-off bench ``sequencer_tb``) runs the sequencer RTL
+with the behavioural model in Icarus, with the mode pins moved asynchronously to the 200 MHz clock.
+Monitors check break-before-make on every move of the enables (nine conflicting pairs written from the
+mode table, every set within one mode, 10 ns from any fall to any rise), busy from the break to the
+make edge, the make of the mode on the pins within 6 clocks, and each path's gain through the model
+against the model's own parameters once settled. The reset test of ``make test-rtl`` runs in the same
+bench command, and its failed checks count in ``failures`` too. Nine RTL slips were tried on copies,
+among them a one-cycle dead time, a break that keeps the RX shunt, a three-flop synchroniser and
+swapped transmit and receive patterns, and each failed between 95 and 16662 checks; the break that
+masks with the old target is kept as the planted fault fault_logic.
+
+* **Hang on a sequencer that never raises busy.** The bench waited on ``@(posedge busy)`` for the
+  reset-in-the-break case. The wait is now bounded by the synchroniser delay, so such a sequencer fails
+  checks instead of stopping at the time limit.
+* **Icarus 13.** It rejected ``before`` as a variable name (a SystemVerilog keyword), has no run-time
+  ``string.substr()``, and rejected a ternary of a string literal and a string. The bench avoids all
+  three.
+
+Sequencer layout
+----------------
+
+The sequencer runs through the stock OpenROAD flow for ihp-sg13g2 (``make flow``, or the
+``sequencer_flow`` bench) with the kit's slow and fast Liberty as the flow's two corners. The routed
+layout is then timed one corner at a time, with that corner's Liberty alone, a 5% derate on cells and
+nets, and OpenRCX parasitics scaled 11% up (slow) and 11% down (fast). The enables are loaded with
+150 fF each, the level shifter's input gate and its inverter before the route. ``route_violations`` is
+the detailed router's count after its last iteration plus the antenna violations of the final layout;
+it does not cover the fill cells, which go in after routing. First run of ``flow/run.sh`` (53 s on 2
+cores): 97 cells (1602 um2) in a 3320 um2 core.
+
+=====================  ========  ========
+Figure                 slow      fast
+=====================  ========  ========
+Setup slack (ns)       1.088     1.626
+Hold slack (ns)        0.416     0.143
+=====================  ========  ========
+
+The worst setup path is the reset's recovery bound. The kit's minimal rule deck (the flow's ``make
+drc``, run once, not in CI) reports 15 violations, all of them global or area density rules, which the
+chip's fill must meet.
+
+* **Power grid at 50% utilisation.** The grid failed (PDN-0185): a 52.3 um core is too narrow for the
+  platform's TopMetal1 straps, so utilisation is 40% (a 58 um core).
+* **Unconstrained inputs.** With set_max_delay alone, check_setup listed mode and rst_n as inputs without
+  an input delay, and the mode synchroniser's first flops as unconstrained. A zero input delay now gives
+  each bound a start, and the setup check is clean.

@@ -105,7 +105,8 @@ Other figures printed by the same run:
 
 ## Getting started
 
-The project needs ngspice 45, xschem, Magic, KLayout, Yosys, Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 PDK under
+The project needs ngspice 45, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+(`FLOW_HOME`, default `/opt/orfs/flow`), Python 3 with NumPy, the IHP SG13G2 PDK under
 `PDK_ROOT` (default `/opt/pdk`) and the `signoff` command, which judges every figure against the
 specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until then the open items
 stand in `signoff/pending`. pytest is installed from PyPI by `make test` when it is missing.
@@ -132,10 +133,13 @@ crossings of the supply, temperature, process and passive ranges (records/crossi
 | xschem/ | leaf cells: switch_core, bias_divider, loopback, level_shifter, port_match, port_match_ant |
 | spice/ | rf_core, the estimated loads of the routes outside it, and the tr_switch top level |
 | layout/ | the Magic script of rf_core, its GDS layer fix, the finger merge of its extraction, its picture |
-| rtl/, tb/ | the sequencer and its RTL test |
+| rtl/, tb/ | the sequencer, its reset test and its self-checking bench around the behavioural model |
+| model/ | the real-number behavioural model, its command bench (block simulations, then the model in Icarus) and its records |
+| flow/ | the stock OpenROAD flow of the sequencer and the reading of its slack and violations |
 | benches/ | ngspice testbenches, one for each group of rows |
 | measure/ | tone fits, settling and compression measurements used by the benches |
-| scripts/ | the supply rewrite of the synthesised netlist |
+| scripts/ | the supply rewrite of the synthesised netlist, the sequencer bench's driver, the datasheet's plots |
+| doc/ | the datasheet, the design notes, the design review, the plots |
 | signoff/ | the sign-off configurations of the switch and the drawn core, the locked limits, the pending list |
 | records/ | the crossing corners of `make crossings` |
 | tests/ | measurement and netlist tests, their cases, and the planted faults (tests/faults/) |
