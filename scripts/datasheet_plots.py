@@ -137,19 +137,18 @@ def plot_loopback(plt, values_path, label, target):
     cases = [("1p", "50", "1 pH, ANT 50 ohm"), ("1p", "1e6", "1 pH, ANT open"),
              ("50p", "50", "50 pH, ANT 50 ohm"), ("50p", "1e6", "50 pH, ANT open")]
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    width = 0.2
-    for index, (ret, load, case_label) in enumerate(cases):
-        heights = []
+    for ret, load, case_label in cases:
+        gains = []
         for corner in CORNERS:
             if (corner, ret, load) not in found:
                 raise MeasureError(f"no loopback_gain at {corner} l_return={ret} r_ant={load}")
-            heights.append(found[(corner, ret, load)])
-        axis.bar(np.arange(len(CORNERS)) + (index - 1.5) * width, heights, width, label=case_label)
+            gains.append(found[(corner, ret, load)])
+        axis.plot(range(len(CORNERS)), gains, "o-", label=case_label)
     axis.axhspan(-24, -16, color="grey", alpha=0.15)
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("loopback gain TX-RX at 10 GHz (dB)")
-    axis.set_ylim(-34, -10)
-    axis.invert_yaxis()
+    axis.set_ylim(-34, -12)
+    axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     axis.set_title(f"Loopback gain, extracted core, {label}", fontsize=8)
     figure.tight_layout()

@@ -43,54 +43,64 @@ DC blocks, and the level shifters stay outside it.
 ## Results
 
 Every figure below comes from the sign-off runs `signoff run signoff/tr_switch.toml` and `signoff run
-signoff/rf_core.toml` made on 2026-12-23 in the work tree at commit 82701e0 (read from
-`build/signoff/*/spec/values.csv` and the runs' logs). The RF core is simulated from its extracted
-layout (capacitance only, with the fingers of each device merged back into one device, see the design
-notes); the level shifters, port matches and sequencer from their schematics and netlists, with estimated
-loads for the routes outside the core. The behavioural model is not built yet. Corners are tt (3.3 V,
-1.2 V, 27 C), slow_cold and slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff,
-3.63 V, 1.32 V, 85 C, passives bcs). The small-signal figures hold for a return inductance from the IP's
-vss to the chip ground of 1 pH and 50 pH (each cell gives 1 pH / 50 pH), and the loopback figures for ANT
-at 50 ohm and open. A figure in bold misses its limit.
+signoff/rf_core.toml` made on 2026-12-23 in the work tree whose sources are those of commit c9d191b
+(read from `build/signoff/*/spec/values.csv` and the runs' logs). The RF core is simulated from its
+extracted layout (capacitance only, with the fingers of each device merged back into one device, see
+the design notes); the level shifters, port matches and sequencer from their schematics and netlists,
+with estimated loads for the routes outside the core. Corners are tt (3.3 V, 1.2 V, 27 C), slow_cold and
+slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 85 C,
+passives bcs). The small-signal figures hold for a return inductance from the IP's vss to the chip
+ground of 1 pH and 50 pH (each cell gives 1 pH / 50 pH), and the loopback figures for ANT at 50 ohm and
+open. A figure in bold misses its limit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the
+curves and the conditions.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Insertion loss ANT-TX, transmit, 9 to 11 GHz (dB) | <= 3.0 | **3.63 / 3.66** | **3.85 / 3.69** | **4.37 / 4.32** | **3.56 / 3.75** |
-| Insertion loss ANT-RX, receive, 9 to 11 GHz (dB) | <= 3.0 | **3.63 / 3.66** | **3.85 / 3.69** | **4.37 / 4.32** | **3.56 / 3.75** |
-| Isolation TX-RX, transmit, 10 GHz (dB) | >= 25 | 29.3 / 34.7 | 28.6 / 30.4 | 25.9 / 29.2 | 29.4 / 42.7 |
-| Return loss ANT, transmit and receive (dB) | >= 10 | 14.1 / 12.2 | 14.7 / 13.3 | 13.0 / 12.0 | 12.9 / 11.0 |
-| Return loss TX in transmit, RX in receive (dB) | >= 10 | 17.5 / 15.3 | 14.0 / 16.6 | 14.5 / 14.5 | 16.1 / 13.5 |
-| Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB) | -24 to -16 | -23.5 / -18.0 | **-25.1** / -18.4 | **-31.3** / -19.7 | -22.7 / -17.9 |
-| Loopback gain TX-RX, 10 GHz, ANT open (dB) | -24 to -16 | -21.6 / -17.8 | -22.3 / -17.8 | **-24.6** / -18.6 | -21.3 / -17.9 |
-| Input P1dB at TX, transmit, 10 GHz (dBm) | >= 15 | 26.3 | 24.3 | 24.4 | 27.7 |
-| Settling to 0.1 dB, transmit to receive (ns) | <= 20 | 17.4 | **24.0** | **no value** | 14.8 |
-| Settling to 0.1 dB, receive to transmit (ns) | <= 20 | 16.5 | **21.0** | **no value** | 14.3 |
-| Modes that do their job (of 4) | >= 4 | **2** | **2** | **no value** | **2** |
+| Insertion loss ANT-TX, transmit, 9 to 11 GHz (dB) | <= 3.0 | **3.75 / 3.75** | **3.95 / 3.77** | **4.49 / 4.40** | **3.71 / 3.87** |
+| Insertion loss ANT-RX, receive, 9 to 11 GHz (dB) | <= 3.0 | **3.75 / 3.75** | **3.95 / 3.77** | **4.49 / 4.40** | **3.71 / 3.87** |
+| Isolation TX-RX, transmit, 10 GHz (dB) | >= 25 | 29.4 / 34.8 | 28.7 / 30.5 | 26.0 / 29.3 | 29.6 / 42.9 |
+| Return loss ANT, transmit and receive (dB) | >= 10 | 14.5 / 12.4 | 15.0 / 13.5 | 13.3 / 12.2 | 13.3 / 11.2 |
+| Return loss TX in transmit, RX in receive (dB) | >= 10 | 17.0 / 15.7 | 13.7 / 17.0 | 14.2 / 14.8 | 16.8 / 13.9 |
+| Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB) | -24 to -16 | -23.7 / -18.2 | **-25.3** / -18.5 | **-31.4** / -19.8 | -22.9 / -18.1 |
+| Loopback gain TX-RX, 10 GHz, ANT open (dB) | -24 to -16 | -21.8 / -17.9 | -22.4 / -17.9 | **-24.7** / -18.7 | -21.5 / -18.1 |
+| Input P1dB at TX, transmit, 10 GHz (dBm) | >= 15 | 26.8 | 24.9 | 25.5 | 28.0 |
+| Settling to 0.1 dB, transmit to receive (ns) | <= 20 | 9.5 | 12.2 | 17.5 | 8.3 |
+| Settling to 0.1 dB, receive to transmit (ns) | <= 20 | 9.2 | 11.4 | 14.7 | 8.0 |
+| Modes that do their job (of 4) | >= 4 | **2** | **2** | **2** | **2** |
 | Gates at reset level after power-up (of 7) | >= 7 | 7 | 7 | 7 | 7 |
-| Bias at the reset release, share of final (%) | printed | 99.7 | 98.8 | 99.2 | 99.97 |
+| Bias at the reset release, share of final (%) | printed | 99.7 | 98.9 | 99.3 | 99.98 |
+| Model against transistors, loss ANT-TX at 10 GHz (dB) | <= 0.3 | 0.010 | 0.013 | 0.014 | 0.008 |
 
 Quiescent current from both supplies at tt with the clock stopped is 16.6 uA (limit 50 uA). Over 10
-mismatch samples at tt the loopback gain lies between -23.71 and -17.80 dB over both returns and ANT
+mismatch samples at tt the loopback gain lies between -23.89 and -17.92 dB over both returns and ANT
 loads, and every sample of the power-up bench holds all seven gates at their reset level with bias at
-99.4% of its final value or more at the release. The drawn core is 671 by 269 um (180,690 um2), passes
+99.5% of its final value or more at the release. The drawn core is 671 by 269 um (180,687 um2), passes
 the kit's DRC deck and matches its schematic in LVS. The stretch insertion loss of 2.2 dB is missed at
 every corner and the stretch P1dB of 17 dBm is met. In the sequence bench transmit and receive are not
-counted as doing their job because their loss is over 3.0 dB; isolate and loopback are.
+counted as doing their job because their loss is over 3.0 dB; isolate and loopback are. The sequencer's
+self-checking bench around the behavioural model fails none of its 51,102 checks, its reset test leaves
+no unknown output, and the sequencer through the stock OpenROAD flow has 1.088 ns of setup and 0.143 ns
+of hold slack at the slow and fast corners with a 5% derate, with no router or antenna violation (97
+cells). The four planted faults (a level-shifter pull-up wired as a diode, the ANT match's shunt entered
+at 41 um for 14 um, the ANT node trunks left apart in the layout, a break that masks with the old mode)
+are each caught by the row named for them.
 
 The misses stand in `signoff/pending`, and the attempts at each are in `doc/design_notes.rst`. Before
 the core was drawn the same switch met every row on the schematic with estimated wire loads except the
 transmit mode at slow_hot in the sequence bench (loss 2.39 / 2.55 dB at tt and 2.90 / 2.98 dB at
 slow_hot); the drawn wiring adds about 240 fF to tx_node and rx_node and 320 fF to ant_node, which the
-Q = 10 inductors of the matches turn into about 1.4 dB of loss at slow_hot.
+Q = 10 inductors of the matches turn into about 1.4 dB of loss at slow_hot. The faster gate resistors and
+chokes that the settle rows needed on the extracted core cost about 0.1 dB more.
 
 Other figures printed by the same run:
 
 - The rated maximum input power is set by junction forward bias, not by P1dB: an RF node or return is
-  first forward-biased by 0.5 V at 19.4, 18.6, 18.1 and 20.1 dBm at tt, slow_cold, slow_hot and fast_hot,
-  and a switch device's oxide first reaches 3.3 V at 20.1, 20.1, 19.7 and 19.4 dBm. These come from 3 ns
-  runs, which leave out the slow self-bias of the DC blocks.
-- The loss error 20 ns after the switch from loopback to transmit is 0.08, 0.11 and 0.07 dB at tt,
-  slow_cold and fast_hot (no value at slow_hot). No row holds it.
+  first forward-biased by 0.5 V at 19.5, 18.7, 18.2 and 20.2 dBm at tt, slow_cold, slow_hot and fast_hot,
+  and a switch device's oxide first reaches 3.3 V at 20.2, 20.3, 19.9 and 19.6 dBm, so the rated
+  maximum input power is 18.2 dBm. These come from 3 ns runs, which leave out the slow self-bias of the
+  DC blocks.
+- The loss error 20 ns after the switch from loopback to transmit is 0.05, 0.07, 0.10 and 0.04 dB at tt,
+  slow_cold, slow_hot and fast_hot. No row holds it.
 - The worst gate-oxide voltage of any HV device is 3.63 V at fast_hot in the powerup bench and 3.70 V
   during switching in the sequence bench, on the level-shifter devices, which carry the full supply.
   This is above the 3.3 V of the process specification and is an open reliability item, which a stacked
@@ -115,7 +125,7 @@ On a fresh machine these two commands do all the set-up:
 
 ```
 make typical    # netlists, synthesis, layout and extraction, then every bench at the typical corner
-make test       # measurement and netlist tests (pytest) and the sequencer's RTL test (Icarus)
+make test       # measurement, netlist and model tests (pytest), the sequencer's reset test and its bench (Icarus)
 ```
 
 `make signoff` runs the whole sign-off of the switch over the four corners and the mismatch samples, and
@@ -124,7 +134,10 @@ make test       # measurement and netlist tests (pytest) and the sequencer's RTL
 `make sequence-fine` repeats the sequence bench at a 2 ps step, `make return-sweep` runs loss, isolation
 and loopback from 1 to 200 pH of return, and `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature, process and passive ranges (records/crossings.toml).
-`make layout-png` draws doc/rf_core_layout.png.
+`make model-frame` runs a radar frame through the behavioural model and `make model-compression` its
+compression curve. `make flow` runs the sequencer alone through the stock OpenROAD flow (the
+sequencer_flow bench of the sign-off). `make layout-png` draws doc/rf_core_layout.png, and `make
+datasheet-plots RUN="..."` the datasheet's plots from the run folders that `make signoff` leaves.
 
 ## Layout of the project
 
