@@ -137,15 +137,10 @@ sequence-fine: all
 # Each block's shortest bench at the crossings of records/crossings.toml. signoff
 # sim exits 1 when a row is missed, which a record keeps, so the table is
 # written all the same; a run that gave no values fails in measure.records.
-# powerup runs at a 5 ns largest step there, since at 50 ns it stops with a
-# timestep too small on vss at slow_cold_high (see the design notes).
 crossings: all
-	-signoff sim -j 2 records/crossings.toml sparams_transmit sparams_receive sparams_loopback \
+	-signoff sim -j 2 records/crossings.toml sparams_transmit sparams_receive sparams_loopback powerup \
 	    --corner $(CROSSINGS) --samples 0 --out $(RECORDS)/crossings
 	python3 -m measure.records $(RECORDS)/crossings/spec/values.csv
-	-signoff sim -j 2 records/crossings.toml powerup --at tmax=5n \
-	    --corner $(CROSSINGS) --samples 0 --out $(RECORDS)/crossings-powerup
-	python3 -m measure.records $(RECORDS)/crossings-powerup/spec/values.csv
 
 # Loss, isolation and loopback against the return inductance.
 return-sweep: all

@@ -15,11 +15,7 @@ powerup: supply ramps in both orders with reset held low
 .param hold=20u
 .param stop={second+ramp+hold}
 .param tolerance=0.3
-* Largest time step. A record run at a crossing that stops with a timestep too
-* small on vss takes a finer one (make crossings).
-.param tmax=50n
 .csparam stop={stop}
-.csparam tmax={tmax}
 .csparam tolerance={tolerance}
 .csparam vdd_final={vdd}
 
@@ -117,7 +113,7 @@ end
 setplot const
 let finals = op1.finals
 
-tran 5n $&stop 0 $&tmax
+tran 5n $&stop 0 50n
 let finished = vecmax(time) ge 0.999*$&stop
 
 * GATES AGAINST RESET

@@ -171,7 +171,7 @@ Not met, not run
 * Insertion loss (3.71 to 4.49 dB against 3.0 dB) and loopback gain at slow corners with 1 pH of return
   are missed on the extracted core; the attempts are in the design notes, and the rows stand in
   signoff/pending with their best figures.
-* The power-up bench runs at the crossing slow_cold_high (ss, 3.63 V, 1.32 V, -20 C) and in the
-  mismatch samples at slow_cold only with a largest step of 5 ns instead of the 50 ns of CI; there all
-  seven gates hold their reset level (records in the design notes, not part of the sign-off run).
+* The power-up bench stops at the crossing slow_cold_high (ss, 3.63 V, 1.32 V, -20 C) and in 6 of 10
+  mismatch samples at slow_cold at its 50 ns step; private runs at a 5 ns step ran through with all
+  seven gates at their reset level (design notes), but the sign-off does not show start-up there.
 * The extraction has capacitance only; wire and poly resistance of the core are not simulated.

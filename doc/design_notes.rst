@@ -267,8 +267,9 @@ Power-up
 * **Mismatch samples at slow_cold stop.** With the 3.9 kohm chokes (Switching on the extracted core),
   ``signoff sim`` of powerup at slow_cold with its 10 mismatch samples gave 7 gates defined, 98.9% bias
   at the release and 98.9% on the RF nodes for the nominal run, but 6 of the 10 samples stopped with a
-  timestep too small at 25.0 us on vss_a. Run again with a largest step of 5 ns (``--at tmax=5n``, in
-  the work tree after commit 3f19690), every sample held all seven gates at their reset level. In 4 of
+  timestep too small at 25.0 us on vss_a. Run again with a largest step of 5 ns (the step as a deck
+  parameter set by ``--at``, in a tree after commit 3f19690, not kept; see Crossings), every sample held
+  all seven gates at their reset level. In 4 of
   those 10 samples (2, 3, 9 and 10) the operating point at the final supplies, from which the bench
   takes the final bias, gave bias at about 2 mV, so their bias_at_release_pct reads 1000, the start
   value of the bench's search for the lowest share, which no share against 2 mV falls under; their RF
@@ -444,8 +445,8 @@ Isolation (dB)            31.3 / 31.1     27.6 / 38.4     25.7 / 34.8     30.0 /
 Worst return loss (dB)    13.3 / 14.4     12.6 / 10.8     11.8 / 10.3     13.2 / 14.1     15.2 / 12.8
 Loopback, ANT 50 ohm      -22.6 / -17.6   -25.5 / -19.0   -29.8 / -20.0   -23.8 / -17.9   -21.9 / -17.6
 Loopback, ANT open        -21.1 / -17.4   -22.9 / -18.8   -24.6 / -19.6   -21.8 / -17.6   -20.7 / -17.5
-Gates defined (of 7)      7 (5 ns step)   7               7               7               7
-Bias at release (%)       99.33 (5 ns)    99.96           99.93           99.69           99.68
+Gates defined (of 7)      no value        7               7               7               7
+Bias at release (%)       no value        99.96           99.93           99.69           99.68
 ========================  ==============  ==============  ==============  ==============  ==============
 
 * **Loss and loopback.** The crossings miss the same rows as the corners of CI, and slow_bcs is the worst
@@ -453,14 +454,19 @@ Bias at release (%)       99.33 (5 ns)    99.96           99.93           99.69 
   signoff/pending under their rows.
 * **Return loss at slow_bcs.** ANT return loss is 10.26 dB with 50 pH, 0.26 dB over its limit. Before
   the change of the gate resistors and chokes it was 10.02 dB (run at commit 82701e0).
-* **Powerup at slow_cold_high stopped at a 50 ns step.** The bench stopped at 24.3 us (4.35 us before
-  the change) with a timestep too small on vss of the copy that ramps vdd first, while its vdd_logic
-  ramps. The same run with maxord=2 or with gmin=1e-10 stopped at the same time. With a largest step of
-  5 ns instead of 50 ns it runs through: 7 gates defined, bias 99.33% of its final value at the release.
-  The powerup bench now takes its largest step as the parameter tmax (50 ns in CI), and ``make
-  crossings`` runs powerup at 5 ns at every crossing; the other four crossings gave the same figures at
-  5 ns as at 50 ns within 0.01% of bias (``signoff sim`` of records/crossings.toml powerup with tmax=5n,
-  in the work tree after commit 3f19690).
+* **Powerup at slow_cold_high stops at the bench's 50 ns step.** The bench stops at 24.3 us (4.35 us
+  before the change) with a timestep too small on vss of the copy that ramps vdd first, while its
+  vdd_logic ramps. Copies of the run with maxord=2 or with gmin=1e-10 stopped at the same time. With a
+  largest step of 5 ns instead of 50 ns it runs through: 7 gates defined, bias 99.33% of its final
+  value at the release, and the other four crossings gave the same figures at 5 ns as at 50 ns within
+  0.01% of bias (``signoff sim`` of records/crossings.toml powerup with the largest step as a deck
+  parameter set to 5 ns, in a tree after commit 3f19690). That parameter was then tried in the
+  committed bench, and CI's powerup run at slow_cold, which passes at the literal 50 ns step, stopped at
+  5.04 us on vss_b, with the same 50 ns reached through the parameter: the run at slow_cold is that
+  sensitive to its step sequence. A 5 ns step in CI would take its powerup runs from about 4 to about
+  15 minutes each. The bench keeps its literal 50 ns step, the stop at slow_cold_high stays listed in
+  signoff/pending, and the sensitivity of the slow_cold run is an open item of the bench (the 50 pH
+  return damped by 100 ohm makes vss a node with a 0.5 ps time constant).
 * **Level-shifter oxide.** The level-shifter devices see 3.63 V at every 3.63 V crossing, as at fast_hot.
 
 Behavioural model
