@@ -72,7 +72,8 @@ sequencer-tb:
 	python3 scripts/sequencer_tb.py --strict --out $(SEQUENCER)/tb
 
 # TESTS
-test: pytest test-rtl sequencer-tb
+# sequencer-tb runs the reset test of test-rtl too, so test does not run it twice.
+test: pytest sequencer-tb
 
 pytest:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest

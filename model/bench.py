@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.compression import output_dbm as fitted_output_dbm
 from measure.tonefit import MeasureError, read_wrdata, settle_time, tone_amplitudes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,8 +45,7 @@ PORTS = ("tx", "ant", "rx")
 P1DB_SMALL_DBM = 0.0  # small-signal reference run
 P1DB_COARSE_DBM = (20.0, 24.0, 28.0, 32.0)  # stepped until 1 dB is lost
 P1DB_HALVINGS = 2  # of the bracket, to 1 dB
-P1DB_RUN = "tran 1p 3n 0 2p"  # 50 points a period; the last 1 ns is fitted
-P1DB_WINDOW = 1e-9
+P1DB_RUN = "tran 1p 3n 0 2p"  # 50 points a period; the last 1 ns is fitted, as in the compression bench
 
 # SWITCHING RUN
 # Receive, then the break (every enable low), two 200 MHz clocks of dead time
@@ -266,16 +266,20 @@ def check_log(text, name):
             raise BenchError(f"{name}: {line.strip()}")
 
 
-def read_complex(text, names):
-    """Values of the named complex vectors that a log prints once each as name = re,im."""
+def read_printed(text, names, pattern, value_of):
+    """Values of the named figures that a log prints once each, matched by pattern.
+
+    value_of turns the pattern's number groups into a value; a value that is
+    not a number or not finite fails, as does a name printed twice or not at all.
+    """
     found = {}
     for line in text.splitlines():
-        match = COMPLEX_LINE.match(line)
+        match = pattern.match(line)
         if match and match.group(1) in names:
             if match.group(1) in found:
                 raise MeasureError(f"{match.group(1)} is printed twice")
             try:
-                value = complex(float(match.group(2)), float(match.group(3)))
+                value = value_of(*(float(group) for group in match.groups()[1:]))
             except ValueError:
                 raise MeasureError(f"{match.group(1)}: not a number: {line.strip()!r}") from None
             if not cmath.isfinite(value):
@@ -287,25 +291,14 @@ def read_complex(text, names):
     return found
 
 
+def read_complex(text, names):
+    """Values of the named complex vectors that a log prints once each as name = re,im."""
+    return read_printed(text, names, COMPLEX_LINE, complex)
+
+
 def read_real(text, names):
     """Values of the named figures that a log prints once each as name = value."""
-    found = {}
-    for line in text.splitlines():
-        match = REAL_LINE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise MeasureError(f"{match.group(1)} is printed twice")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{match.group(1)}: not a number: {line.strip()!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{match.group(1)} is not finite")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"not printed: {', '.join(missing)}")
-    return found
+    return read_printed(text, names, REAL_LINE, float)
 
 
 def s_matrix(values, prefix, first, second):
@@ -579,9 +572,7 @@ def whole_gains(folder):
 def output_dbm(folder, power_dbm):
     name = f"compression_{power_dbm:g}"
     run_ngspice(folder, name, compression_deck(power_dbm, name + ".txt"))
-    time, vectors = read_wrdata(folder / (name + ".txt"), 1)
-    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - P1DB_WINDOW, [FREQUENCY], P1DB_WINDOW)[0]
-    output = dbm_of_amplitude(amplitude)
+    output = fitted_output_dbm(folder / (name + ".txt"))
     print(f"model: transmit gain {output - power_dbm:.3f} dB at {power_dbm:g} dBm", file=sys.stderr)
     return output
 

@@ -260,10 +260,8 @@ def test_bench_without_its_environment_fails(monkeypatch):
 
 # MODEL IN ICARUS
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
 
-@needs_icarus
 def test_model_known_answers(tmp_path):
     binary = tmp_path / "response.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(bench.MODEL),
@@ -290,7 +288,6 @@ def test_model_known_answers(tmp_path):
     assert "warning" in text
 
 
-@needs_icarus
 def test_model_run_reads_its_parameters(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "2.97")
     monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.08")
@@ -300,13 +297,11 @@ def test_model_run_reads_its_parameters(tmp_path, monkeypatch):
     assert bench.run_model(tmp_path, parameters) == pytest.approx(3.7, abs=1e-4)
 
 
-@needs_icarus
 def test_model_run_fails_on_a_bad_parameter(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run_model(tmp_path, {"S21_TX_ANT_NOWHERE_DB": -3.0})
 
 
-@needs_icarus
 def test_model_run_fails_below_the_supply_range(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     gains = {(mode, path): 0.5 for mode in bench.MODES for path in bench.PATHS}
