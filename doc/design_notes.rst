@@ -241,6 +241,11 @@ mirrored halves on one return trunk.
   cell, so each port label sits on a small piece of metal of its own. The two ant_node trunks meet in a
   TopMetal1 strip under the ANT shunt. Magic's GDS lacks EXTBlock on rppd and rhigh and nSD on rhigh,
   which layout/rf_core_gds.py adds.
+* **Inner chokes cut off by a shorter choke.** When the chokes were shortened to 1.11 um (Switching on
+  the extracted core), the one variable set the length of the loopback's inner-node chokes too, and
+  their foot, hung from a fixed top, rose above the inner node's Metal3, so LVS found two nets left
+  apart (inner_tx and inner_rx without their chokes). The inner chokes have their own length,
+  inner_choke_l (6.66 um as before), and the drawing passes LVS again.
 * **Resistance not extracted.** The extraction carries capacitance only. The Metal2 buses come to about
   0.4 to 0.5 ohm a node and the poly gate bars to about 2 kohm in series with the gate resistors, by hand.
 
