@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the single-finger MOS devices of an extracted netlist back into multi-finger devices."""
+"""Write the equal fingers of an extracted netlist as copies (m) of one finger."""
 import argparse
 import re
 import sys
@@ -8,6 +8,7 @@ from collections import OrderedDict
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:hv|lv)_[np]mos)\s+(.*)$", re.I)
 VALUE = re.compile(r"(\w+)=(\S+)")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+JUNCTION = ("ad", "pd", "as", "ps")
 
 
 class MergeError(Exception):
@@ -15,19 +16,20 @@ class MergeError(Exception):
 
 
 def number(text):
-    """SPICE number with an optional scale letter."""
+    """SPICE number with an optional scale letter, to six digits so that equal sizes compare equal."""
     match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
     if not match:
         raise MergeError(f"unreadable number {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    return float(f"{float(match.group(1)) * SCALE.get(match.group(2), 1.0):.6g}")
 
 
 def merge(lines):
-    """Return the netlist with every set of parallel fingers written as one device.
+    """Return the netlist with every set of equal parallel fingers written as one finger with m copies.
 
-    Fingers are parallel when they share gate, bulk, model and length and join
-    the same two nets, in either order. The merged device gives no junction
-    areas, so the kit's subcircuit computes them for its finger count.
+    Fingers are equal when they share gate, bulk, model, width and length and
+    join the same two nets, in either order, with the same junction area and
+    perimeter on each net. Copies keep the junctions of every finger, which a
+    single device of ng fingers would put behind one bulk resistance.
     """
     groups = OrderedDict()
     out = []
@@ -38,24 +40,30 @@ def merge(lines):
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
         values = dict(VALUE.findall(rest))
-        if "w" not in values or "l" not in values:
-            raise MergeError(f"{name}: no w or l")
+        missing = [key for key in ("w", "l") + JUNCTION if key not in values]
+        if missing:
+            raise MergeError(f"{name}: no {', '.join(missing)}")
         if number(values.get("ng", "1")) != 1 or number(values.get("m", "1")) != 1:
             raise MergeError(f"{name}: already has fingers or copies")
-        key = (tuple(sorted((drain, source))), gate, bulk, model.lower(), values["l"])
+        ends = sorted([(drain, number(values["ad"]), number(values["pd"])),
+                       (source, number(values["as"]), number(values["ps"]))])
+        key = (tuple(ends), gate, bulk, model.lower(), number(values["w"]), number(values["l"]))
         if key not in groups:
-            groups[key] = [name, drain, source, 0.0, 0]
+            extra = " ".join(f"{k}={v}" for k, v in values.items() if k not in ("w", "l", "ng", "m") + JUNCTION)
+            groups[key] = [name, extra, 0]
             out.append(key)
-        groups[key][3] += number(values["w"])
-        groups[key][4] += 1
+        groups[key][2] += 1
     text = []
     for item in out:
-        if isinstance(item, tuple):
-            name, drain, source, width, fingers = groups[item]
-            _, gate, bulk, model, length = item
-            text.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width * 1e6:.6g}u l={length} ng={fingers}")
-        else:
+        if not isinstance(item, tuple):
             text.append(item)
+            continue
+        name, extra, copies = groups[item]
+        ((drain, ad, pd), (source, area, perimeter)), gate, bulk, model, width, length = item
+        device = (f"{name} {drain} {gate} {source} {bulk} {model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u "
+                  f"ng=1 m={copies} ad={ad * 1e12:.6g}p pd={pd * 1e6:.6g}u as={area * 1e12:.6g}p "
+                  f"ps={perimeter * 1e6:.6g}u")
+        text.append(f"{device} {extra}".rstrip())
     return text
 
 

@@ -18,12 +18,24 @@ def merged_devices(tmp_path, text):
     return [line for line in target.read_text().splitlines() if "sg13_" in line]
 
 
-def test_fingers_of_one_device_become_one(tmp_path):
+def test_fingers_of_one_device_become_copies(tmp_path):
     devices = merged_devices(tmp_path, (CASES / "extracted_fingers.spice").read_text())
     assert devices == [
-        "X0 b g a vss sg13_hv_nmos w=3u l=0.45u ng=3",
-        "X2 a h b vss sg13_hv_nmos w=2u l=0.45u ng=1",
-        "X4 a h b vss sg13_hv_nmos w=2u l=0.6u ng=1",
+        "X0 a g b vss sg13_hv_nmos w=1u l=0.45u ng=1 m=3 ad=0.19p pd=1.38u as=0.19p ps=1.38u pre_layout=0",
+        "X2 a h b vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.19p pd=1.38u as=0.19p ps=1.38u pre_layout=0",
+        "X4 a h b vss sg13_hv_nmos w=2u l=0.6u ng=1 m=1 ad=0.19p pd=1.38u as=0.19p ps=1.38u pre_layout=0",
+    ]
+
+
+def test_row_end_fingers_kept_apart_with_their_side(tmp_path):
+    text = ("X0 a g b 0 sg13_hv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.45u\n"
+            "X1 b g a 0 sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u\n"
+            "X2 b g a 0 sg13_hv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.45u\n"
+            "X3 b g a 0 sg13_hv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.45u\n")
+    assert merged_devices(tmp_path, text) == [
+        "X0 a g b 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=2 ad=0.34p pd=2.68u as=0.19p ps=1.38u",
+        "X1 a g b 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ad=0.19p pd=1.38u as=0.19p ps=1.38u",
+        "X3 a g b 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ad=0.19p pd=1.38u as=0.34p ps=2.68u",
     ]
 
 
@@ -39,15 +51,18 @@ def test_other_lines_kept_in_place(tmp_path):
 
 
 def test_width_units(tmp_path):
-    text = ("X0 a g b 0 sg13_lv_nmos w=500n l=0.13u\n"
-            "X1 a g b 0 sg13_lv_nmos w=0.5u l=0.13u\n")
-    assert merged_devices(tmp_path, text) == ["X0 a g b 0 sg13_lv_nmos w=1u l=0.13u ng=2"]
+    text = ("X0 a g b 0 sg13_lv_nmos w=500n l=0.13u ad=0.1p pd=1u as=0.1p ps=1u\n"
+            "X1 a g b 0 sg13_lv_nmos w=0.5u l=130n ad=100f pd=1u as=0.1p ps=1000n\n")
+    assert merged_devices(tmp_path, text) == [
+        "X0 a g b 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 ad=0.1p pd=1u as=0.1p ps=1u"]
 
 
 @pytest.mark.parametrize("text", [
-    "X0 a g b 0 sg13_hv_nmos l=0.45u\n",
-    "X0 a g b 0 sg13_hv_nmos w=4u l=0.45u ng=4\n",
-    "X0 a g b 0 sg13_hv_nmos w=1q l=0.45u\n",
+    "X0 a g b 0 sg13_hv_nmos l=0.45u ad=0.19p pd=1.38u as=0.19p ps=1.38u\n",
+    "X0 a g b 0 sg13_hv_nmos w=1u l=0.45u\n",
+    "X0 a g b 0 sg13_hv_nmos w=4u l=0.45u ng=4 ad=0.19p pd=1.38u as=0.19p ps=1.38u\n",
+    "X0 a g b 0 sg13_hv_nmos w=1u l=0.45u m=4 ad=0.19p pd=1.38u as=0.19p ps=1.38u\n",
+    "X0 a g b 0 sg13_hv_nmos w=1q l=0.45u ad=0.19p pd=1.38u as=0.19p ps=1.38u\n",
     "* nothing extracted\n",
 ])
 def test_garbled_input_fails(tmp_path, text):

@@ -37,9 +37,14 @@ C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd_logic}
 T {2u: drives 20 um of hv gate} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M3
 l=0.6u
-w=40u
-ng=4
-m=1
+w=10u
+ng=1
+m=4
+as=1.9p
+ad=1.9p
+ps=10.38u
+pd=10.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -50,9 +55,14 @@ C {lab_pin.sym} 820 200 0 0 {name=l12 lab=vss}
 T {40u: overpowers M5 down to vdd_logic 0.9 V at slow cold} 740 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M4
 l=0.6u
-w=20u
-ng=4
-m=1
+w=5u
+ng=1
+m=4
+as=0.95p
+ad=0.95p
+ps=5.38u
+pd=5.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -128,9 +138,14 @@ C {lab_pin.sym} 2820 0 0 0 {name=l36 lab=vdd}
 T {5u: switches near mid-rail} 2740 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 200 0 0 {name=M10
 l=0.6u
-w=8u
-ng=2
-m=1
+w=4u
+ng=1
+m=2
+as=0.76p
+ad=0.76p
+ps=4.38u
+pd=4.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -141,9 +156,14 @@ C {lab_pin.sym} 3420 200 0 0 {name=l40 lab=vss}
 T {8u: taper of 4} 3340 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 0 0 0 {name=M11
 l=0.5u
-w=20u
-ng=2
-m=1
+w=10u
+ng=1
+m=2
+as=1.9p
+ad=1.9p
+ps=10.38u
+pd=10.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -154,9 +174,14 @@ C {lab_pin.sym} 3420 0 0 0 {name=l44 lab=vdd}
 T {20u: switches near mid-rail} 3340 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 200 0 0 {name=M12
 l=0.6u
-w=30u
-ng=6
-m=1
+w=5u
+ng=1
+m=6
+as=0.95p
+ad=0.95p
+ps=5.38u
+pd=5.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -167,9 +192,14 @@ C {lab_pin.sym} 4020 200 0 0 {name=l48 lab=vss}
 T {30u: 95 ohm at slow hot, 5% of the gate rppd} 3940 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 0 0 0 {name=M13
 l=0.5u
-w=80u
-ng=16
-m=1
+w=5u
+ng=1
+m=16
+as=0.95p
+ad=0.95p
+ps=5.38u
+pd=5.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_pmos
 spiceprefix=X
 }

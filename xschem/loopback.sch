@@ -12,9 +12,14 @@ C {iopin.sym} 0 -300 0 0 {name=p5 lab=bias}
 C {iopin.sym} 0 -340 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
 l=0.45u
-w=72u
-ng=72
-m=1
+w=1u
+ng=1
+m=72
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -25,9 +30,14 @@ C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
 T {72 um: Ron 87 ohm at slow hot, 48 ohm at tt, 16 fF off} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
-w=72u
-ng=72
-m=1
+w=1u
+ng=1
+m=72
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }

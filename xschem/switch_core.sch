@@ -16,9 +16,14 @@ C {iopin.sym} 0 -460 0 0 {name=p9 lab=bias}
 C {iopin.sym} 0 -500 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
 l=0.45u
-w=577u
-ng=577
-m=1
+w=1u
+ng=1
+m=577
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -29,9 +34,14 @@ C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
 T {577 um: Ron 10.8 ohm at slow hot against the off load it puts on ant_node, 1 um fingers} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
-w=577u
-ng=577
-m=1
+w=1u
+ng=1
+m=577
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -42,9 +52,14 @@ C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=vss}
 T {577 um: Ron 10.8 ohm at slow hot against the off load it puts on ant_node, 1 um fingers} 760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M3
 l=0.45u
-w=535u
-ng=535
-m=1
+w=1u
+ng=1
+m=535
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -55,9 +70,14 @@ C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=vss}
 T {535 um: isolation 25 dB or more at 1 pH without help from the return} 1160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=M4
 l=0.45u
-w=535u
-ng=535
-m=1
+w=1u
+ng=1
+m=535
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -68,9 +88,14 @@ C {lab_pin.sym} 1520 -300 0 0 {name=l16 lab=vss}
 T {535 um: isolation 25 dB or more at 1 pH without help from the return} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M5
 l=0.45u
-w=304u
-ng=304
-m=1
+w=1u
+ng=1
+m=304
+as=0.19p
+ad=0.19p
+ps=1.38u
+pd=1.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
 }
