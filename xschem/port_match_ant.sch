@@ -9,13 +9,13 @@ C {iopin.sym} 0 -180 0 0 {name=p2 lab=node}
 C {iopin.sym} 0 -220 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=C1
 model=cap_cmim
-w=14.00e-6
-l=14.00e-6
+w=18.50e-6
+l=18.50e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -180 0 0 {name=l1 lab=port}
 C {lab_pin.sym} 200 -120 0 0 {name=l2 lab=vss}
-T {0.30 pF port shunt of the ANT pi match, tuned on the extracted core} 220 -160 0 0 0.2 0.2 {}
+T {0.51 pF port shunt of the ANT pi match, tuned on the extracted core in the finger form} 220 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 450 -150 0 0 {name=C2
 model=cap_rfcmim
 w=68e-6
@@ -28,18 +28,18 @@ C {lab_pin.sym} 420 -150 0 0 {name=l5 lab=vss}
 T {2 x 6.9 pF DC block: holds the switching charge, so that loss settles in 20 ns at slow hot. The bottom plates face the port, where their substrate loss meets 50 ohm.} 470 -160 0 0 0.2 0.2 {}
 C {ind.sym} 700 -150 0 0 {name=L1
 m=1
-value=0.601n
+value=0.521n
 }
 C {lab_pin.sym} 700 -180 0 0 {name=l6 lab=block}
 C {lab_pin.sym} 700 -120 0 0 {name=l7 lab=coil}
 T {Lumped model of the inductor, Q = 10 at 10 GHz. It stays outside the drawn core. Sized with the shunt to absorb the extracted node capacitance at slow hot.} 720 -160 0 0 0.2 0.2 {}
 C {res.sym} 700 50 0 0 {name=R1
 m=1
-value=3.78
+value=3.27
 }
 C {lab_pin.sym} 700 20 0 0 {name=l8 lab=coil}
 C {lab_pin.sym} 700 80 0 0 {name=l9 lab=node}
-T {3.78 ohm: 2 pi 10 GHz 0.601 nH / 10} 720 40 0 0 0.2 0.2 {}
+T {3.27 ohm: 2 pi 10 GHz 0.521 nH / 10} 720 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 570 -300 0 0 {name=C3
 model=cap_rfcmim
 w=68e-6
