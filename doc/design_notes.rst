@@ -249,6 +249,55 @@ mirrored halves on one return trunk.
 * **Resistance not extracted.** The extraction carries capacitance only. The Metal2 buses come to about
   0.4 to 0.5 ohm a node and the poly gate bars to about 2 kohm in series with the gate resistors, by hand.
 
+Device form
+-----------
+
+The switch devices are now simulated as the kit's own extraction sees a drawn device: one finger of the
+drawn width, copied m times, with the junction area and perimeter of its share of the diffusion
+(``sg13_hv_nmos w=1u l=0.45u ng=1 m=577 as=0.19p ad=0.19p ps=1.38u pd=1.38u`` for a series device). The
+leaves give these areas, which Magic's extraction gives for an inner 1 um finger, because the kit's
+ng = 1 default draws each finger with its own 0.34 um end diffusion. layout/merge_fingers.py now writes
+the extraction as copies of equal fingers, so the row-end fingers (0.34 um2 on their outer side) stay
+apart from the inner ones, and m copies simulate exactly as that many separate instances. The level
+shifters' multi-finger devices follow the same form with areas for their finger width.
+
+* **The merged form hid the junctions.** The card sets the bulk and well resistances of an instance to
+  0.002*ng/w ohm, which PSP takes as whole-device values, so one device of 577 fingers keeps its
+  source/drain junctions behind about 2 kohm and they vanish at 10 GHz. The merge of the drawn core
+  wrote exactly that form, so every loss figure before this section is the kit's pre-layout estimate,
+  not a figure of the drawn devices.
+
+Same decks, same matches, only the device form changed (``signoff sim signoff/tr_switch.toml
+sparams_transmit sparams_receive --corner tt,slow_hot`` on the extracted core, before and after commit
+23801bb). Each cell gives 1 pH / 50 pH; receive equals transmit within 0.001 dB.
+
+=========================  ==============  ==============  =================  =================
+Figure                     tt, merged      tt, fingers     slow_hot, merged   slow_hot, fingers
+=========================  ==============  ==============  =================  =================
+Loss ANT-TX (dB)           3.75 / 3.75     6.00 / 6.10     4.49 / 4.40        6.92 / 6.80
+Isolation TX-RX (dB)       29.4 / 34.7     37.6 / 35.0     26.0 / 29.2        34.6 / 31.6
+Return loss ANT (dB)       14.5 / 12.4     8.97 / 7.72     13.3 / 12.2        9.41 / 8.32
+Return loss TX (dB)        17.0 / 15.6     9.81 / 9.05     14.2 / 14.8        10.3 / 9.98
+=========================  ==============  ==============  =================  =================
+
+The junctions load every RF node, which detunes the matches and is paid again in the Q = 10 inductors. The matches were tuned again for the finger form with the core unchanged
+(coordinate descent over the port shunt and inductor of each match at tt, slow_hot, slow_cold and
+fast_hot, both returns, return loss and isolation held with 0.7 dB of margin, in a private copy of the
+transmit deck): TX and RX now take a 0.49 pF shunt (18.1 um cmim) and 0.510 nH, ANT a 0.51 pF shunt
+(18.5 um) and 0.521 nH. Worst loss from 9 to 11 GHz is then 4.71 / 4.57 dB at tt and 5.78 / 5.45 dB at
+slow_hot, isolation 28.1 dB or more and return loss 11.0 dB or more at every corner (``signoff sim`` of
+the three S-parameter benches at the four corners and 10 samples, commit after 23801bb). The review's
+probe gave 8.90 dB at tt finger by finger; it took the kit's ng = 1 default areas, about twice the
+drawn ones.
+
+* **Mismatch of the copies.** In the kit's mismatch library each instance draws its threshold and
+  mobility offsets once, with a spread scaled by 1/sqrt(m*w*l), so the m copies of a finger share one
+  draw whose spread is that of the whole device, as the average of m independent fingers would be. The
+  width and length offsets (3 nm each) are drawn once for the finger and applied to every copy, so the
+  width of the whole device moves by 0.3% together, where independent fingers would average to about
+  0.01%. The mismatch rows therefore overstate the width spread of the switch devices; their threshold
+  spread is the kit's.
+
 Power-up
 --------
 

@@ -133,3 +133,64 @@ the loopback rows also with ANT at 50 ohm and open. No limit was eased.
      - minor
      - comments follow the sizes
      - reading of the leaves
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model, the sequencer's bench and flow and the datasheet were read after they landed,
+and CI was repeated on a clean clone with an empty HOME. Probe decks were run one corner at a time on
+copies of the sign-off decks, and the loss floor of the architecture was searched in private copies. No
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The loss figures rested on a model effect. The sg13_hv_nmos card sets the bulk and well
+       resistances per device, so one instance of many fingers keeps its junctions behind about 2 kohm,
+       and merging the extracted fingers into one device hid them. On the transmit deck at tt, 3.75 dB
+       merged against 8.90 dB finger by finger in the review's probe.
+     - serious
+     - every switch device is simulated as copies of one finger (ng = 1, m = fingers) with its drawn
+       junction areas, in the leaves and in the extraction; the merged form is printed only as the kit's
+       pre-layout estimate; bodies floated on the isolated p-well in the redesign that follows
+     - every transistor row on the finger-form extraction; the record of both forms in the design notes
+       (Device form)
+   * - 15
+     - CI failed on a loaded machine: compression and sequence at slow_cold passed their 30-minute limits
+       (2313 s for the whole run).
+     - serious
+     - every bench under a third of its limit, the compression sweep coarse and then fine around its
+       onsets, CI under 20 minutes on 8 cores
+     - the wall time of each bench in the sign-off log and the CI wall time, recorded in the design notes
+       (Bench time)
+   * - 16
+     - The powerup bench read a failed level as a pass: four mismatch samples at slow_cold ended with bias
+       at about 2 mV and printed 1000%, the start value of the bench's search.
+     - serious
+     - the bench fails a final bias outside what the divider can give, and the cause of the 2 mV point is
+       found and mended
+     - bench powerup at slow_cold with 10 samples, recorded in the design notes (Power-up)
+   * - 17
+     - With honest junctions and the Q = 10 matches no design found reaches 3.0 dB at slow_hot; the best
+       probe gave 3.83 / 3.84 dB with 4 um fingers and smaller devices. The on-resistance at half the
+       supply of gate drive and the inductors set the floor together.
+     - serious
+     - re-size and redraw on the isolated p-well with 2 to 4 um fingers and floating bodies and deep
+       n-wells, three recorded attempts, and the floor analysis if the row is still missed
+     - rows il_transmit, il_receive and il_transmit_extracted; the redesign of the core is the next
+       step, and one isolated device is drawn and checked now (design notes, Isolated device)
+   * - 18
+     - Loopback gain at slow_cold and slow_hot with 1 pH was -25.3 and -31.4 dB, because the leak through
+       the off series devices nearly cancelled the loop path.
+     - serious
+     - loopback re-centred on the redesigned core, with an ANT shunt that the loss search may not shrink
+       below what loopback needs
+     - rows loopback_gain and loopback_gain_mismatch at both returns and ANT loads; pending until the
+       redesign
