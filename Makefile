@@ -165,10 +165,9 @@ build/layout/rf_core.gds: layout/rf_core.tcl layout/rf_core_gds.py
 	@grep '^rf_core:' build/layout/magic.log
 	cd build/layout && klayout -zz -r ../../layout/rf_core_gds.py -rd source=rf_core_magic.gds -rd target=rf_core.gds
 
-# Magic writes every finger as a device of its own. The kit's model sizes a
-# device's junction and bulk network by its finger count and expects the
-# extractor to give that count, so the fingers of each drawn device are merged
-# back into one, with all of Magic's wiring capacitance kept.
+# Magic writes every finger as a device of its own, with its junction areas.
+# Equal fingers are written as copies (m) of one finger, which simulate as the
+# separate devices do, with all of Magic's wiring capacitance kept.
 build/layout/rf_core_extracted.spice: build/layout/rf_core.gds layout/merge_fingers.py $(NETLISTS)
 	signoff extract layout/extract.toml rf_core
 	python3 layout/merge_fingers.py build/extracted/rf_core.spice $@
