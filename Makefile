@@ -7,13 +7,13 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-LEAVES := switch_core bias_divider loopback level_shifter port_match port_match_ant
+LEAVES := switch_core bias_divider loopback level_shifter port_match port_match_ant iso_switch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/tr_switch.toml
 
 .PHONY: all netlists sequencer typical sequence-fine test pytest signoff clean
 
-all: netlists build/stdcells.spice sequencer layout
+all: netlists build/stdcells.spice sequencer layout iso-switch
 
 # XSCHEM LEAVES
 netlists: $(NETLISTS)
@@ -73,7 +73,7 @@ sequencer-tb:
 
 # TESTS
 # sequencer-tb runs the reset test of test-rtl too, so test does not run it twice.
-test: pytest sequencer-tb
+test: pytest sequencer-tb well-areas
 
 pytest:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
@@ -188,3 +188,39 @@ RUN ?= the sign-off run in build/signoff/tr_switch
 datasheet-plots:
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 -m scripts.datasheet_plots build/signoff/tr_switch "$(RUN)" --out doc
+
+# ISOLATED SWITCH DEVICE
+# One switch device in the kit's isolated p-well, drawn ahead of the core. Its
+# well junctions are isolbox instances in spice/iso_switch_wells.spice, since
+# Magic extracts none, and well-areas holds them to the drawn wells.
+.PHONY: iso-switch iso-switch-check iso-switch-records well-areas
+ISO := build/iso_switch
+
+iso-switch: $(ISO)/iso_switch.gds $(ISO)/iso_switch_extracted.spice
+
+$(ISO)/iso_switch.gds: layout/iso_switch.tcl layout/rf_core_gds.py
+	rm -rf $(ISO) && mkdir -p $(ISO)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/iso_switch.tcl >$(ISO)/magic.log 2>&1 </dev/null
+	@! grep -E '^Error|error while' $(ISO)/magic.log || exit 1
+	@test -s $(ISO)/iso_switch_magic.gds || { tail -20 $(ISO)/magic.log; exit 1; }
+	@grep '^iso_switch:' $(ISO)/magic.log
+	@# no resistor yet, but the feeds of the isolated core will need the fix
+	cd $(ISO) && klayout -zz -r ../../layout/rf_core_gds.py -rd source=iso_switch_magic.gds -rd target=iso_switch.gds
+
+$(ISO)/iso_switch_extracted.spice: $(ISO)/iso_switch.gds layout/merge_fingers.py build/xschem/iso_switch.spice
+	signoff extract layout/extract.toml iso_switch
+	python3 layout/merge_fingers.py build/extracted/iso_switch.spice $@
+
+well-areas: $(ISO)/iso_switch.gds
+	python3 layout/well_areas.py $(ISO)/iso_switch.gds spice/iso_switch_wells.spice
+
+iso-switch-check: build/xschem/iso_switch.spice $(ISO)/iso_switch_extracted.spice
+	signoff run signoff/iso_switch.toml
+
+# The isolated device's two-port at tt and slow_hot, on its schematic and on
+# its extraction, each with the isolbox level above it (design notes).
+iso-switch-records: build/xschem/iso_switch.spice $(ISO)/iso_switch_extracted.spice
+	signoff sim -j 1 signoff/iso_switch.toml iso_switch_twoport --corner tt,slow_hot --schematic \
+	    --out $(RECORDS)/iso_switch-schematic
+	signoff sim -j 1 signoff/iso_switch.toml iso_switch_twoport --corner tt,slow_hot \
+	    --out $(RECORDS)/iso_switch-extracted

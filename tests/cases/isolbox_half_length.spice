@@ -1,0 +1,3 @@
+.subckt wells body deep_nwell vss
+xwell body deep_nwell vss isolbox l=5u w=10u
+.ends wells
