@@ -201,7 +201,7 @@ again. Loss at slow_hot fell from 2.90 / 2.98 dB to 2.68 / 2.80 dB, isolation at
 ``hvdeep_nwell_draw`` and a tap matched a schematic without isolbox, with body and deep n-well as ports,
 but Magic extracts no isolbox, so its well junctions are missing, and signoff refuses the isolbox in the
 schematic unless the project gives its own extraction. It also showed a TGO.f error at the deep n-well
-ring that was not mended. The leaves keep their bodies at vss.
+ring, which the section Isolated switch device mends. The leaves keep their bodies at vss.
 
 **Transmit at slow_hot in the sequence bench.** On these schematic sizes the sequence bench read
 3.05 dB TX to ANT at 10 GHz at slow_hot, against the bench's 3.0 dB pass threshold, so modes_correct was
@@ -590,3 +590,79 @@ chip's fill must meet.
 * **Unconstrained inputs.** With set_max_delay alone, check_setup listed mode and rst_n as inputs without
   an input delay, and the mode synchroniser's first flops as unconstrained. A zero input delay now gives
   each bound a start, and the setup check is clean.
+
+Isolated switch device
+----------------------
+
+Before the core takes the isolated form, one switch device was drawn on the kit's isolated p-well to prove
+the flow. layout/iso_switch.tcl draws the cell iso_switch: 12 fingers of 4 um (48 um, l = 0.45 um) in one
+row, drain and source buses on Metal2 and the gates joined by a poly bar as in rf_core, inside a p-well
+tap ring (body), the kit's ``hvdeep_nwell_draw`` deep n-well with its n-well ring and tap (deep_nwell) and
+a substrate ring (vss). All six ports are labelled on metal in the top cell. The cell is 25.4 by 25.5 um.
+``signoff run signoff/iso_switch.toml`` passes: the kit's DRC deck finds nothing, LVS matches
+xschem/iso_switch.sch (the device with body and deep_nwell as ports), and Magic's extraction puts the bulk
+of every finger on the body net.
+
+Magic extracts no isolbox, so the two well junctions stand in spice/iso_switch_wells.spice, the level
+above the cell, as one kit isolbox with the drawn areas. Its w and l are the outer size of the n-well ring
+(20.2 by 18.94 um, 382.6 um2). The generator's ring is 1.58 um wide where the model's default inner area
+assumes 1.05 um, so the p-well inside the ring is given as drawn (aw = 268.9 um2, pw = 65.6 um).
+``make well-areas`` (layout/well_areas.py, run by ``make test``) reads both areas from the GDS and fails
+when an isolbox instance is more than 1% off; the tool row in signoff/pending says so.
+
+Two-port at 10 GHz
+~~~~~~~~~~~~~~~~~~
+
+benches/iso_switch_twoport.sp holds drain and source at mid-rail and the gate through 20 kohm at vdd
+(on) or 0 (off). The body is fed from mid-rail and the deep n-well from vdd, each through 20 kohm of
+rhigh (0.5 by 6.08 um, 20.0 kohm at tt and 21.8 kohm at slow_hot). Ron is Re(-1/Y21), the capacitance
+across is Im(-Y21)/omega and that to ground at the drain Im(Y11 + Y12)/omega. The plain device is the
+same 12 fingers in the finger form (ng = 1, m = 12, the drawn junction areas) with its body at vss. The
+figures come from ``make iso-switch-records`` at commit cf3d3f9 (build/records/iso_switch-schematic and
+iso_switch-extracted, each ``signoff sim`` at tt and slow_hot). The extracted runs carry Magic's wiring
+capacitance, and both runs carry the isolbox level. The plain device is a kit instance in the bench and
+is the same in both runs.
+
+=================================  ===========  ===========  ===========  ===========  ===========
+Figure                             Isolated,    Isolated,    Isolated,    Isolated,    Plain,
+                                   tt, sch.     tt, ext.     slow_hot,    slow_hot,    tt /
+                                                             sch.         ext.         slow_hot
+=================================  ===========  ===========  ===========  ===========  ===========
+Ron, gate at vdd (ohm)             53.8         53.8         87.0         87.0         74.2 / 133.8
+Off, drain to source (fF)          8.50         9.35         8.94         9.76         4.81 / 4.64
+Off, drain to ground (fF)          8.58         9.45         8.80         9.70         13.2 / 14.3
+Off, source to ground (fF)         9.11         10.08        9.38         10.38        14.2 / 15.3
+Off, parallel R at drain (kohm)    16.3         21.3         16.1         20.7         10.9 / 9.6
+=================================  ===========  ===========  ===========  ===========  ===========
+
+* Ron falls by 28% at tt and 35% at slow_hot (2.58 against 3.56 kohm um at tt), because the source no
+  longer sits a half supply above the body.
+* Off, the capacitance to ground falls by a third, since the drain and source junctions now reach ground
+  through the two well junctions in series. The capacitance across nearly doubles, because the same
+  junctions now join drain and source through the floating body. For a series device that costs
+  isolation, for a shunt it is its load on the node. The drawing adds about 0.85 fF across and 0.9 fF to
+  ground.
+* The well is large beside this device (382.6 um2 of footprint for 19.4 um2 of drain and source
+  junction), so the well junctions hold the body partly at ground. A wider device in the same rings
+  floats its body better.
+
+Failures met
+~~~~~~~~~~~~
+
+* **TGO.f at the rings.** The first drawing failed TGO.f on the top side of each of the three rings. The
+  generators draw the ring diffusion 0.30 to 0.31 um wide, and Magic grows ThickGateOx 0.27 um around it,
+  so that side came out 0.84 to 0.85 um wide. The grow-min of Magic's GDS rules did not reach it, while the
+  vertical sides came out 0.86 um. Fixed by widening both edges of every ring's diffusion to 0.34 um
+  beside the contacts (0.88 um of ThickGateOx).
+* **NW.e1 after that fix.** The deep n-well's n-well ring encloses its tie by exactly 0.62 um, so the
+  wider tie broke NW.e1 at eight places. The n-well ring now grows with the tie, to 1.58 um, which is
+  why the isolbox takes the p-well's area as drawn.
+* **False operating point at slow_hot.** The first run at slow_hot put the body at -2.8 V and the deep
+  n-well at 7.3 V, with about 0.16 mA circulating through the feeds of each device, and read Ron as 353 ohm.
+  The isolbox with its feeds alone and the device with its feeds alone both settled at the feed levels,
+  and ideal 20 kohm feeds gave the same false point, so it comes from the device's bulk network and the
+  isolbox together, and no further cause was found. The bench now sets both nodes to their feed levels
+  with .nodeset, and the configuration's binding rows (body and deep n-well at most 10 mV off their
+  feeds) fail any run that lands there again. The core's benches will need the same.
+* **Old GDS after a script error.** One hand run stopped on a Tcl error and left the previous GDS in
+  place, which DRC then read. The make target deletes its folder first and fails on Magic's errors.

@@ -125,7 +125,7 @@ On a fresh machine these two commands do all the set-up:
 
 ```
 make typical    # netlists, synthesis, layout and extraction, then every bench at the typical corner
-make test       # measurement, netlist and model tests (pytest), the sequencer's reset test and its bench (Icarus)
+make test       # measurement, netlist and model tests (pytest), the sequencer's reset test and its bench (Icarus), the well-area check
 ```
 
 `make signoff` runs the whole sign-off of the switch over the four corners and the mismatch samples, and
@@ -134,6 +134,8 @@ make test       # measurement, netlist and model tests (pytest), the sequencer's
 `make sequence-fine` repeats the sequence bench at a 2 ps step, `make return-sweep` runs loss, isolation
 and loopback from 1 to 200 pH of return, and `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature, process and passive ranges (records/crossings.toml).
+`make iso-switch-check` signs off the single isolated switch device (signoff/iso_switch.toml), and
+`make iso-switch-records` runs its two-port at tt and slow_hot on its schematic and its extraction.
 `make model-frame` runs a radar frame through the behavioural model and `make model-compression` its
 compression curve. `make flow` runs the sequencer alone through the stock OpenROAD flow (the
 sequencer_flow bench of the sign-off). `make layout-png` draws doc/rf_core_layout.png, and `make
@@ -143,9 +145,9 @@ datasheet-plots RUN="..."` the datasheet's plots from the run folders that `make
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: switch_core, bias_divider, loopback, level_shifter, port_match, port_match_ant |
-| spice/ | rf_core, the estimated loads of the routes outside it, and the tr_switch top level |
-| layout/ | the Magic script of rf_core, its GDS layer fix, the finger merge of its extraction, its picture |
+| xschem/ | leaf cells: switch_core, bias_divider, loopback, level_shifter, port_match, port_match_ant, and iso_switch (one switch device on the isolated p-well) |
+| spice/ | rf_core, the estimated loads of the routes outside it, the tr_switch top level, and iso_switch_wells (the isolbox above iso_switch) |
+| layout/ | the Magic scripts of rf_core and iso_switch, the GDS layer fix, the finger merge of the extraction, the well-area check, the core's picture |
 | rtl/, tb/ | the sequencer, its reset test and its self-checking bench around the behavioural model |
 | model/ | the real-number behavioural model, its command bench (block simulations, then the model in Icarus) and its records |
 | flow/ | the stock OpenROAD flow of the sequencer and the reading of its slack and violations |
