@@ -69,8 +69,11 @@ rrx_b rx_b 0 50
 .control
 set num_threads=1
 * The re-sized leaves stopped slow_cold at 5 us with a timestep too small
-* on vss; the tighter tolerance carries it through.
-option method=gear reltol=1e-4
+* on vss; the tighter tolerance carries it through. At 3.63 V and -20 C
+* the run still stopped at 24.3 us on vss, and at slow_cold whether it ran
+* through hung on the step sequence. The tighter truncation error of
+* trtol=1 carries both through at the 50 ns step.
+option method=gear reltol=1e-4 trtol=1
 
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
@@ -101,20 +104,35 @@ end
 * FINAL LEVELS
 * The operating point takes the supplies' dc values, with reset held.
 op
-let finals = vector(18)
+let final_a = vector(9)
+let final_b = vector(9)
 let index = 0
-foreach copy a b
-  foreach node $levels
-    let finals[index] = v(xdut_{$copy}.{$node})
-    let index = index + 1
-  end
+foreach node $levels
+  let final_a[index] = v(xdut_a.{$node})
+  let final_b[index] = v(xdut_b.{$node})
+  let index = index + 1
 end
 * A vector in the const plot outlives the change to the transient's plot.
 setplot const
-let finals = op1.finals
+let final_a = op1.final_a
+let final_b = op1.final_b
+
+* Bias and every node on it sit near mid-rail once settled. A level outside
+* 40 to 60% of vdd is a failed operating point and fails the run: ngspice
+* then falls back to a transient operating point that holds every ramp at
+* its time-zero 0 V, and returns an unpowered circuit.
+let possible = 1
+foreach copy a b
+  let low = vecmin(final_{$copy})/$&vdd_final
+  let high = vecmax(final_{$copy})/$&vdd_final
+  if (low lt 0.4) or (high gt 0.6)
+    echo "Error: the final levels of copy $copy span $&low to $&high of vdd, outside 40 to 60%"
+    let possible = 0
+  end
+end
 
 tran 5n $&stop 0 50n
-let finished = vecmax(time) ge 0.999*$&stop
+let finished = (vecmax(time) ge 0.999*$&stop)*possible
 
 * GATES AGAINST RESET
 * Each gate is checked from the time its copy's vdd passes 10%. A gate
@@ -217,44 +235,38 @@ end
 
 * LEVELS AT RELEASE
 * The run ends at the release, so its last point is read, and each level
-* is also given as a share of its final value. Every figure starts from a
-* failing value, for a run that stops early.
+* is also given as a share of its final value. A run that stops early or
+* has no final levels prints failing values.
 let last = length(time) - 1
 let bias_pct = 0
 let node_pct = 0
 let node_min = -1e3
 let node_max = 1e3
 if finished
-  let bias_pct = 1e3
-  let node_pct = 1e3
-  let node_min = 1e3
-  let node_max = -1e3
-  let index = 0
+  let bias_share = vector(2)
+  let node_share = vector(16)
+  let node_level = vector(16)
+  let copy_index = 0
+  let node_index = 0
   foreach copy a b
-    let first = index
+    let bias_share[copy_index] = 100*v(xdut_{$copy}.$levels[1])[last]/final_{$copy}[0]
+    let index = 0
     foreach node $levels
-      let level = v(xdut_{$copy}.{$node})[last]
-      let share = 100*level/finals[index]
-      if index eq first
-        if share lt bias_pct
-          let bias_pct = share
-        end
-      else
-        if share lt node_pct
-          let node_pct = share
-        end
-        if level lt node_min
-          let node_min = level
-        end
-        if level gt node_max
-          let node_max = level
-        end
+      if index gt 0
+        let node_level[node_index] = v(xdut_{$copy}.{$node})[last]
+        let node_share[node_index] = 100*node_level[node_index]/final_{$copy}[index]
+        let node_index = node_index + 1
       end
       let index = index + 1
     end
+    let copy_index = copy_index + 1
   end
+  let bias_pct = vecmin(bias_share)
+  let node_pct = vecmin(node_share)
+  let node_min = vecmin(node_level)
+  let node_max = vecmax(node_level)
 end
-let bias_final = finals[0]
+let bias_final = final_a[0]
 
 let gate_error_mv = 1e3*gate_error
 echo "gates_defined = $&defined"
