@@ -272,15 +272,48 @@ Power-up
 * **Mismatch samples at slow_cold stop.** With the 3.9 kohm chokes (Switching on the extracted core),
   ``signoff sim`` of powerup at slow_cold with its 10 mismatch samples gave 7 gates defined, 98.9% bias
   at the release and 98.9% on the RF nodes for the nominal run, but 6 of the 10 samples stopped with a
-  timestep too small at 25.0 us on vss_a. Run again with a largest step of 5 ns (the step as a deck
-  parameter set by ``--at``, in a tree after commit 3f19690, not kept; see Crossings), every sample held
-  all seven gates at their reset level. In 4 of
-  those 10 samples (2, 3, 9 and 10) the operating point at the final supplies, from which the bench
-  takes the final bias, gave bias at about 2 mV, so their bias_at_release_pct reads 1000, the start
-  value of the bench's search for the lowest share, which no share against 2 mV falls under; their RF
-  nodes stood at 1.46 V or more at the release. That operating point was not traced further, and the
-  bench does not yet reject a final level that cannot be mid-rail. The row startup_mismatch samples at tt, where the sign-off
-  run judges it at the 50 ns step of CI and all 10 samples pass.
+  timestep too small at 25.0 us on vss_a. Run again with a largest step of 5 ns, every sample held all
+  seven gates at their reset level, but in 4 of those samples the final bias read about 2 mV and
+  bias_at_release_pct printed 1000, the start value of the bench's search for the lowest share.
+* **Final bias of an unpowered circuit.** The final levels come from an operating point at the supplies'
+  dc values. On the extraction with one-finger switch devices (commit 23801bb, extracted), that operating
+  point at slow_cold fails to converge for mismatch samples 2 and 10 of 10: dynamic gmin stepping, true
+  gmin stepping and source stepping all fail. ngspice then falls back to its transient operating point
+  without saying so in the figures, and that transient holds every PWL supply at its time-zero value of
+  0 V, so it returns the unpowered circuit (bias 0.12 to 0.13 mV at every level of both copies). The
+  2 mV point of the earlier runs, on the merged-finger extraction, is taken to be the same fallback; it
+  was not run again. The divider and its follower are not at fault: at the final supplies nothing but
+  the lower divider resistor carries bias current to vss, so no solution holds bias near 0 V against the
+  15 uA of the upper one, and each sample that converges gives bias 1.473 to 1.501 V (copy a). Attempts at making every sample converge, each an
+  operating point of sample 10 (or 2) alone from a copy of the run's deck: a nodeset of bias at 1.49 V
+  (still fails), one copy at a time with the other copy's supplies at zero (sample 2 converges, but
+  copy a of sample 3 and of sample 10 then fail), a dc sweep of vdd from 0 V with the logic supply up
+  (its first point did not converge in sample 10 either), 100 gmin and source steps with itl1 = 500 (fails), and ngspice's optran
+  with a 100 us supply ramp (ends with vdd at 0 V, since it too takes the PWL's time-zero value). None
+  was taken in.
+* **Impossible final level rejected.** Bias and every RF node and return sit near mid-rail once settled.
+  The bench now checks each copy's final levels against 40 to 60% of vdd and, outside that, prints an
+  error line, which voids the run, and reports zero gates defined. The shares at the release are the
+  lowest of the measured shares, with no search start value; a run that stops early prints failing
+  values. In the slow_cold mismatch run below, sample 3 (whose operating point failed) was rejected this
+  way.
+* **Powerup mismatch at slow_cold.** ``signoff sim signoff/tr_switch.toml powerup --corner slow_cold
+  --samples 10 -j 2`` on the extracted core, at commit 23801bb with the bench as it then stood (trtol=1,
+  and one operating point per copy), stopped by hand after four samples to try the operating-point
+  fixes above:
+
+  ==========  ==============  ====================  ==================
+  Run         Gates (of 7)    Bias at release (%)   Wall time (2 jobs)
+  ==========  ==============  ====================  ==================
+  nominal     7               98.93                 4 min 35 s
+  sample 1    7               99.18                 5 min 35 s
+  sample 2    7               98.93                 5 min 17 s
+  sample 3    rejected        none                  7 min 11 s
+  ==========  ==============  ====================  ==================
+
+  The committed bench keeps the operating point of both copies at once, in which sample 3 converges and
+  samples 2 and 10 do not, so those two samples now fail instead of passing. The 10 samples were not run
+  again with the committed bench.
 
 Compression
 -----------
@@ -450,8 +483,8 @@ Isolation (dB)            31.3 / 31.1     27.6 / 38.4     25.7 / 34.8     30.0 /
 Worst return loss (dB)    13.3 / 14.4     12.6 / 10.8     11.8 / 10.3     13.2 / 14.1     15.2 / 12.8
 Loopback, ANT 50 ohm      -22.6 / -17.6   -25.5 / -19.0   -29.8 / -20.0   -23.8 / -17.9   -21.9 / -17.6
 Loopback, ANT open        -21.1 / -17.4   -22.9 / -18.8   -24.6 / -19.6   -21.8 / -17.6   -20.7 / -17.5
-Gates defined (of 7)      no value        7               7               7               7
-Bias at release (%)       no value        99.96           99.93           99.69           99.68
+Gates defined (of 7)      7               7               7               7               7
+Bias at release (%)       99.33           99.96           99.93           99.69           99.68
 ========================  ==============  ==============  ==============  ==============  ==============
 
 * **Loss and loopback.** The crossings miss the same rows as the corners of CI, and slow_bcs is the worst
@@ -459,19 +492,17 @@ Bias at release (%)       no value        99.96           99.93           99.69 
   signoff/pending under their rows.
 * **Return loss at slow_bcs.** ANT return loss is 10.26 dB with 50 pH, 0.26 dB over its limit. Before
   the change of the gate resistors and chokes it was 10.02 dB (run at commit 82701e0).
-* **Powerup at slow_cold_high stops at the bench's 50 ns step.** The bench stops at 24.3 us (4.35 us
-  before the change) with a timestep too small on vss of the copy that ramps vdd first, while its
-  vdd_logic ramps. Copies of the run with maxord=2 or with gmin=1e-10 stopped at the same time. With a
-  largest step of 5 ns instead of 50 ns it runs through: 7 gates defined, bias 99.33% of its final
-  value at the release, and the other four crossings gave the same figures at 5 ns as at 50 ns within
-  0.01% of bias (``signoff sim`` of records/crossings.toml powerup with the largest step as a deck
-  parameter set to 5 ns, in a tree after commit 3f19690). That parameter was then tried in the
-  committed bench, and CI's powerup run at slow_cold, which passes at the literal 50 ns step, stopped at
-  5.04 us on vss_b, with the same 50 ns reached through the parameter: the run at slow_cold is that
-  sensitive to its step sequence. A 5 ns step in CI would take its powerup runs from about 4 to about
-  15 minutes each. The bench keeps its literal 50 ns step, the stop at slow_cold_high stays listed in
-  signoff/pending, and the sensitivity of the slow_cold run is an open item of the bench (the 50 pH
-  return damped by 100 ohm makes vss a node with a 0.5 ps time constant).
+* **Powerup at slow_cold_high stopped at the bench's 50 ns step.** The bench stopped at 24.3 us (4.35 us
+  before the change of the gate resistors and chokes) with a timestep too small on vss of the copy that
+  ramps vdd first, while its vdd_logic ramps. Copies of the run with maxord=2, with gmin=1e-10 or with
+  itl4=100 stopped at the same time. A largest step of 5 ns ran through but would take CI's powerup
+  runs from about 4 to about 15 minutes each, and CI's run at slow_cold once stopped at 5.04 us when the
+  same 50 ns step was given through a parameter, so the run was sensitive to its step sequence (the
+  50 pH return damped by 100 ohm makes vss a node with a 0.5 ps time constant). With trtol=1 in place of
+  ngspice's default of 7 the run keeps the 50 ns step and runs through. ``signoff sim
+  records/crossings.toml powerup --corner slow_cold_high --samples 0`` at commit 8c5a9b4, extracted:
+  7 gates defined, bias 99.33% of its 1.825 V final value at the release, RF nodes 1.813 to 1.823 V,
+  4 min 1 s of wall time with one other simulation beside it. The 5 ns run gave the same 99.33%.
 * **Level-shifter oxide.** The level-shifter devices see 3.63 V at every 3.63 V crossing, as at fast_hot.
 
 Behavioural model
