@@ -314,6 +314,22 @@ Power-up
   The committed bench keeps the operating point of both copies at once, in which sample 3 converges and
   samples 2 and 10 do not, so those two samples now fail instead of passing. The 10 samples were not run
   again with the committed bench.
+* **Powerup with trtol=1.** ``signoff sim signoff/tr_switch.toml powerup --corner
+  slow_cold,slow_hot,fast_hot --samples 0 -j 1`` and ``--corner tt --samples 10 -j 1`` at commit 8c5a9b4,
+  extracted, each beside one other simulation. Every run kept the 50 ns step and ran through:
+
+  ===========================  ==============  ====================  ===========
+  Run                          Gates (of 7)    Bias at release (%)   Wall time
+  ===========================  ==============  ====================  ===========
+  tt                           7               99.72                 2 min 24 s
+  tt, 10 samples               7 in each       99.47 to 99.91        28 min 23 s
+  slow_cold                    7               98.93                 about 3 min
+  slow_hot                     7               99.34                 about 3 min
+  fast_hot                     7               99.98                 about 3 min
+  ===========================  ==============  ====================  ===========
+
+  The tt samples include the nominal run (11 runs in all), and the three other corners took 8 min 34 s
+  together.
 
 Compression
 -----------
@@ -484,8 +500,14 @@ Worst return loss (dB)    13.3 / 14.4     12.6 / 10.8     11.8 / 10.3     13.2 /
 Loopback, ANT 50 ohm      -22.6 / -17.6   -25.5 / -19.0   -29.8 / -20.0   -23.8 / -17.9   -21.9 / -17.6
 Loopback, ANT open        -21.1 / -17.4   -22.9 / -18.8   -24.6 / -19.6   -21.8 / -17.6   -20.7 / -17.5
 Gates defined (of 7)      7               7               7               7               7
-Bias at release (%)       99.33           99.96           99.93           99.69           99.68
+Bias at release (%)       99.33           99.96           99.93           99.70           99.68
 ========================  ==============  ==============  ==============  ==============  ==============
+
+The powerup rows come from ``signoff sim records/crossings.toml powerup --samples 0`` at commit 8c5a9b4
+(trtol=1), extracted, with slow_cold_high alone (4 min 1 s) and the other four in one call with -j 1 (9 min
+11 s for the four), each beside one other simulation. Every crossing holds all seven gates, with bias at
+99.68 to 99.96% of its final value at the release; fast_hot_low and slow_bcs give the same share as
+before the change of trtol within 0.01%.
 
 * **Loss and loopback.** The crossings miss the same rows as the corners of CI, and slow_bcs is the worst
   loss of all (4.65 dB at 50 pH) and its loopback with 1 pH the lowest (-29.8 dB). Both are listed in
