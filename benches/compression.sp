@@ -49,24 +49,35 @@ end
 * across the gate oxide of any switch, each at every time point.
 define worse(a, b) ((a ge b) * a + (a lt b) * b)
 define across(g, a, b) worse(abs(g - a), abs(g - b))
-foreach pin -10 -5 0 6 8 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  alterparam pin_dbm=$pin
-  reset
-  tran 0.5p 3n 0 1p
-  wrdata compression_{$pin}.txt v(ant)
-  let body = v(vss)
-  let forward = body - v(xdut.tx_node)
-  foreach node ant_node rx_node $inner[8-12]
-    let forward = worse(forward, body - v(xdut.{$node}))
+
+* SWEEP
+* measure.compression plans each pass from the runs before it: small-signal
+* and coarse powers, the top raised to 30 dBm while a limit is unreached, then
+* 1 dB steps either side of each figure. A smooth sweep needs three passes.
+* The post script fails on a figure left between runs more than 1 dB apart.
+foreach pass 1 2 3 4 5
+  shell PYTHONPATH=$ROOT python3 -m measure.compression --plan plan_{$pass}.sp .
+  source plan_{$pass}.sp
+  foreach pin $sweep
+    alterparam pin_dbm=$pin
+    reset
+    * A 2 ps step, 50 points a period, gave the figures of a 1 ps step within 0.02 dB.
+    tran 1p 3n 0 2p
+    wrdata compression_{$pin}.txt v(ant)
+    let body = v(vss)
+    let forward = body - v(xdut.tx_node)
+    foreach node ant_node rx_node $inner[8-12]
+      let forward = worse(forward, body - v(xdut.{$node}))
+    end
+    let oxide = across(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node))
+    let oxide = worse(oxide, across(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node)))
+    let oxide = worse(oxide, across(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8])))
+    let oxide = worse(oxide, across(v(xdut.$inner[4]), v(xdut.rx_node), v(xdut.$inner[9])))
+    let oxide = worse(oxide, across(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10])))
+    let oxide = worse(oxide, across(v(xdut.$inner[6]), v(xdut.tx_node), v(xdut.$inner[11])))
+    let oxide = worse(oxide, across(v(xdut.$inner[7]), v(xdut.rx_node), v(xdut.$inner[12])))
+    wrdata stress_{$pin}.txt forward oxide
   end
-  let oxide = across(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node))
-  let oxide = worse(oxide, across(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node)))
-  let oxide = worse(oxide, across(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8])))
-  let oxide = worse(oxide, across(v(xdut.$inner[4]), v(xdut.rx_node), v(xdut.$inner[9])))
-  let oxide = worse(oxide, across(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10])))
-  let oxide = worse(oxide, across(v(xdut.$inner[6]), v(xdut.tx_node), v(xdut.$inner[11])))
-  let oxide = worse(oxide, across(v(xdut.$inner[7]), v(xdut.rx_node), v(xdut.$inner[12])))
-  wrdata stress_{$pin}.txt forward oxide
 end
 .endc
 .end

@@ -12,11 +12,17 @@ from measure.tonefit import MeasureError, NoCompression, p1db, read_wrdata, run_
 TONE = 10e9
 WINDOW = 1e-9
 LOAD = 50.0
-LEAST_POINTS = 8
 NAME = re.compile(r"compression_(-?\d+(?:\.\d+)?)\.txt")
 STRESS_NAME = re.compile(r"stress_(-?\d+(?:\.\d+)?)\.txt")
 FORWARD_LIMIT = 0.5  # V of forward bias on a drain or source junction
 OXIDE_LIMIT = 3.3  # V across a gate oxide, the process maximum
+
+# SWEEP PLAN
+SMALL_SIGNAL_DBM = (-10, -5, 0)
+COARSE_DBM = (12, 18, 24)
+COARSE_STEP = 6  # dB, above the coarse powers until every limit is reached
+TOP_DBM = 30
+FINE_STEP = 1  # dB, the widest sweep interval that may hold a figure
 
 
 def output_dbm(path):
@@ -31,8 +37,8 @@ def output_dbm(path):
 def measure(folder):
     """Input 1 dB compression point of the sweep in folder, and whether it is only a bound."""
     runs = [(power, output_dbm(path)) for power, path in sweep_files(folder, NAME, "compression")]
-    if len(runs) < LEAST_POINTS:
-        raise MeasureError(f"{len(runs)} sweep points in {folder}, at least {LEAST_POINTS} are needed")
+    if not runs:
+        raise MeasureError(f"no compression runs in {folder}")
     pin, pout = zip(*runs)
     try:
         return p1db(pin, pout), False
@@ -106,6 +112,86 @@ def measure_stress(folder, powers):
     return results
 
 
+# SWEEP PLAN
+
+def interval_width(powers, power):
+    """Width of the sweep interval that holds power, 0 at a sweep point."""
+    powers = np.unique(np.asarray(powers, dtype=float))
+    if power in powers:
+        return 0.0
+    above = np.searchsorted(powers, power)
+    if above == 0 or above == powers.size:
+        raise MeasureError(f"{power:g} dBm lies outside the sweep")
+    return powers[above] - powers[above - 1]
+
+
+def estimates(folder):
+    """Powers swept so far, and each figure from them as (power, bound) by name."""
+    powers = [power for power, _ in sweep_files(folder, NAME, "compression")]
+    return powers, {"p1db": measure(folder), **measure_stress(folder, powers)}
+
+
+def plan(folder):
+    """Input powers of the next pass of the sweep, empty once the sweep is complete.
+
+    The first pass holds the small-signal and coarse powers. Each later pass
+    raises the top by COARSE_STEP, up to TOP_DBM, while a limit is unreached,
+    and adds the 1 dB steps either side of each figure that lies in a wider
+    interval. A figure is then interpolated between runs at most 1 dB apart,
+    as in a sweep with 1 dB steps throughout.
+    """
+    first = sorted(set(SMALL_SIGNAL_DBM + COARSE_DBM) - {power for power, _ in sweep_files(folder, NAME, "compression")})
+    if first:
+        return first
+    powers, found = estimates(folder)
+    top = max(powers)
+    wanted = set()
+    for power, bound in found.values():
+        if bound:
+            if top < TOP_DBM:
+                wanted.add(min(top + COARSE_STEP, TOP_DBM))
+        elif interval_width(powers, power) > FINE_STEP:
+            below, above = neighbours(powers, power)
+            step = math.floor(power / FINE_STEP) * FINE_STEP
+            wanted.update(candidate for candidate in (step, step + FINE_STEP) if below < candidate < above)
+    return sorted(wanted)
+
+
+def neighbours(powers, power):
+    """The sweep powers just below and just above power."""
+    return max(known for known in powers if known < power), min(known for known in powers if known > power)
+
+
+def write_plan(folder, path):
+    """Write the next pass as an ngspice script that sets the list sweep.
+
+    The first line marks a script, which source runs without loading it as a
+    circuit in place of the bench's own.
+    """
+    powers = plan(folder)
+    words = " ".join(f"{power:g}" for power in powers)
+    Path(path).write_text(f"*ng_script\n.control\nset sweep = ( {words} )\n.endc\n")
+    return powers
+
+
+def unfinished(powers, found):
+    """Why the sweep is not complete, or an empty list."""
+    words = []
+    missing = sorted(set(SMALL_SIGNAL_DBM + COARSE_DBM) - set(powers))
+    if missing:
+        words.append(f"no runs at {' '.join(f'{power:g}' for power in missing)} dBm of the first pass")
+    for name, (power, bound) in found.items():
+        if bound and power < TOP_DBM:
+            words.append(f"{name} is not reached up to {power:g} dBm, below the top of {TOP_DBM:g} dBm")
+        elif not bound and interval_width(powers, power) > FINE_STEP:
+            below, above = neighbours(powers, power)
+            words.append(f"{name} at {power:.2f} dBm lies between runs at {below:g} and {above:g} dBm, "
+                         f"more than {FINE_STEP:g} dB apart")
+    return words
+
+
+# FIGURES
+
 def report(p1db_dbm, p1db_bound, stress):
     """Print the figures, each bound with a line on stderr, and the rated power as the lowest of the three."""
     if p1db_bound:
@@ -127,16 +213,31 @@ def report(p1db_dbm, p1db_bound, stress):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compression point and stress powers of the compression bench")
     parser.add_argument("folder", nargs="?", default=None, help="run folder, default $SIGNOFF_DIR")
+    parser.add_argument("--plan", metavar="FILE", help="write the next pass of the sweep to FILE instead")
     args = parser.parse_args(argv)
+    if args.plan:
+        # The deck runs this between passes, so its messages land in the ngspice log,
+        # where a line that starts with Error voids the run.
+        try:
+            powers = write_plan(run_folder(args.folder), args.plan)
+        except MeasureError as error:
+            print(f"Error: compression plan: {error}")
+            return 1
+        if powers:
+            print(f"compression plan: {len(powers)} run{'s' * (len(powers) > 1)} at "
+                  f"{' '.join(f'{power:g}' for power in powers)} dBm")
+        else:
+            print("compression plan: sweep resolved")
+        return 0
     try:
-        folder = run_folder(args.folder)
-        value, bound = measure(folder)
-        powers = [power for power, _ in sweep_files(folder, NAME, "compression")]
-        stress = measure_stress(folder, powers)
+        powers, found = estimates(run_folder(args.folder))
+        gaps = unfinished(powers, found)
+        if gaps:
+            raise MeasureError("sweep not complete: " + "; ".join(gaps))
     except MeasureError as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
-    report(value, bound, stress)
+    report(*found.pop("p1db"), found)
     return 0
 
 

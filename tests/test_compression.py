@@ -60,7 +60,8 @@ def figures(text):
     return {name: float(value) for name, value in pairs}
 
 
-POWERS = [-10, -5, 0, 6, 8, 10, 12, 13, 14, 15, 16, 17, 18, 19, 20]
+# A sweep in 1 dB steps throughout, as the bench ran before it planned its runs
+POWERS = [-10, -5, 0, 6, 8] + list(range(10, 31))
 
 
 @pytest.mark.parametrize("point", [14.0, 17.5])
@@ -89,7 +90,7 @@ def test_sweep_that_never_compresses_gives_its_top_as_a_bound(tmp_path, capsys):
     write_stress(tmp_path, POWERS)
     assert compression.main([str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert "1 dB compression up to 20 dBm" in captured.err and "p1db_in_dbm = 20" in captured.out.splitlines()
+    assert "1 dB compression up to 30 dBm" in captured.err and "p1db_in_dbm = 30" in captured.out.splitlines()
 
 
 def test_sweep_compressed_from_its_start_fails(tmp_path):
@@ -163,11 +164,11 @@ def test_crossing_picks_the_first_in_either_order():
 
 def test_stress_never_reached_gives_the_top_as_a_bound(tmp_path, capsys):
     write_sweep(tmp_path, POWERS, 16.0)
-    write_stress(tmp_path, POWERS, junction_at=17.0, oxide_at=35.0)
+    write_stress(tmp_path, POWERS, junction_at=17.0, oxide_at=45.0)
     assert compression.main([str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert figures(captured.out)["p_oxide_dbm"] == 20
-    assert "3.3 V across a gate oxide up to 20 dBm" in captured.err
+    assert figures(captured.out)["p_oxide_dbm"] == 30
+    assert "3.3 V across a gate oxide up to 30 dBm" in captured.err
 
 
 def test_stress_reached_at_the_lowest_power_fails(tmp_path):
@@ -205,3 +206,113 @@ def test_no_folder_and_no_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert compression.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# SWEEP PLAN
+
+def write_runs(folder, powers, p1db_in=22.0, junction_at=19.5, oxide_at=18.6):
+    write_sweep(folder, powers, p1db_in)
+    write_stress(folder, powers, junction_at=junction_at, oxide_at=oxide_at)
+
+
+def planned_sweep(folder, passes=5, **known):
+    """Run the plan as the deck does, pass by pass, and return every power run."""
+    swept = []
+    for _ in range(passes):
+        powers = compression.plan(folder)
+        write_runs(folder, powers, **known)
+        swept += powers
+    return swept
+
+
+def test_first_pass_is_small_signal_and_coarse(tmp_path):
+    assert compression.plan(tmp_path) == [-10, -5, 0, 12, 18, 24]
+
+
+@pytest.mark.parametrize("known", [dict(p1db_in=22.0, junction_at=19.5, oxide_at=18.6),
+                                   dict(p1db_in=16.3, junction_at=27.2, oxide_at=13.4),
+                                   dict(p1db_in=28.7, junction_at=9.1, oxide_at=24.5)])
+def test_planned_sweep_gives_the_figures_of_the_full_sweep(tmp_path, capsys, known):
+    swept = planned_sweep(tmp_path, **known)
+    assert compression.plan(tmp_path) == []
+    assert len(swept) == len(set(swept)) <= 15
+    assert compression.main([str(tmp_path)]) == 0
+    planned = figures(capsys.readouterr().out)
+
+    full = tmp_path / "full"
+    full.mkdir()
+    write_runs(full, [-10, -5] + list(range(0, 31)), **known)
+    assert compression.main([str(full)]) == 0
+    assert planned == pytest.approx(figures(capsys.readouterr().out), abs=1e-9)
+    assert planned["p1db_in_dbm"] == pytest.approx(known["p1db_in"], abs=0.15)
+    assert planned["p_junction_dbm"] == pytest.approx(known["junction_at"], abs=0.05)
+    assert planned["p_oxide_dbm"] == pytest.approx(known["oxide_at"], abs=0.05)
+
+
+def test_planned_sweep_stops_at_the_top_and_prints_bounds(tmp_path, capsys):
+    swept = planned_sweep(tmp_path, p1db_in=40.0, junction_at=38.0, oxide_at=45.0)
+    assert sorted(swept) == [-10, -5, 0, 12, 18, 24, 30]
+    assert compression.main([str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert figures(captured.out) == {"p1db_in_dbm": 30, "p_junction_dbm": 30, "p_oxide_dbm": 30, "p_max_in_dbm": 30}
+    assert captured.err.count("printed as a lower bound") == 3
+
+
+def test_figure_between_coarse_runs_fails(tmp_path, capsys):
+    write_runs(tmp_path, [-10, -5, 0, 12, 18, 24, 30], p1db_in=22.0, junction_at=19.5, oxide_at=35.0)
+    assert compression.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "p1db at" in captured.err and "between runs at 18 and 24 dBm" in captured.err
+
+
+def test_bound_below_the_top_fails(tmp_path, capsys):
+    write_runs(tmp_path, [-10, -5, 0, 12, 18, 24], p1db_in=40.0, junction_at=38.0, oxide_at=45.0)
+    assert compression.main([str(tmp_path)]) == 1
+    assert "not reached up to 24 dBm" in capsys.readouterr().err
+
+
+def test_sweep_without_its_first_pass_fails(tmp_path, capsys):
+    write_runs(tmp_path, [-10, -5, 0] + list(range(19, 31)), p1db_in=22.0, junction_at=25.0, oxide_at=23.0)
+    assert compression.main([str(tmp_path)]) == 1
+    assert "no runs at 12 18 dBm of the first pass" in capsys.readouterr().err
+
+
+def test_plan_file_is_an_ngspice_script(tmp_path, capsys):
+    plan = tmp_path / "plan_1.sp"
+    assert compression.main([str(tmp_path), "--plan", str(plan)]) == 0
+    assert plan.read_text().splitlines() == ["*ng_script", ".control", "set sweep = ( -10 -5 0 12 18 24 )", ".endc"]
+    assert "6 runs at -10 -5 0 12 18 24 dBm" in capsys.readouterr().out
+
+
+def test_resolved_sweep_plans_an_empty_pass(tmp_path, capsys):
+    planned_sweep(tmp_path)
+    plan = tmp_path / "plan_6.sp"
+    assert compression.main([str(tmp_path), "--plan", str(plan)]) == 0
+    assert "set sweep = (  )" in plan.read_text()
+    assert "sweep resolved" in capsys.readouterr().out
+
+
+def test_plan_from_a_garbled_run_is_an_ngspice_error(tmp_path, capsys):
+    write_runs(tmp_path, [-10, -5, 0, 12, 18, 24])
+    (tmp_path / "compression_18.txt").write_text("0.0 1.65\n1e-12 garbage\n")
+    plan = tmp_path / "plan_2.sp"
+    assert compression.main([str(tmp_path), "--plan", str(plan)]) == 1
+    assert capsys.readouterr().out.startswith("Error: compression plan:")
+    assert not plan.exists()
+
+
+def test_plan_without_stress_files_fails(tmp_path, capsys):
+    write_sweep(tmp_path, [-10, -5, 0, 12, 18, 24])
+    assert compression.main([str(tmp_path), "--plan", str(tmp_path / "plan_2.sp")]) == 1
+    assert "stress files do not match" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("power, width", [(18.0, 0.0), (19.5, 1.0), (21.0, 4.0)])
+def test_interval_width(power, width):
+    assert compression.interval_width([24, 18, 0, 19, 20], power) == width
+
+
+def test_interval_outside_the_sweep_fails():
+    with pytest.raises(compression.MeasureError):
+        compression.interval_width([0, 12, 18], 19.0)
