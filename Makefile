@@ -80,11 +80,48 @@ pytest:
 	python3 -m pytest -q tests
 
 # BENCHES AT TYPICAL
+# Each bench is a signoff sim of its own, longest first, four at a time on two
+# cores each, so that each says when it starts and ends. signoff sim exits 1
+# for a missed row as for a failed run, so its status is not used here: the
+# table that it writes marks each row, a missed row is printed in capitals,
+# and the target fails only on a row with no value or a bench with no table.
 BENCHES := sparams_transmit sparams_receive sparams_loopback compression sequence powerup idle_current
+TYPICAL_ORDER := sequence powerup idle_current compression sparams_loopback sparams_transmit sparams_receive
+TYPICAL := build/typical
+TYPICAL_JOBS ?= 4
+TYPICAL_CORES ?= 2
+
+.PHONY: typical-benches $(BENCHES:%=typical-%)
 
 typical: all
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
-	@cat build/typical/spec/table.md
+	@rm -rf $(TYPICAL) && mkdir -p $(TYPICAL)
+	@echo "typical: $(words $(BENCHES)) benches at tt, $(TYPICAL_JOBS) at a time; logs in $(TYPICAL)"
+	@$(MAKE) --no-print-directory -j $(TYPICAL_JOBS) typical-benches
+	@for bench in $(BENCHES); do \
+	    test -s $(TYPICAL)/$$bench/spec/table.md || { cat $(TYPICAL)/$$bench.log; echo "typical: $$bench wrote no table"; exit 1; }; \
+	done
+	@head -2 $(TYPICAL)/$(firstword $(BENCHES))/spec/table.md >$(TYPICAL)/table.md
+	@head -1 $(TYPICAL)/$(firstword $(BENCHES))/spec/values.csv >$(TYPICAL)/values.csv
+	@for bench in $(BENCHES); do \
+	    tail -n +3 $(TYPICAL)/$$bench/spec/table.md >>$(TYPICAL)/table.md; \
+	    tail -n +2 $(TYPICAL)/$$bench/spec/values.csv >>$(TYPICAL)/values.csv; \
+	done
+	@echo
+	@sed -e 's/| missed/| MISSED/' -e 's/| not measured/| NOT MEASURED/' $(TYPICAL)/table.md
+	@echo
+	@echo "typical: $$(grep -c '| met' $(TYPICAL)/table.md) rows met, $$(grep -c '| missed' $(TYPICAL)/table.md) missed" \
+	    "(signoff/pending lists the open ones), $$(grep -c '| not measured' $(TYPICAL)/table.md) with no value"
+	@! grep -q '| not measured' $(TYPICAL)/table.md || { \
+	    grep -h 'runs* failed\|=none' $(TYPICAL)/*.log; echo "typical: a bench gave no value, see its log in $(TYPICAL)"; exit 1; }
+
+typical-benches: $(TYPICAL_ORDER:%=typical-%)
+
+$(BENCHES:%=typical-%): typical-%:
+	@echo "typical: $* started"
+	@start=$$(date +%s); \
+	signoff sim -j $(TYPICAL_CORES) $(CONFIG) $* --corner tt --samples 0 --out $(TYPICAL)/$* >$(TYPICAL)/$*.log 2>&1; \
+	echo "typical: $* finished in $$(( $$(date +%s) - start )) s"; \
+	grep '^$* ' $(TYPICAL)/$*.log | sed 's/^/    /'
 
 signoff: all
 	signoff run $(CONFIG)
