@@ -293,6 +293,36 @@ input power of the first 0.5 V of forward bias (p_junction_dbm), of the first 3.
 choke time constants, so the self-bias that rectification would build on the DC blocks is not in these
 figures.
 
+The sweep is planned pass by pass. The first pass runs -10, -5 and 0 dBm for the small-signal gain and
+12, 18 and 24 dBm. After each pass the deck calls ``python3 -m measure.compression --plan``, which
+reads the runs so far and writes the next pass as an ngspice script: the top is raised by 6 dB, up to
+30 dBm, while P1dB or a stress limit is unreached, and the 1 dB steps either side of the estimate are
+added for each figure that lies between runs more than 1 dB apart. Every figure is then interpolated
+between two runs on the same 1 dB grid as the former full sweep (26 runs from -10 to 30 dBm), so it is
+the figure that the full sweep would give. A figure that is not reached by 30 dBm is printed as a bound
+at 30 dBm, as before. The post script fails on a sweep that is not complete, that is when a figure is
+left between runs more than 1 dB apart, a bound stands below 30 dBm, or a run of the first pass is
+missing. At tt and at slow_cold the plan took 10 and 9 runs in three passes.
+
+Runs were also moved from a 1 ps to a 2 ps maximum step (50 points a period) and to the KLU solver. At
+18 and 23 dBm at tt the 2 ps step moved the output power by less than 0.001 dB, the forward bias by
+0.2 mV and the oxide peak by 3.6 mV (0.01 dB of input power). KLU moved them by less than 0.001 dB and
+0.1 mV. Old bench (26 runs at 1 ps) against the new one (``signoff sim signoff/tr_switch.toml
+compression``), in dBm:
+
+=========  ====================  ==============  ===========  ==============
+Corner     Bench                 P1dB            Junction     Oxide, rated
+=========  ====================  ==============  ===========  ==============
+tt         full sweep, 1 ps      22.14           22.16        18.66
+tt         planned, 2 ps, KLU    22.16           22.16        18.68
+slow_cold  full sweep, 1 ps      18.49           21.34        18.36
+slow_cold  planned, 2 ps, KLU    18.52           21.34        18.37
+=========  ====================  ==============  ===========  ==============
+
+The rated power (p_max_in_dbm) is the oxide figure at both corners. The planned sweep on the stored
+runs of the full sweep, with no new simulation, gave exactly the full sweep's four figures at both
+corners, so the differences above come from the step alone.
+
 Finer step of the sequence bench
 --------------------------------
 
@@ -311,6 +341,67 @@ mode doing its job in both.
 * **Hidden output delay.** d_cosim adds 1 ns to every sequencer output by default, which the bench did
   not say. It is now the parameter cosim_delay. The mode-pin latency read from the bench includes this
   1 ns, which the chip does not have.
+
+Bench time
+----------
+
+CI runs the benches in parallel on a shared machine, and on a clean clone compression and sequence at
+slow_cold passed their 30 minute limits beside other simulations. Every bench must finish within a third
+of its limit, so that a machine twice as slow still passes. Wall times of ``signoff sim -j 1
+signoff/tr_switch.toml BENCH --corner CORNER`` on 8 cores, on a machine that other users' simulations
+loaded to 4 to 6 (load average). Loaded means that one more simulation of ours ran beside it.
+
+============  =========  ===============  ===============
+Bench         Corner     Before           After
+============  =========  ===============  ===============
+compression   tt         803 s, loaded    83 s, loaded
+compression   slow_cold  1387 s, loaded   92 s, loaded
+sequence      tt         1017 s, alone    441 s, alone
+sequence      tt                          445 s, loaded
+sequence      slow_cold  1515 s, loaded   427 s, loaded
+idle_current  tt                          209 s, loaded
+============  =========  ===============  ===============
+
+Compression gains from the planned sweep (10 runs in place of 26), the 2 ps step and the KLU solver.
+The sequence bench spent about 95% of its time in the main 461 ns transient, which the 5 ps maximum
+step holds at 92,000 time points with about 2.1 Newton iterations each; the two reference runs took
+8 to 15 s each. On a 60 ns probe of the deck at tt the default solver spent 49 s of 99 s factoring the
+matrix and 39 s loading it, and KLU took the same probe to 37.5 s, with the same time points and
+iterations. Most of what remains is the evaluation of the PSP devices, which only fewer time points
+would cut. Today's bench against the KLU bench:
+
+=========  ==========  ==========  ===========  ===========  =============
+Corner     Bench       To receive  To transmit  Modes        Loopback (dB)
+=========  ==========  ==========  ===========  ===========  =============
+tt         default     8.3071 ns   8.0248 ns    2            0.0370
+tt         KLU         8.2885 ns   8.0133 ns    2            0.0366
+slow_cold  default     10.498 ns   9.881 ns     2            0.0563
+slow_cold  KLU         10.485 ns   9.869 ns     2            0.0560
+=========  ==========  ==========  ===========  ===========  =============
+
+The gate stress figure is the same in both (3.360 and 3.023 V). The 5 ps step is unchanged, and
+``make sequence-fine`` was not run again on KLU.
+
+``make typical`` now runs each bench as a ``signoff sim`` of its own, four at a time on two cores each,
+longest first, and prints a line as each starts and ends. Its time is that of the sequence bench at tt,
+about 7.5 minutes, which is over the 5 minutes aimed at. The sequence bench at tt alone is also over
+5 minutes, so it still needs fewer time points (a longer step outside the fitted windows, or a shorter
+schedule) with its agreement shown.
+
+* **A sourced file replaced the circuit.** The first planned deck wrote each pass as a deck with a
+  control section and read it with ``source``, which loaded it as a new, empty circuit, so the following
+  runs simulated nothing. A file whose first line is ``*ng_script`` is run as a script, and the plan is
+  now written that way. A missing plan file stops the run with an ngspice error.
+* **Loop variable in a file name, again.** ``plan_$pass.sp`` was read as the variable ``pass.sp``. It is
+  written ``plan_{$pass}.sp``.
+* **make typical failed on missed rows.** ``signoff sim`` exits 1 when a row is missed as well as when a
+  run fails, and a new user read the ``make: *** Error 1`` after the table, with no output for 15
+  minutes before it, as a broken build. The target now ignores that status, prints the table that
+  signoff wrote with missed rows in capitals, and fails only on a row that signoff marks "not measured"
+  or on a bench that wrote no table.
+* **Singular matrix warning.** Both solvers warn of a singular matrix at one node of the extracted core
+  before gmin stepping in the sequence bench's operating point (KLU at net_n7_3_n19_54, the default
+  solver at the RX series gate). The operating point then converges, and the figures agree.
 
 Loss on the extracted core
 --------------------------

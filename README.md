@@ -128,12 +128,13 @@ make typical    # netlists, synthesis, layout and extraction, then every bench a
 make test       # measurement, netlist and model tests (pytest), the sequencer's reset test and its bench (Icarus)
 ```
 
-`make typical` takes about five minutes on 8 cores after the build. It runs four benches at a time and
-prints a line when each bench starts and when it finishes, with the figures that it printed, then the
-table of every row at tt, which it also leaves in `build/typical/table.md` and `values.csv`. A row that
-misses its limit is printed in capitals (MISSED) and does not fail the command, since several rows are
-still open (`signoff/pending`). The command fails only when a bench cannot run or gives a row no value
-(NOT MEASURED), and then prints the failure from that bench's log in `build/typical`.
+`make typical` takes about eight minutes on 8 cores after the build, most of it the sequence bench. It
+runs four benches at a time, prints a line when each bench starts and when it finishes, with the figures
+that it printed, and then the table of every row at tt, which it also leaves in `build/typical/table.md`
+and `values.csv`. A row that misses its limit is printed in capitals (MISSED) and does not fail the
+command, since several rows are still open (`signoff/pending`). The command fails only when a bench
+cannot run or gives a row no value (NOT MEASURED), and then prints the failure from that bench's log in
+`build/typical`.
 
 `make signoff` runs the whole sign-off of the switch over the four corners and the mismatch samples, and
 `make layout-check` that of the drawn core (DRC, LVS and loss on the extraction); CI runs both
