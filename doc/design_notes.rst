@@ -360,6 +360,7 @@ sequence      tt         1017 s, alone    441 s, alone
 sequence      tt                          445 s, loaded
 sequence      slow_cold  1515 s, loaded   427 s, loaded
 idle_current  tt                          209 s, loaded
+powerup       tt                          about 140 s a run
 ============  =========  ===============  ===============
 
 Compression gains from the planned sweep (10 runs in place of 26), the 2 ps step and the KLU solver.
@@ -380,10 +381,16 @@ slow_cold  KLU         10.485 ns   9.869 ns     2            0.0560
 =========  ==========  ==========  ===========  ===========  =============
 
 The gate stress figure is the same in both (3.360 and 3.023 V). The 5 ps step is unchanged, and
-``make sequence-fine`` was not run again on KLU.
+``make sequence-fine`` was not run again on KLU. A probe with KLU at an 8 ps step (``--at tmax=8p``, the
+two corners run side by side) gave 8.296 / 8.006 ns at tt and 10.491 / 9.854 ns at slow_cold, within
+0.03 ns of the 5 ps runs with the same modes, but took 371 s at each corner, only about 15% less,
+because the step is then cut by the solver's error control as often as by the limit. It was not taken
+in, since it gains little and was shown at two corners only.
 
 ``make typical`` now runs each bench as a ``signoff sim`` of its own, four at a time on two cores each,
-longest first, and prints a line as each starts and ends. Its time is that of the sequence bench at tt,
+longest first, and prints a line as each starts and ends. The powerup figure is the mean of one
+run of 1534 s that held the typical run and its 10 mismatch samples, one after another. The time of
+``make typical`` is that of the sequence bench at tt,
 about 7.5 minutes, which is over the 5 minutes aimed at. The sequence bench at tt alone is also over
 5 minutes, so it still needs fewer time points (a longer step outside the fitted windows, or a shorter
 schedule) with its agreement shown.
