@@ -388,8 +388,8 @@ because the step is then cut by the solver's error control as often as by the li
 in, since it gains little and was shown at two corners only.
 
 ``make typical`` now runs each bench as a ``signoff sim`` of its own, four at a time on two cores each,
-longest first, and prints a line as each starts and ends. The powerup figure is the mean of one
-run of 1534 s that held the typical run and its 10 mismatch samples, one after another. The time of
+longest first, and prints a line as each starts and ends. The powerup time is 1534 s, loaded,
+shared by the typical run and its 10 mismatch samples, one after another. The time of
 ``make typical`` is that of the sequence bench at tt,
 about 7.5 minutes, which is over the 5 minutes aimed at. The sequence bench at tt alone is also over
 5 minutes, so it still needs fewer time points (a longer step outside the fitted windows, or a shorter
