@@ -361,8 +361,16 @@ Power-up
   ==========  ==============  ====================  ==================
 
   The committed bench keeps the operating point of both copies at once, in which sample 3 converges and
-  samples 2 and 10 do not, so those two samples now fail instead of passing. The 10 samples were not run
-  again with the committed bench.
+  samples 2 and 10 do not, so those two samples now fail instead of passing.
+
+  With the committed bench (``signoff sim signoff/tr_switch.toml powerup --corner slow_cold --samples 10
+  -j 4``, extracted, in the work tree of commit a1dd604), the operating point of samples 2, 9 and 10 fell
+  back to the unpowered circuit (final levels at 3 to 5e-5 of vdd), and the bench rejected all three
+  with its error line, so signoff voided them. The nominal run and the other seven samples held all
+  seven gates at their reset level, with bias at 98.93% (nominal) and 98.31 to 99.56% of its final value
+  at the release. The whole run took 19 min 41 s on 4 jobs beside the sign-off run. The failed
+  operating point is still open (signoff/pending); the row startup_mismatch samples at tt, where all 10
+  pass.
 * **Powerup with trtol=1.** ``signoff sim signoff/tr_switch.toml powerup --corner
   slow_cold,slow_hot,fast_hot --samples 0 -j 1`` and ``--corner tt --samples 10 -j 1`` at commit 8c5a9b4,
   extracted, each beside one other simulation. Every run kept the 50 ns step and ran through:
