@@ -454,7 +454,7 @@ Bench time
 CI runs the benches in parallel on a shared machine, and on a clean clone compression and sequence at
 slow_cold passed their 30 minute limits beside other simulations. Every bench must finish within a third
 of its limit, so that a machine twice as slow still passes. Wall times of ``signoff sim -j 1
-signoff/tr_switch.toml BENCH --corner CORNER`` on 8 cores, on a machine that other users' simulations
+signoff/tr_switch.toml BENCH --corner CORNER`` on 8 cores, on a machine that other simulations
 loaded to 4 to 6 (load average). Loaded means that one more simulation of ours ran beside it.
 
 ============  =========  ===============  ===============
@@ -515,6 +515,29 @@ schedule) with its agreement shown.
 * **Singular matrix warning.** Both solvers warn of a singular matrix at one node of the extracted core
   before gmin stepping in the sequence bench's operating point (KLU at net_n7_3_n19_54, the default
   solver at the RX series gate). The operating point then converges, and the figures agree.
+
+In the sign-off run
+~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/tr_switch.toml`` on the finger-form core (work tree of commit 96b2d91, 8 cores,
+nothing else running beside it) took 20 min 31 s: 1040 s for the rows and 190 s for the faults. The
+longest run of each bench, from the times of its run folder's files (the log gives no time a run):
+
+==============  ======  =========  ========  ========
+Bench           tt      slow_cold  slow_hot  fast_hot
+==============  ======  =========  ========  ========
+sequence        551 s   591 s      575 s     590 s
+model           211 s   284 s      187 s     278 s
+powerup         208 s   306 s      156 s     164 s
+compression     182 s   186 s      188 s     149 s
+idle_current    215 s
+sparams_*       4 s     3 s        2 s       3 s
+==============  ======  =========  ========  ========
+
+Every run is under 10 minutes, a third of the 30-minute limit of sequence and of the 30-minute default,
+but sequence has under 10% of margin there, and the run as a whole does not meet the 20 minutes aimed at
+for CI: four sequence runs of about 10 minutes and eleven powerup runs at tt (the nominal and its 10
+samples) of about 3 minutes each keep the 8 cores full. Both stand in signoff/pending.
 
 Loss on the extracted core
 --------------------------
@@ -615,6 +638,19 @@ cost loss, so the tail is not only the DC blocks' charge.
    sparams_transmit on the copy). The sequence bench on the redrawn, re-extracted core (``signoff sim``
    at the four corners, before the sign-off run of the README) settles to receive / transmit in 9.5 /
    9.2 ns at tt, 12.1 / 11.3 ns at slow_cold, 17.4 / 14.6 ns at slow_hot and 8.3 / 8.0 ns at fast_hot.
+
+Switching in the finger form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run above, the sequence bench settled to receive / transmit in 9.8 / 9.0 ns at tt,
+12.7 / 10.9 ns at slow_cold and 8.5 / 8.0 ns at fast_hot. At slow_hot it gave no value: the ANT-RX loss
+after the switch from transmit to receive levels off at 5.55 to 5.56 dB and falls by under 0.01 dB over
+the rest of its 64 ns window, while the reference run, which starts from the operating point of
+receive, gives 5.45 dB. Transmit levels off at 5.16 to 5.19 dB against its reference's 5.08 dB, just
+inside the 0.1 dB. (Loss read here by the bench's own fit every 2 ns of window start, from the run's
+files.) The offset is taken to be the slow tail of the node levels that the switching charge leaves,
+recorded above for the merged form (item 3), which the junctions of the finger form turn into more
+loss; it was not traced further here, and the rows stay pending until the redesigned core.
 
 Return sweep
 ------------
