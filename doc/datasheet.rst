@@ -9,19 +9,22 @@ sequencer on the 1.2 V logic supply sets the mode from two pins.
 Where the figures come from
 ---------------------------
 
-Unless a line says otherwise, every figure here comes from the sign-off runs ``signoff run
-signoff/tr_switch.toml`` and ``signoff run signoff/rf_core.toml`` of 2026-12-23, made in the work tree
-whose sources are those of commit c9d191b, and every plot from the run folders of the first of them by
-``make datasheet-plots`` (scripts/datasheet_plots.py). Each figure is marked by its source:
+Unless a line says otherwise, every figure here comes from the sign-off run ``signoff run
+signoff/tr_switch.toml`` of 2026-12-23, made in the work tree whose sources are those of commit 96b2d91,
+and every plot from its run folders by ``make datasheet-plots`` (scripts/datasheet_plots.py). Each figure
+is marked by its source:
 
 * **extracted**: the RF core from its extracted layout (capacitance only, no wire or poly resistance),
-  with the level shifters, port matches and sequencer from their schematics and netlists, and estimated
+  every switch device finger by finger as copies of one finger with its extracted junction areas, with
+  the level shifters, port matches and sequencer from their schematics and netlists, and estimated
   loads (12 fF a port route, 10 fF a gate route) for the routes outside the core;
 * **model**: the behavioural model (model/tr_switch_model.sv) at the parameters that its command bench
   took from block simulations at the same corner;
 * **flow**: the sequencer as routed by the stock OpenROAD flow.
 
-No figure here comes from the schematic of the RF core alone.
+No figure here comes from the schematic of the RF core alone. Figures with the fingers of each device
+merged into one instance are the kit's pre-layout estimate only, and appear here only beside the
+finger-form figure that replaces them.
 
 Conditions
 ----------
@@ -38,8 +41,8 @@ Return inductance                  The small-signal figures hold for 1 pH and fo
                                    loopback miss their limits (design notes, return sweep): the chip must give
                                    the IP a return of 50 pH or less.
 ANT load in loopback               50 ohm and open, each given
-Inductors of the port matches      Lumped, Q = 10 at 10 GHz, outside the drawn core (0.650 nH at TX and RX,
-                                   0.601 nH at ANT)
+Inductors of the port matches      Lumped, Q = 10 at 10 GHz, outside the drawn core (0.510 nH at TX and RX,
+                                   0.521 nH at ANT)
 Reset hold after power-up          rst_n low for 20 us after both supplies are valid; bias is at 98.9% or more
                                    of its final value at that release at every corner (extracted)
 Mode-pin latency                   At most 6 clocks (30 ns at 200 MHz) from a mode-pin change to the make edge
@@ -55,43 +58,54 @@ Worst over 9 to 11 GHz where a band is named. Each cell gives 1 pH / 50 pH of re
 misses the specification's limit; those rows stand in signoff/pending with their attempts in the design
 notes.
 
-================================================  ==========  ===============  =================  =================  ===============  =========
-Figure                                            Limit       tt               slow_cold          slow_hot           fast_hot         Source
-================================================  ==========  ===============  =================  =================  ===============  =========
-Insertion loss ANT-TX, transmit (dB)              <= 3.0      **3.75 / 3.75**  **3.95 / 3.77**    **4.49 / 4.40**    **3.71 / 3.87**  extracted
-Insertion loss ANT-RX, receive (dB)               <= 3.0      **3.75 / 3.75**  **3.95 / 3.77**    **4.49 / 4.40**    **3.71 / 3.87**  extracted
-Isolation TX-RX, transmit, 10 GHz (dB)            >= 25       29.4 / 34.8      28.7 / 30.5        26.0 / 29.3        29.6 / 42.9      extracted
-Return loss ANT (dB)                              >= 10       14.5 / 12.4      15.0 / 13.5        13.3 / 12.2        13.3 / 11.2      extracted
-Return loss TX in transmit, RX in receive (dB)    >= 10       17.0 / 15.7      13.7 / 17.0        14.2 / 14.8        16.8 / 13.9      extracted
-Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB)      -24 to -16  -23.7 / -18.2    **-25.3** / -18.5  **-31.4** / -19.8  -22.9 / -18.1    extracted
-Loopback gain TX-RX, 10 GHz, ANT open (dB)        -24 to -16  -21.8 / -17.9    -22.4 / -17.9      **-24.7** / -18.7  -21.5 / -18.1    extracted
-Input P1dB at TX, transmit, 10 GHz (dBm)          >= 15       26.8             24.9               25.5               28.0             extracted
-Junction forward bias of 0.5 V, input (dBm)       printed     19.5             18.7               18.2               20.2             extracted
-Switch-device oxide at 3.3 V, input (dBm)         printed     20.2             20.3               19.9               19.6             extracted
-Settling to 0.1 dB, transmit to receive (ns)      <= 20       9.5              12.2               17.5               8.3              extracted
-Settling to 0.1 dB, receive to transmit (ns)      <= 20       9.2              11.4               14.7               8.0              extracted
-Loss error 20 ns after loopback to transmit (dB)  printed     0.05             0.07               0.10               0.04             extracted
-Modes that do their job (of 4)                    >= 4        **2**            **2**              **2**              **2**            extracted
-Gates at reset level after power-up (of 7)        >= 7        7                7                  7                  7                extracted
-Model against transistors, loss ANT-TX (dB)       <= 0.3      0.010            0.013              0.014              0.008            model
-================================================  ==========  ===============  =================  =================  ===============  =========
+================================================  ==========  =================  =================  =================  ===============  =========
+Figure                                            Limit       tt                 slow_cold          slow_hot           fast_hot         Source
+================================================  ==========  =================  =================  =================  ===============  =========
+Insertion loss ANT-TX, transmit (dB)              <= 3.0      **4.71 / 4.57**    **5.12 / 4.65**    **5.78 / 5.45**    **4.51 / 4.79**  extracted
+Insertion loss ANT-RX, receive (dB)               <= 3.0      **4.71 / 4.57**    **5.12 / 4.65**    **5.78 / 5.45**    **4.51 / 4.79**  extracted
+Isolation TX-RX, transmit, 10 GHz (dB)            >= 25       36.7 / 30.2        35.9 / 28.5        33.9 / 28.1        37.1 / 31.4      extracted
+Return loss ANT (dB)                              >= 10       14.5 / 13.2        14.4 / 14.9        12.7 / 12.7        12.6 / 11.0      extracted
+Return loss TX in transmit, RX in receive (dB)    >= 10       13.5 / 12.8        13.2 / 13.7        11.2 / 11.7        12.3 / 11.0      extracted
+Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB)      -24 to -16  **-24.0** / -17.2  **-24.7** / -17.3  **-27.1** / -17.7  -23.6 / -17.2    extracted
+Loopback gain TX-RX, 10 GHz, ANT open (dB)        -24 to -16  -23.7 / -17.3      **-24.4** / -17.4  **-26.4** / -17.8  -23.3 / -17.2    extracted
+Input P1dB at TX, transmit, 10 GHz (dBm)          >= 15       21.0               17.2               16.9               23.5             extracted
+Junction forward bias of 0.5 V, input (dBm)       printed     22.1               21.3               21.1               22.9             extracted
+Switch-device oxide at 3.3 V, input (dBm)         printed     18.3               18.1               17.6               18.2             extracted
+Settling to 0.1 dB, transmit to receive (ns)      <= 20       9.8                12.7               **no value**       8.5              extracted
+Settling to 0.1 dB, receive to transmit (ns)      <= 20       9.0                10.9               **no value**       8.0              extracted
+Loss error 20 ns after loopback to transmit (dB)  printed     0.05               0.07               no value           0.05             extracted
+Modes that do their job (of 4)                    >= 4        **2**              **2**              **no value**       **2**            extracted
+Gates at reset level after power-up (of 7)        >= 7        7                  7                  7                  7                extracted
+Model against transistors, loss ANT-TX (dB)       <= 0.3      0.021              0.026              0.027              0.017            model
+================================================  ==========  =================  =================  =================  ===============  =========
 
-* **Rated maximum input power: 18.2 dBm** at TX in transmit, the lowest over the corners of P1dB, the
+The loss row is missed at every corner. The core has not been re-sized for the finger form yet, only its
+port matches were tuned again. On the same core with the earlier matches, the merged form (the kit's
+pre-layout estimate) gave 3.75 / 3.75 dB at tt and 4.49 / 4.40 dB at slow_hot. The floor that the
+design review analysed for the redesign on the isolated p-well lies above 3.0 dB at slow_hot, set
+together by the on-resistance at a gate drive of half the supply and the Q = 10 inductors; a gate drive
+above vdd would lift it, which this specification does not include.
+
+* **Rated maximum input power: 16.9 dBm** at TX in transmit, the lowest over the corners of P1dB, the
   input at which an RF node or return is first forward-biased by 0.5 V, and the input at which a switch
-  device's oxide first reaches 3.3 V. Junction bias sets it at every corner but fast_hot, where the
-  oxide does (19.6 dBm). These come from 3 ns runs of the compression bench, which leave out the slow
+  device's oxide first reaches 3.3 V. P1dB sets it at slow_hot and slow_cold, the oxide at tt and
+  fast_hot. These come from 3 ns runs of the compression bench, which leave out the slow
   self-bias of the DC blocks.
 * **Modes.** The sequence bench counts a through path as doing its job at 3.0 dB of loss or less, so
   transmit and receive are not counted; isolate and loopback are.
 * **Quiescent current** from both supplies at tt with the clock stopped: 16.6 uA (limit 50 uA,
   extracted).
-* **Mismatch** (10 samples at tt, extracted): loopback gain from -23.89 to -17.92 dB over both returns
-  and ANT loads; every power-up sample holds all seven gates at their reset level, with bias at 99.5% or
-  more of its final value at the release.
+* **Settling at slow_hot.** The receive loss levels off 0.10 dB above its settled reference within the
+  sequence bench's 64 ns window, so the bench gives no settle value there (design notes, Switching in
+  the finger form).
+* **Mismatch** (10 samples at tt, extracted): loopback gain from -24.19 to -17.20 dB over both returns
+  and ANT loads (sample 5 misses at 1 pH with ANT at 50 ohm); every power-up sample holds all seven gates
+  at their reset level, with bias at 99.47% or more of its final value at the release.
 * **Level-shifter oxide.** The level-shifter devices carry the full vdd, so their gate oxide sees 3.63 V
   at fast_hot in the powerup bench and 3.70 V while switching in the sequence bench, above the 3.3 V of
   the process. This is an open reliability item; a stacked driver would close it.
-* **Drawn core.** 671 by 269 um (180,687 um2); zero DRC errors in the kit's deck and an LVS match.
+* **Drawn core.** 671 by 269 um (180,687 um2); zero DRC errors in the kit's deck and an LVS match
+  (``signoff run signoff/rf_core.toml``, run by CI on the same sources).
 
 Plots
 -----
@@ -100,28 +114,28 @@ Plots
 
    Insertion loss of transmit and receive and the loopback gain (ANT at 50 ohm) from 9 to 11 GHz at the
    four corners, with 1 pH (solid) and 50 pH (dashed) of return. Extracted core, sign-off run at commit
-   c9d191b, from the curves that the S-parameter benches write.
+   96b2d91, from the curves that the S-parameter benches write.
 
 .. figure:: datasheet_compression.png
 
    Loss ANT-TX in transmit at 10 GHz against the available input power at TX, at the four corners, with
-   the compression bench's 50 pH return. Extracted core, sign-off run at commit c9d191b; each point is a
+   the compression bench's 50 pH return. Extracted core, sign-off run at commit 96b2d91; each point is a
    1 ns Fourier fit at the end of a 3 ns run.
 
 .. figure:: datasheet_switching.png
 
    Loss ANT-RX against time after the make edge of a change from transmit to receive, at the four
    corners, from 1 ns fits of the sequence bench's 9 GHz tone. The grey line is the 20 ns settling limit.
-   Extracted core with the synthesised sequencer, sign-off run at commit c9d191b.
+   Extracted core with the synthesised sequencer, sign-off run at commit 96b2d91.
 
 .. figure:: datasheet_loopback.png
 
    Loopback gain TX-RX at 10 GHz at the four corners, for 1 pH and 50 pH of return and ANT at 50 ohm and
-   open; the grey band is the -24 to -16 dB window. Extracted core, sign-off run at commit c9d191b.
+   open; the grey band is the -24 to -16 dB window. Extracted core, sign-off run at commit 96b2d91.
 
 .. figure:: rf_core_layout.png
 
-   The drawn RF core (layout/rf_core.tcl) of commit c9d191b, metals, MIM, active and poly only, drawn
+   The drawn RF core (layout/rf_core.tcl), unchanged since commit c9d191b, metals, MIM, active and poly only, drawn
    by layout/rf_core_png.py (``make layout-png``).
 
 Behavioural model
@@ -132,21 +146,22 @@ amplitudes as reals. Its parameters at each corner come from the model bench (``
 per-mode S21 at 10 GHz from the cascade of the block two-ports (port matches and the core block cut at
 tx_node, ant_node and rx_node), a tanh compression set by the simulated P1dB, and a delay and first-order
 time constant behind the make edge. Parameters at the four corners (model, sign-off run at commit
-c9d191b):
+96b2d91):
 
 =========  ===================  ==========  ============  ==========
 Corner     Loss ANT-TX (dB)     P1dB (dBm)  Delay (ns)    Tau (ns)
 =========  ===================  ==========  ============  ==========
-tt         3.524                26.83       0.52          1.81
-slow_cold  3.681                25.02       1.43          1.97
-slow_hot   4.292                25.57       1.64          2.30
-fast_hot   3.526                28.03       0.04          1.71
+tt         4.330                21.12       0.12          1.67
+slow_cold  4.603                17.47       0.86          1.79
+slow_hot   5.377                17.35       0.85          2.11
+fast_hot   4.275                23.62       0.00          1.58
 =========  ===================  ==========  ============  ==========
 
 The model's switching parameters come from one make edge that starts from a settled operating point, so
-the model settles sooner than the sequence bench above (about 7 ns at tt); its isolation TX-RX in
-isolate is 4.6 dB above the transistors' at tt; and in the break it gives isolate's loss where the
-transistors pass TX-ANT at about 12 dB. The design notes give the model records (a radar frame and the
+the model settles sooner than the sequence bench above. In the first runs of the model bench, on the
+merged form (design notes, Behavioural model), it settled in about 7 ns at tt, its isolation TX-RX in
+isolate was 4.6 dB above the transistors', and in the break it gave isolate's loss where the
+transistors passed TX-ANT at about 12 dB; these were not measured again on the finger form. The design notes give the model records (a radar frame and the
 compression curve).
 
 Sequencer
@@ -168,10 +183,12 @@ on it outside the sign-off, reports only global density rules, which the chip's 
 Not met, not run
 ----------------
 
-* Insertion loss (3.71 to 4.49 dB against 3.0 dB) and loopback gain at slow corners with 1 pH of return
-  are missed on the extracted core; the attempts are in the design notes, and the rows stand in
-  signoff/pending with their best figures.
-* The power-up bench stops at the crossing slow_cold_high (ss, 3.63 V, 1.32 V, -20 C) and in 6 of 10
-  mismatch samples at slow_cold at its 50 ns step; private runs at a 5 ns step ran through with all
-  seven gates at their reset level (design notes), but the sign-off does not show start-up there.
+* Insertion loss (4.51 to 5.78 dB against 3.0 dB) is missed at every corner, and the loopback gain at
+  tt, slow_cold and slow_hot with 1 pH of return, on the finger-form extraction. The settle rows give no
+  value at slow_hot. Each stands in signoff/pending with its best figure.
+* The power-up bench's operating point for the final levels does not converge in 3 of 10 mismatch
+  samples at slow_cold (a run outside the sign-off); the bench rejects those runs. The sign-off judges
+  start-up under mismatch at tt, where all 10 samples pass.
+* The return sweep and the crossings' small-signal figures in the design notes were made on the merged
+  form and have not been repeated on the finger form.
 * The extraction has capacitance only; wire and poly resistance of the core are not simulated.

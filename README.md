@@ -42,71 +42,86 @@ DC blocks, and the level shifters stay outside it.
 
 ## Results
 
-Every figure below comes from the sign-off runs `signoff run signoff/tr_switch.toml` and `signoff run
-signoff/rf_core.toml` made on 2026-12-23 in the work tree whose sources are those of commit c9d191b
-(read from `build/signoff/*/spec/values.csv` and the runs' logs). The RF core is simulated from its
-extracted layout (capacitance only, with the fingers of each device merged back into one device, see
-the design notes); the level shifters, port matches and sequencer from their schematics and netlists,
-with estimated loads for the routes outside the core. Corners are tt (3.3 V, 1.2 V, 27 C), slow_cold and
-slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 85 C,
-passives bcs). The small-signal figures hold for a return inductance from the IP's vss to the chip
-ground of 1 pH and 50 pH (each cell gives 1 pH / 50 pH), and the loopback figures for ANT at 50 ohm and
-open. A figure in bold misses its limit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the
-curves and the conditions.
+Every figure below comes from the sign-off run `signoff run signoff/tr_switch.toml` made on 2026-12-23
+in the work tree whose sources are those of commit 96b2d91 (read from
+`build/signoff/tr_switch/spec/values.csv` and the runs' logs). The RF core is simulated from its
+extracted layout, capacitance only, with every switch device finger by finger: copies of one finger
+with the junction areas that the extraction gives it, as the kit's own layout extraction sees a drawn
+device. The level shifters, port matches and sequencer are simulated from their schematics and
+netlists, with estimated loads for the routes outside the core. Corners are tt (3.3 V, 1.2 V, 27 C),
+slow_cold and slow_hot (ss, 2.97 V, 1.08 V, -20 and 85 C, passives wcs) and fast_hot (ff, 3.63 V,
+1.32 V, 85 C, passives bcs). The small-signal figures hold for a return inductance from the IP's vss to
+the chip ground of 1 pH and 50 pH (each cell gives 1 pH / 50 pH), and the loopback figures for ANT at
+50 ohm and open. A figure in bold misses its limit. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), has the curves and the conditions.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Insertion loss ANT-TX, transmit, 9 to 11 GHz (dB) | <= 3.0 | **3.75 / 3.75** | **3.95 / 3.77** | **4.49 / 4.40** | **3.71 / 3.87** |
-| Insertion loss ANT-RX, receive, 9 to 11 GHz (dB) | <= 3.0 | **3.75 / 3.75** | **3.95 / 3.77** | **4.49 / 4.40** | **3.71 / 3.87** |
-| Isolation TX-RX, transmit, 10 GHz (dB) | >= 25 | 29.4 / 34.8 | 28.7 / 30.5 | 26.0 / 29.3 | 29.6 / 42.9 |
-| Return loss ANT, transmit and receive (dB) | >= 10 | 14.5 / 12.4 | 15.0 / 13.5 | 13.3 / 12.2 | 13.3 / 11.2 |
-| Return loss TX in transmit, RX in receive (dB) | >= 10 | 17.0 / 15.7 | 13.7 / 17.0 | 14.2 / 14.8 | 16.8 / 13.9 |
-| Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB) | -24 to -16 | -23.7 / -18.2 | **-25.3** / -18.5 | **-31.4** / -19.8 | -22.9 / -18.1 |
-| Loopback gain TX-RX, 10 GHz, ANT open (dB) | -24 to -16 | -21.8 / -17.9 | -22.4 / -17.9 | **-24.7** / -18.7 | -21.5 / -18.1 |
-| Input P1dB at TX, transmit, 10 GHz (dBm) | >= 15 | 26.8 | 24.9 | 25.5 | 28.0 |
-| Settling to 0.1 dB, transmit to receive (ns) | <= 20 | 9.5 | 12.2 | 17.5 | 8.3 |
-| Settling to 0.1 dB, receive to transmit (ns) | <= 20 | 9.2 | 11.4 | 14.7 | 8.0 |
-| Modes that do their job (of 4) | >= 4 | **2** | **2** | **2** | **2** |
+| Insertion loss ANT-TX, transmit, 9 to 11 GHz (dB) | <= 3.0 | **4.71 / 4.57** | **5.12 / 4.65** | **5.78 / 5.45** | **4.51 / 4.79** |
+| Insertion loss ANT-RX, receive, 9 to 11 GHz (dB) | <= 3.0 | **4.71 / 4.57** | **5.12 / 4.65** | **5.78 / 5.45** | **4.51 / 4.79** |
+| Isolation TX-RX, transmit, 10 GHz (dB) | >= 25 | 36.7 / 30.2 | 35.9 / 28.5 | 33.9 / 28.1 | 37.1 / 31.4 |
+| Return loss ANT, transmit and receive (dB) | >= 10 | 14.5 / 13.2 | 14.4 / 14.9 | 12.7 / 12.7 | 12.6 / 11.0 |
+| Return loss TX in transmit, RX in receive (dB) | >= 10 | 13.5 / 12.8 | 13.2 / 13.7 | 11.2 / 11.7 | 12.3 / 11.0 |
+| Loopback gain TX-RX, 10 GHz, ANT 50 ohm (dB) | -24 to -16 | **-24.0** / -17.2 | **-24.7** / -17.3 | **-27.1** / -17.7 | -23.6 / -17.2 |
+| Loopback gain TX-RX, 10 GHz, ANT open (dB) | -24 to -16 | -23.7 / -17.3 | **-24.4** / -17.4 | **-26.4** / -17.8 | -23.3 / -17.2 |
+| Input P1dB at TX, transmit, 10 GHz (dBm) | >= 15 | 21.0 | 17.2 | 16.9 | 23.5 |
+| Settling to 0.1 dB, transmit to receive (ns) | <= 20 | 9.8 | 12.7 | **no value** | 8.5 |
+| Settling to 0.1 dB, receive to transmit (ns) | <= 20 | 9.0 | 10.9 | **no value** | 8.0 |
+| Modes that do their job (of 4) | >= 4 | **2** | **2** | **no value** | **2** |
 | Gates at reset level after power-up (of 7) | >= 7 | 7 | 7 | 7 | 7 |
 | Bias at the reset release, share of final (%) | printed | 99.7 | 98.9 | 99.3 | 99.98 |
-| Model against transistors, loss ANT-TX at 10 GHz (dB) | <= 0.3 | 0.010 | 0.013 | 0.014 | 0.008 |
+| Model against transistors, loss ANT-TX at 10 GHz (dB) | <= 0.3 | 0.021 | 0.026 | 0.027 | 0.017 |
+
+The loss row is missed by 1.5 to 2.8 dB. The core has not been re-sized for the finger form yet: only
+its port matches were tuned again. Before this run the figures were taken with the fingers of each
+device merged into one instance, which the kit's model treats as a device whose junctions sit behind
+about 2 kohm. That form is the kit's pre-layout estimate only: it gave 3.75 / 3.75 dB at tt and 4.49 /
+4.40 dB at slow_hot on the same core with the earlier matches (design notes, Device form). The
+redesign on the kit's isolated p-well, with floating bodies and wider fingers, comes next. The loss
+floor that the design review analysed for that form lies above the 3.0 dB limit at slow_hot, set
+together by the on-resistance at a gate drive of half the supply and the Q = 10 inductors; a gate drive
+above vdd would lift it, which this specification does not include.
+
+At slow_hot the sequence bench gives no settle value: the receive loss levels off 0.10 dB above its
+settled reference within its 64 ns window (design notes, Switching in the finger form), so the
+settling and mode rows there stand open. In the sequence bench transmit and receive are not counted
+as doing their job because their loss is over 3.0 dB; isolate and loopback are.
 
 Quiescent current from both supplies at tt with the clock stopped is 16.6 uA (limit 50 uA). Over 10
-mismatch samples at tt the loopback gain lies between -23.89 and -17.92 dB over both returns and ANT
-loads, and every sample of the power-up bench holds all seven gates at their reset level with bias at
-99.5% of its final value or more at the release. The drawn core is 671 by 269 um (180,687 um2), passes
-the kit's DRC deck and matches its schematic in LVS. The stretch insertion loss of 2.2 dB is missed at
-every corner and the stretch P1dB of 17 dBm is met. In the sequence bench transmit and receive are not
-counted as doing their job because their loss is over 3.0 dB; isolate and loopback are. The sequencer's
-self-checking bench around the behavioural model fails none of its 51,102 checks, its reset test leaves
-no unknown output, and the sequencer through the stock OpenROAD flow has 1.088 ns of setup and 0.143 ns
-of hold slack at the slow and fast corners with a 5% derate, with no router or antenna violation (97
-cells). The four planted faults (a level-shifter pull-up wired as a diode, the ANT match's shunt entered
-at 41 um for 14 um, the ANT node trunks left apart in the layout, a break that masks with the old mode)
-are each caught by the row named for them.
+mismatch samples at tt the loopback gain lies between -24.19 and -17.20 dB over both returns and ANT
+loads (sample 5 misses at 1 pH with ANT at 50 ohm), and every sample of the powerup bench holds all
+seven gates at their reset level with bias at 99.47% of its final value or more at the release. At
+slow_cold (a run outside the sign-off, design notes, Power-up) 7 of 10 samples hold all gates with bias
+at 98.3% or more, and the operating point of the other three does not converge, which the bench now
+rejects. The stretch insertion loss of 2.2 dB and the stretch P1dB of 17 dBm (16.9 dBm at slow_hot) are
+missed. The sequencer's self-checking bench around the behavioural model fails none of its checks, its
+reset test leaves no unknown output, and the sequencer through the stock OpenROAD flow has 1.088 ns of
+setup and 0.143 ns of hold slack at the slow and fast corners with a 5% derate, with no router or
+antenna violation. The three planted faults of this configuration (a level-shifter pull-up wired as a
+diode, the ANT match's shunt entered at 81.5 um for 18.5 um, a break that masks with the old mode) are
+each caught by the row named for them.
 
-The misses stand in `signoff/pending`, and the attempts at each are in `doc/design_notes.rst`. Before
-the core was drawn the same switch met every row on the schematic with estimated wire loads except the
-transmit mode at slow_hot in the sequence bench (loss 2.39 / 2.55 dB at tt and 2.90 / 2.98 dB at
-slow_hot); the drawn wiring adds about 240 fF to tx_node and rx_node and 320 fF to ant_node, which the
-Q = 10 inductors of the matches turn into about 1.4 dB of loss at slow_hot. The faster gate resistors and
-chokes that the settle rows needed on the extracted core cost about 0.1 dB more.
+The drawn core is 671 by 269 um (180,687 um2), and one switch device drawn on the kit's isolated p-well
+(`signoff/iso_switch.toml`, 655 um2 with its rings) is the first step of the redesign. Both pass the
+kit's DRC deck and match their schematics in LVS, and the ANT node trunks left apart in the layout are
+caught by LVS (`signoff run signoff/rf_core.toml`, `signoff run signoff/iso_switch.toml`, in CI). The
+misses stand in `signoff/pending`, and the attempts at each are in `doc/design_notes.rst`.
 
 Other figures printed by the same run:
 
-- The rated maximum input power is set by junction forward bias, not by P1dB: an RF node or return is
-  first forward-biased by 0.5 V at 19.5, 18.7, 18.2 and 20.2 dBm at tt, slow_cold, slow_hot and fast_hot,
-  and a switch device's oxide first reaches 3.3 V at 20.2, 20.3, 19.9 and 19.6 dBm, so the rated
-  maximum input power is 18.2 dBm. These come from 3 ns runs, which leave out the slow self-bias of the
-  DC blocks.
-- The loss error 20 ns after the switch from loopback to transmit is 0.05, 0.07, 0.10 and 0.04 dB at tt,
-  slow_cold, slow_hot and fast_hot. No row holds it.
+- The rated maximum input power is 16.9 dBm, set at slow_hot by P1dB. A switch device's oxide first
+  reaches 3.3 V at 18.3, 18.1, 17.6 and 18.2 dBm, and an RF node or return is first forward-biased by
+  0.5 V at 22.1, 21.3, 21.1 and 22.9 dBm at tt, slow_cold, slow_hot and fast_hot. These come from 3 ns
+  runs, which leave out the slow self-bias of the DC blocks.
+- The loss error 20 ns after the switch from loopback to transmit is 0.05, 0.07 and 0.05 dB at tt,
+  slow_cold and fast_hot (no value at slow_hot). No row holds it.
 - The worst gate-oxide voltage of any HV device is 3.63 V at fast_hot in the powerup bench and 3.70 V
   during switching in the sequence bench, on the level-shifter devices, which carry the full supply.
   This is above the 3.3 V of the process specification and is an open reliability item, which a stacked
   driver would close.
-- With a return inductance of 100 pH or more, loss, isolation and loopback all miss their rows (design
-  notes, return sweep). The IP needs a return of 50 pH or less to the chip ground.
+- The return sweep of the design notes was made on the merged-finger form and has not been repeated on
+  the finger form; there loss, isolation and loopback missed their rows from 100 pH of return on, so the
+  IP needs a return of 50 pH or less to the chip ground.
 - The mode-pin to make-edge latency is at most 6 clocks (30 ns); settling is counted from the make edge.
   The sequence bench's cosimulation adds 1 ns to every sequencer output, which the chip does not have.
 - The sequence bench runs the synthesised sequencer as a gate-level netlist in Icarus through d_cosim,
