@@ -3,7 +3,8 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 .include spice/tr_switch.spice
 
 * Mode steps every 64 ns from the release of reset at 20 ns:
-* isolate, transmit, receive, transmit, loopback, transmit, isolate.
+* isolate, transmit, receive, transmit, loopback, transmit. The run ends
+* 46 ns after the make edge of the last transmit.
 * reference=1 or 2 replaces the run by a short one that starts from the
 * operating point of receive (1) or transmit (2), with the clock stopped and
 * the enables of that mode held.
@@ -44,7 +45,7 @@ xrst rst_n rst_in vdd_logic 0 sg13g2_buf_2
 vm1 m1_src 0 pwl(0 0 148n 0 {148n+edge} {vdd_logic} 212n {vdd_logic} {212n+edge} 0
 + 276n 0 {276n+edge} {vdd_logic} 340n {vdd_logic} {340n+edge} 0)
 vm0 m0_src 0 pwl(0 0 84n 0 {84n+edge} {vdd_logic} 148n {vdd_logic} {148n+edge} 0
-+ 212n 0 {212n+edge} {vdd_logic} 404n {vdd_logic} {404n+edge} 0)
++ 212n 0 {212n+edge} {vdd_logic})
 rm1 m1_src m1_in 50
 rm0 m0_src m0_in 50
 xm1 mode_1 m1_in vdd_logic 0 sg13g2_buf_2
@@ -152,7 +153,7 @@ foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
 end
 
 if reference eq 0
-  tran 1p 461n 0 $&tmax
+  tran 1p 410n 0 $&tmax
   wrdata sequence_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
   + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
 

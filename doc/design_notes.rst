@@ -539,6 +539,14 @@ but sequence has under 10% of margin there, and the run as a whole does not meet
 for CI: four sequence runs of about 10 minutes and eleven powerup runs at tt (the nominal and its 10
 samples) of about 3 minutes each keep the 8 cores full. Both stand in signoff/pending.
 
+In the first CI run on a fresh clone of the same sources (commit f73caa2, 1366 s in all) the sequence
+runs took 569 to 628 s, over the third of their limit at tt and slow_hot. The run now ends at 410 ns,
+after the last transmit window, instead of 461 ns: the last step, back to isolate, judged no mode that
+the first isolate window does not, and moved no row. Its figures, from the main run of that CI, cut at
+410 ns, equalled those of the whole run at all four corners, and ``signoff sim signoff/tr_switch.toml
+sequence --corner tt,slow_cold -j 2`` with the shorter run gave the same figures to the printed digit
+(9.7987 / 8.9604 ns at tt, 12.733 / 10.855 ns at slow_cold) in 5 min 19 s for both.
+
 Loss on the extracted core
 --------------------------
 
