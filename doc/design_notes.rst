@@ -546,6 +546,12 @@ the first isolate window does not, and moved no row. Its figures, from the main 
 410 ns, equalled those of the whole run at all four corners, and ``signoff sim signoff/tr_switch.toml
 sequence --corner tt,slow_cold -j 2`` with the shorter run gave the same figures to the printed digit
 (9.7987 / 8.9604 ns at tt, 12.733 / 10.855 ns at slow_cold) in 5 min 19 s for both.
+CI on a fresh clone of the commit that made this change (5223117, empty HOME) then passed in 1415 s,
+with every figure of the sign-off of tr_switch equal to that of the run above and the sequence runs at
+500 to 527 s. ``make typical`` in that clone, with its layout and netlists already built, then took
+6 min 15 s (sequence 374 s, the other benches in its shadow), printed every row at tt with its status,
+marked the 7 missed rows and exited 0. Both times still miss their aims (20 and 5 minutes), and both
+stand in signoff/pending.
 
 Loss on the extracted core
 --------------------------

@@ -143,7 +143,7 @@ make typical    # netlists, synthesis, layout and extraction, then every bench a
 make test       # measurement, netlist and model tests (pytest), the sequencer's reset test and its bench (Icarus), the well-area check
 ```
 
-`make typical` takes about eight minutes on 8 cores after the build, most of it the sequence bench. It
+`make typical` takes about six minutes on 8 cores after the build, most of it the sequence bench. It
 runs four benches at a time, prints a line when each bench starts and when it finishes, with the figures
 that it printed, and then the table of every row at tt, which it also leaves in `build/typical/table.md`
 and `values.csv`. A row that misses its limit is printed in capitals (MISSED) and does not fail the
