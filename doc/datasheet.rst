@@ -11,7 +11,7 @@ Where the figures come from
 
 Unless a line says otherwise, every figure here comes from the sign-off run ``signoff run
 signoff/tr_switch.toml`` of 2026-12-23, made in the work tree whose sources are those of commit 96b2d91,
-and every plot from its run folders by ``make datasheet-plots`` (scripts/datasheet_plots.py). Each figure
+and every plot from its run folders by ``make datasheet-plots`` (scripts/datasheet_plots.py). The sign-off run of .ci/run on a fresh clone of commit 5223117, whose sequence bench ends its run at 410 ns, gave the same values.csv. Each figure
 is marked by its source:
 
 * **extracted**: the RF core from its extracted layout (capacitance only, no wire or poly resistance),

@@ -44,7 +44,7 @@ DC blocks, and the level shifters stay outside it.
 
 Every figure below comes from the sign-off run `signoff run signoff/tr_switch.toml` made on 2026-12-23
 in the work tree whose sources are those of commit 96b2d91 (read from
-`build/signoff/tr_switch/spec/values.csv` and the runs' logs). The RF core is simulated from its
+`build/signoff/tr_switch/spec/values.csv` and the runs' logs). The sign-off run of .ci/run on a fresh clone of commit 5223117, whose sequence bench ends its run at 410 ns, gave the same values.csv. The RF core is simulated from its
 extracted layout, capacitance only, with every switch device finger by finger: copies of one finger
 with the junction areas that the extraction gives it, as the kit's own layout extraction sees a drawn
 device. The level shifters, port matches and sequencer are simulated from their schematics and
