@@ -56,6 +56,11 @@ proc widen {diffusion x1 y1 x2 y2 {well ""} {enclosure 0.0}} {
     }
 }
 
+proc outset {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
 proc label_on {text layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     box [at $x] [at $y] [at $x] [at $y]
@@ -128,27 +133,21 @@ via1 $gate_x [expr {$gate_foot + 0.3}]
 
 # RINGS
 # p-well tap (body), deep n-well with its n-well ring and tap, substrate (vss)
-set tap_left [expr {$bus_left - $tap_margin}]
-set tap_right [expr {$gate_right + $tap_margin}]
-set tap_bottom [expr {$gate_foot - $tap_margin}]
-set tap_top [expr {$drain_top + $tap_margin}]
-ring hvsubconn_guard_draw $tap_left $tap_bottom $tap_right $tap_top
-widen hvpsd $tap_left $tap_bottom $tap_right $tap_top
+set tap [list [expr {$bus_left - $tap_margin}] [expr {$gate_foot - $tap_margin}] \
+    [expr {$gate_right + $tap_margin}] [expr {$drain_top + $tap_margin}]]
+ring hvsubconn_guard_draw {*}$tap
+widen hvpsd {*}$tap
 
-set well_left [expr {$tap_left - $well_margin}]
-set well_right [expr {$tap_right + $well_margin}]
-set well_bottom [expr {$tap_bottom - $well_margin}]
-set well_top [expr {$tap_top + $well_margin}]
-ring hvdeep_nwell_draw $well_left $well_bottom $well_right $well_top
-widen hvnsd [expr {$well_left - 0.03}] [expr {$well_bottom - 0.03}] [expr {$well_right + 0.03}] [expr {$well_top + 0.03}] \
-    nwell 0.62
+set well [outset $tap $well_margin]
+ring hvdeep_nwell_draw {*}$well
+widen hvnsd {*}[outset $well 0.03] nwell 0.62
 
-set guard_left [expr {$well_left - $guard_margin}]
-set guard_right [expr {$well_right + $guard_margin}]
-set guard_bottom [expr {$well_bottom - $guard_margin}]
-set guard_top [expr {$well_top + $guard_margin}]
-ring hvsubconn_guard_draw $guard_left $guard_bottom $guard_right $guard_top
-widen hvpsd $guard_left $guard_bottom $guard_right $guard_top
+set guard [outset $well $guard_margin]
+ring hvsubconn_guard_draw {*}$guard
+widen hvpsd {*}$guard
+lassign $tap tap_left
+lassign $well well_left
+lassign $guard guard_left guard_bottom guard_right guard_top
 
 # PORTS
 # drain up, source down and gate right on Metal2 across the rings
