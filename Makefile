@@ -7,11 +7,11 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-LEAVES := switch_core bias_divider loopback level_shifter port_match port_match_ant iso_switch
+LEAVES := switch_core bias_divider loopback level_shifter port_match port_match_ant iso_switch body_drive body_tap
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/tr_switch.toml
 
-.PHONY: all netlists sequencer typical sequence-fine test pytest signoff clean
+.PHONY: all netlists sequencer typical sequence-fine test pytest venv signoff clean
 
 all: netlists build/stdcells.spice sequencer layout iso-switch
 
@@ -71,13 +71,28 @@ test-rtl:
 sequencer-tb:
 	python3 scripts/sequencer_tb.py --strict --out $(SEQUENCER)/tb
 
+# PYTHON
+# The tests' packages go into a virtual environment under build/ that sees the
+# system's own packages, because a Debian system Python refuses pip (PEP 668).
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV) || { rm -rf $(VENV); exit 1; }
+	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q klayout
+	touch $@
+
 # TESTS
 # sequencer-tb runs the reset test of test-rtl too, so test does not run it twice.
 test: pytest sequencer-tb well-areas
 
-pytest:
-	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
-	python3 -m pytest -q tests
+pytest: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT TYPICAL
 # Each bench is a signoff sim of its own, longest first, four at a time on two
@@ -85,8 +100,10 @@ pytest:
 # for a missed row as for a failed run, so its status is not used here: the
 # table that it writes marks each row, a missed row is printed in capitals,
 # and the target fails only on a row with no value or a bench with no table.
-BENCHES := sparams_transmit sparams_receive sparams_loopback compression sequence powerup idle_current
-TYPICAL_ORDER := sequence powerup idle_current compression sparams_loopback sparams_transmit sparams_receive
+# signoff's own tables say "on the schematic" for every row, so the joined
+# table names each figure's level from the netlists of its run.
+BENCHES := sparams_transmit sparams_receive sparams_loopback compression sequence sequence_burst powerup idle_current
+TYPICAL_ORDER := sequence sequence_burst powerup idle_current compression sparams_loopback sparams_transmit sparams_receive
 TYPICAL := build/typical
 TYPICAL_JOBS ?= 4
 TYPICAL_CORES ?= 2
@@ -100,19 +117,9 @@ typical: all
 	@for bench in $(BENCHES); do \
 	    test -s $(TYPICAL)/$$bench/spec/table.md || { cat $(TYPICAL)/$$bench.log; echo "typical: $$bench wrote no table"; exit 1; }; \
 	done
-	@head -2 $(TYPICAL)/$(firstword $(BENCHES))/spec/table.md >$(TYPICAL)/table.md
-	@head -1 $(TYPICAL)/$(firstword $(BENCHES))/spec/values.csv >$(TYPICAL)/values.csv
-	@for bench in $(BENCHES); do \
-	    tail -n +3 $(TYPICAL)/$$bench/spec/table.md >>$(TYPICAL)/table.md; \
-	    tail -n +2 $(TYPICAL)/$$bench/spec/values.csv >>$(TYPICAL)/values.csv; \
-	done
 	@echo
-	@sed -e 's/| missed/| MISSED/' -e 's/| not measured/| NOT MEASURED/' $(TYPICAL)/table.md
-	@echo
-	@echo "typical: $$(grep -c '| met' $(TYPICAL)/table.md) rows met, $$(grep -c '| missed' $(TYPICAL)/table.md) missed" \
-	    "(signoff/pending lists the open ones), $$(grep -c '| not measured' $(TYPICAL)/table.md) with no value"
-	@! grep -q '| not measured' $(TYPICAL)/table.md || { \
-	    grep -h 'runs* failed\|=none' $(TYPICAL)/*.log; echo "typical: a bench gave no value, see its log in $(TYPICAL)"; exit 1; }
+	@python3 scripts/typical_table.py $(TYPICAL) $(BENCHES) || { \
+	    grep -h 'runs* failed\|=none' $(TYPICAL)/*.log; echo "typical: a bench gave no value or no readable table, see its log in $(TYPICAL)"; exit 1; }
 
 typical-benches: $(TYPICAL_ORDER:%=typical-%)
 
@@ -221,42 +228,67 @@ layout-check: netlists build/layout/rf_core_extracted.spice
 # build/signoff/tr_switch. RUN names that run in every plot.
 .PHONY: datasheet-plots
 RUN ?= the sign-off run in build/signoff/tr_switch
-datasheet-plots:
-	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
-	python3 -m scripts.datasheet_plots build/signoff/tr_switch "$(RUN)" --out doc
+datasheet-plots: $(VENV)/ready
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m scripts.datasheet_plots build/signoff/tr_switch "$(RUN)" --out doc
 
 # ISOLATED SWITCH DEVICE
-# One switch device in the kit's isolated p-well, drawn ahead of the core. Its
-# well junctions are isolbox instances in spice/iso_switch_wells.spice, since
-# Magic extracts none, and well-areas holds them to the drawn wells.
+# One switch device in the kit's isolated p-well and its body drive, drawn
+# ahead of the core. The device's well junctions are isolbox instances in
+# spice/iso_switch_wells.spice, since Magic extracts none, and well-areas holds
+# them to the drawn wells.
 .PHONY: iso-switch iso-switch-check iso-switch-records well-areas
 ISO := build/iso_switch
 
-iso-switch: $(ISO)/iso_switch.gds $(ISO)/iso_switch_extracted.spice
+iso-switch: $(ISO)/iso_switch.gds $(ISO)/body_drive.gds $(ISO)/iso_switch_extracted.spice
 
 $(ISO)/iso_switch.gds: layout/iso_switch.tcl layout/rf_core_gds.py
 	rm -rf $(ISO) && mkdir -p $(ISO)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/iso_switch.tcl >$(ISO)/magic.log 2>&1 </dev/null
 	@! grep -E '^Error|error while' $(ISO)/magic.log || exit 1
 	@test -s $(ISO)/iso_switch_magic.gds || { tail -20 $(ISO)/magic.log; exit 1; }
-	@grep '^iso_switch:' $(ISO)/magic.log
-	@# no resistor yet, but the feeds of the isolated core will need the fix
+	@test -s $(ISO)/body_drive_magic.gds || { tail -20 $(ISO)/magic.log; exit 1; }
+	@grep '^iso_switch:\|^body_drive:' $(ISO)/magic.log
 	cd $(ISO) && klayout -zz -r ../../layout/rf_core_gds.py -rd source=iso_switch_magic.gds -rd target=iso_switch.gds
+	cd $(ISO) && klayout -zz -r ../../layout/rf_core_gds.py -rd source=body_drive_magic.gds -rd target=body_drive.gds
+
+$(ISO)/body_drive.gds: $(ISO)/iso_switch.gds
 
 $(ISO)/iso_switch_extracted.spice: $(ISO)/iso_switch.gds layout/merge_fingers.py build/xschem/iso_switch.spice
 	signoff extract layout/extract.toml iso_switch
 	python3 layout/merge_fingers.py build/extracted/iso_switch.spice $@
 
-well-areas: $(ISO)/iso_switch.gds
-	python3 layout/well_areas.py $(ISO)/iso_switch.gds spice/iso_switch_wells.spice
+well-areas: $(ISO)/iso_switch.gds $(ISO)/body_drive.gds $(VENV)/ready
+	$(PYTHON) layout/well_areas.py $(ISO)/iso_switch.gds $(ISO)/body_drive.gds --spice spice/iso_switch_wells.spice
 
-iso-switch-check: build/xschem/iso_switch.spice $(ISO)/iso_switch_extracted.spice
+iso-switch-check: build/xschem/iso_switch.spice build/xschem/body_drive.spice build/xschem/body_tap.spice \
+	    build/xschem/level_shifter.spice build/stdcells.spice $(ISO)/iso_switch_extracted.spice $(ISO)/body_drive.gds
 	signoff run signoff/iso_switch.toml
 
 # The isolated device's two-port at tt and slow_hot, on its schematic and on
 # its extraction, each with the isolbox level above it (design notes).
-iso-switch-records: build/xschem/iso_switch.spice $(ISO)/iso_switch_extracted.spice
-	signoff sim -j 1 signoff/iso_switch.toml iso_switch_twoport --corner tt,slow_hot --schematic \
-	    --out $(RECORDS)/iso_switch-schematic
-	signoff sim -j 1 signoff/iso_switch.toml iso_switch_twoport --corner tt,slow_hot \
+iso-switch-records: build/xschem/iso_switch.spice build/xschem/body_drive.spice build/xschem/body_tap.spice \
+	    build/xschem/level_shifter.spice build/stdcells.spice $(ISO)/iso_switch_extracted.spice $(ISO)/body_drive.gds
+	signoff sim -j 1 signoff/iso_switch.toml iso_switch_twoport body_drive_twoport body_drive --corner tt,slow_hot \
+	    --schematic --out $(RECORDS)/iso_switch-schematic
+	signoff sim -j 1 signoff/iso_switch.toml iso_switch_twoport body_drive_twoport body_drive --corner tt,slow_hot \
 	    --out $(RECORDS)/iso_switch-extracted
+
+# BODY RECORDS
+# The isolated device as an off shunt and an on series device under the
+# switch's swings at 15 and 20 dBm, switched and fixed body feeds, at tt and
+# slow_hot on its schematic and its extraction (design notes).
+.PHONY: body-records
+body-records: build/xschem/iso_switch.spice build/xschem/body_drive.spice build/xschem/body_tap.spice \
+	    $(ISO)/iso_switch_extracted.spice
+	signoff sim -j 1 records/body_stress.toml iso_switch_stress --corner tt,slow_hot --schematic \
+	    --out $(RECORDS)/body_stress-schematic
+	signoff sim -j 1 records/body_stress.toml iso_switch_stress --corner tt,slow_hot \
+	    --out $(RECORDS)/body_stress-extracted
+
+# SETTLING RECORDS
+# The receive loss for 5 us after one switch from transmit at slow_hot, with the
+# bias and RF-node levels, against the receive reference (design notes).
+.PHONY: settle-dwell
+settle-dwell: all
+	signoff sim -j 1 records/settling.toml settle_dwell --corner slow_hot --out $(RECORDS)/settle-dwell

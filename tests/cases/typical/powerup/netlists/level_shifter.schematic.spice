@@ -1,0 +1,2 @@
+.subckt level_shifter in out
+.ends

@@ -1,0 +1,2 @@
+.subckt rf_core a b
+.ends

@@ -134,7 +134,7 @@ The project needs ngspice 45, xschem, Magic, KLayout, Yosys, Icarus Verilog, Ope
 (`FLOW_HOME`, default `/opt/orfs/flow`), Python 3 with NumPy, the IHP SG13G2 PDK under
 `PDK_ROOT` (default `/opt/pdk`) and the `signoff` command, which judges every figure against the
 specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until then the open items
-stand in `signoff/pending`. pytest is installed from PyPI by `make test` when it is missing.
+stand in `signoff/pending`. The tests run in a virtual environment, build/venv, which `make test` makes with the system's own packages visible and fills from PyPI with pytest (and NumPy or KLayout's Python module where the system lacks them), because a Debian system Python refuses pip. On such a system the venv module comes from the package python3-venv, which `.ci/run` installs when it is missing.
 
 On a fresh machine these two commands do all the set-up:
 
