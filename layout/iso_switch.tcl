@@ -2,6 +2,11 @@
 set finger_w 4.0 ;# iso_switch M1, w: the best finger width of the finger-form search
 set fingers 12 ;# iso_switch M1, m: 48 um, one block that proves the flow
 set switch_l 0.45
+set pass_w 4.0 ;# body_drive M1
+set pull_w 1.0 ;# body_drive M2
+set drive_l 0.45
+set feed_w 1.0 ;# body_drive R1 R2, rhigh
+set feed_l 1.5
 
 # DRAWING CHOICES
 set finger_pitch [expr {$switch_l + 0.38}] ;# the generator's finger pitch
@@ -12,6 +17,8 @@ set tap_margin 1.2 ;# from the buses and gate trunk to the p-well tap ring
 set well_margin 2.0 ;# from the p-well tap ring's centre line to the deep n-well's edge
 set guard_margin 2.6 ;# from the deep n-well's edge to the substrate ring's centre line
 set port_reach 1.5 ;# Metal2 ports beyond the substrate ring
+set feed_pitch 3.0 ;# between the drive's devices and each feed resistor
+set drive_margin 2.0 ;# from the drive's parts to its substrate ring
 set output [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/iso_switch"}]
 
 # HELPERS
@@ -66,6 +73,57 @@ proc label_on {text layer x y} {
     box [at $x] [at $y] [at $x] [at $y]
     label $text c $layer
     port make
+}
+
+proc centre {name x y} {
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    select cell $name
+    move [at [expr {$x - ($x1 + $x2) / 2.0}]] [at [expr {$y - ($y1 + $y2) / 2.0}]]
+    select clear
+}
+
+# A single-finger device centred on x y, its gate contacted on a poly bar
+# above it, right of the drain. Returns the x of its source (left) and drain
+# (right) contact strips and the centre of its gate contact.
+proc drive_device {name w x y} {
+    global drive_l
+    set parameters [sg13g2::sg13_hv_nmos_defaults]
+    dict set parameters w $w
+    dict set parameters l $drive_l
+    dict set parameters nf 1
+    dict set parameters viagate 0
+    dict set parameters viasrc 0
+    dict set parameters viadrn 0
+    dict set parameters topc 0
+    dict set parameters botc 0
+    box [at $x] [at $y] [at $x] [at $y]
+    magic::gencell sg13g2::sg13_hv_nmos $name {*}$parameters
+    centre $name $x $y
+    set pitch [expr {$drive_l + 0.38}]
+    set bar_y [expr {$y + $w / 2.0 + 0.27}]
+    set contact_x [expr {$x + 1.4}]
+    rect poly [expr {$x - $drive_l / 2.0}] [expr {$bar_y - 0.15}] [expr {$contact_x + 0.25}] [expr {$bar_y + 0.15}]
+    rect polycont [expr {$contact_x - 0.08}] [expr {$bar_y - 0.08}] [expr {$contact_x + 0.08}] [expr {$bar_y + 0.08}]
+    rect metal1 [expr {$contact_x - 0.25}] [expr {$bar_y - 0.25}] [expr {$contact_x + 0.25}] [expr {$bar_y + 0.25}]
+    return [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}] [list $contact_x $bar_y]]
+}
+
+# A vertical rhigh centred on x y, with 'bar 0' (CntB.h1). Returns the
+# centres of its top and bottom Metal2 pads.
+proc resistor {name w l x y} {
+    set parameters [sg13g2::rhigh_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters bar 0
+    box [at $x] [at $y] [at $x] [at $y]
+    magic::gencell sg13g2::rhigh $name {*}$parameters
+    centre $name $x $y
+    set end [expr {$l / 2.0 + 0.24}]
+    return [list [list $x [expr {$y + $end}]] [list $x [expr {$y - $end}]]]
+}
+
+proc metal2_pad {x y} {
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 0.18}] [expr {$y + 0.3}]
 }
 
 # START FROM NOTHING
@@ -170,4 +228,79 @@ lassign [box values] x1 y1 x2 y2
 puts [format "iso_switch: %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 writeall force
 gds write iso_switch_magic.gds
+
+# BODY DRIVE
+# A cell of its own beside the device: the pass device above, the pull-down
+# below, their feed node a Metal1 strip down their left columns, and the two
+# feed resistors further left, inside a substrate ring (vss).
+load body_drive -quiet
+set body_x [expr {-$feed_pitch}]
+set well_feed_x [expr {-2.0 * $feed_pitch}]
+lassign [drive_device pass $pass_w 0 5.0] feed_x level_x on_contact
+lassign [drive_device pull $pull_w 0 -5.0] - vss_x off_contact
+set pass_bottom [expr {5.0 - $pass_w / 2.0}]
+set pass_top [expr {5.0 + $pass_w / 2.0}]
+set pull_bottom [expr {-5.0 - $pull_w / 2.0}]
+set level_y [expr {$pass_top + 1.5}]
+set on_y [expr {$level_y + 1.2}]
+set off_y [expr {$pull_bottom - 2.5}]
+set ring [list [expr {$well_feed_x - $drive_margin}] [expr {$off_y - $drive_margin}] \
+    [expr {[lindex $on_contact 0] + $drive_margin}] [expr {$on_y + $drive_margin}]]
+lassign $ring ring_left ring_bottom ring_right ring_top
+set left [expr {$ring_left - $port_reach}]
+set right [expr {$ring_right + $port_reach}]
+
+# feed node
+rect metal1 [expr {$feed_x - 0.13}] [expr {$pull_bottom + 0.1}] [expr {$feed_x + 0.13}] [expr {$pass_top - 0.1}]
+lassign [resistor body_feed $feed_w $feed_l $body_x 1.0] body_top body_bottom
+lassign $body_top x y
+via1 $feed_x $y
+metal2_pad $feed_x $y
+rect metal2 $x [expr {$y - 0.2}] $feed_x [expr {$y + 0.2}]
+
+# body and deep n-well out to the right
+lassign $body_bottom x body_y
+rect metal2 $x [expr {$body_y - 0.2}] $right [expr {$body_y + 0.2}]
+lassign [resistor well_feed $feed_w $feed_l $well_feed_x -2.0] well_top well_bottom
+lassign $well_bottom x well_y
+rect metal2 $x [expr {$well_y - 0.2}] $right [expr {$well_y + 0.2}]
+lassign $well_top x vdd_y
+rect metal2 $left [expr {$vdd_y - 0.2}] $x [expr {$vdd_y + 0.2}]
+
+# level, up over the pass device's gate bar
+rect metal1 [expr {$level_x - 0.13}] [expr {$pass_bottom + 0.1}] [expr {$level_x + 0.13}] [expr {$level_y + 0.2}]
+via1 $level_x $level_y
+rect metal2 $left [expr {$level_y - 0.2}] [expr {$level_x + 0.18}] [expr {$level_y + 0.2}]
+
+# on, from the pass gate up and left
+lassign $on_contact x y
+via1 $x $y
+rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$on_y + 0.2}]
+rect metal2 $left [expr {$on_y - 0.2}] [expr {$x + 0.2}] [expr {$on_y + 0.2}]
+
+# off, from the pull-down gate down and left
+lassign $off_contact x y
+via1 $x $y
+rect metal2 [expr {$x - 0.2}] [expr {$off_y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+rect metal2 $left [expr {$off_y - 0.2}] [expr {$x + 0.2}] [expr {$off_y + 0.2}]
+
+# substrate ring, the pull-down's source down to it
+ring hvsubconn_guard_draw {*}$ring
+widen hvpsd {*}$ring
+rect metal1 [expr {$vss_x - 0.13}] $ring_bottom [expr {$vss_x + 0.13}] [expr {$pull_bottom + $pull_w - 0.1}]
+
+# ports
+label_on on metal2 [expr {$left + 0.5}] $on_y
+label_on level metal2 [expr {$left + 0.5}] $level_y
+label_on vdd metal2 [expr {$left + 0.5}] $vdd_y
+label_on off metal2 [expr {$left + 0.5}] $off_y
+label_on body metal2 [expr {$right - 0.5}] $body_y
+label_on deep_nwell metal2 [expr {$right - 0.5}] $well_y
+label_on vss metal1 $ring_left 0
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "body_drive: %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+writeall force
+gds write body_drive_magic.gds
 quit -noprompt

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Compare the drawn isolated wells of a GDS with the isolbox instances of a SPICE level."""
+"""Compare the drawn isolated wells of GDS files with the isolbox instances of a SPICE level."""
 import argparse
 import re
 import sys
@@ -67,10 +67,11 @@ def instance_areas(text):
 
 
 def drawn_areas(path, cell=None):
-    """(footprint, p-well) areas in m2 of every deep n-well drawn in the GDS.
+    """(footprint, p-well, place) of every deep n-well drawn in the GDS, areas in m2.
 
     The footprint is the deep n-well with its n-well ring, holes filled, and the
-    isolated p-well is the deep n-well outside the n-well.
+    isolated p-well is the deep n-well outside the n-well. The place names the
+    file and the centre of the footprint in um.
     """
     try:
         import klayout.db as db
@@ -102,41 +103,61 @@ def drawn_areas(path, cell=None):
         if not deep.interacting(db.Region(outline)).count():
             continue
         inside = isolated & db.Region(outline)
-        wells.append((outline.area() * unit, inside.area() * unit))
+        centre = outline.bbox().center()
+        place = f"{path} at ({centre.x * layout.dbu:.2f}, {centre.y * layout.dbu:.2f}) um"
+        wells.append((outline.area() * unit, inside.area() * unit, place))
     return wells
 
 
+def near(area, model):
+    return abs(model - area) <= TOLERANCE * area
+
+
 def compare(drawn, instances):
-    """Problems found, pairing wells and instances in order of footprint."""
+    """Problems found, pairing wells and instances in order of footprint.
+
+    When the counts differ, every drawn well that no instance matches in both
+    areas is named by its place, and every instance that no well matches by
+    its name.
+    """
     problems = []
     if len(drawn) != len(instances):
         problems.append(f"{len(drawn)} drawn wells, {len(instances)} isolbox instances")
+        left = list(instances)
+        for footprint, pwell, place in sorted(drawn):
+            match = next((item for item in left if near(footprint, item[1]) and near(pwell, item[2])), None)
+            if match is None:
+                problems.append(f"well {place}: no isolbox instance")
+            else:
+                left.remove(match)
+        for name, _, _ in left:
+            problems.append(f"{name}: no drawn well")
         return problems
-    for (footprint, pwell), (name, ab, aw) in zip(sorted(drawn), sorted(instances, key=lambda item: item[1:])):
+    for (footprint, pwell, _), (name, ab, aw) in zip(sorted(drawn), sorted(instances, key=lambda item: item[1:])):
         for what, area, model in (("footprint", footprint, ab), ("p-well", pwell, aw)):
-            if abs(model - area) > TOLERANCE * area:
+            if not near(area, model):
                 problems.append(f"{name}: {what} {model * 1e12:.2f} um2 against {area * 1e12:.2f} um2 drawn")
     return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("spice", help="the SPICE level that holds the isolbox instances")
-    parser.add_argument("--cell", help="top cell, when the GDS has several")
+    parser.add_argument("gds", nargs="+", help="every drawn cell that the SPICE level joins")
+    parser.add_argument("--spice", required=True, help="the SPICE level that holds the isolbox instances")
+    parser.add_argument("--cell", help="top cell, when a GDS has several")
     args = parser.parse_args(argv)
     try:
-        drawn = drawn_areas(args.gds, args.cell)
+        drawn = [well for path in args.gds for well in drawn_areas(path, args.cell)]
         with open(args.spice) as handle:
             instances = instance_areas(handle.read())
         if not drawn:
-            raise WellError(f"{args.gds}: no deep n-well drawn")
+            raise WellError(f"{', '.join(args.gds)}: no deep n-well drawn")
     except (OSError, WellError) as error:
         print(f"well_areas: {error}", file=sys.stderr)
         return 1
     problems = compare(drawn, instances)
-    for footprint, pwell in sorted(drawn):
-        print(f"drawn well: footprint {footprint * 1e12:.2f} um2, p-well {pwell * 1e12:.2f} um2")
+    for footprint, pwell, place in sorted(drawn):
+        print(f"drawn well: footprint {footprint * 1e12:.2f} um2, p-well {pwell * 1e12:.2f} um2, {place}")
     for problem in problems:
         print(f"well_areas: {problem}", file=sys.stderr)
     if problems:

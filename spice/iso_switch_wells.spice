@@ -12,3 +12,14 @@ xdevice drain gate source body deep_nwell vss iso_switch
 xwell body deep_nwell vss isolbox w=20.2u l=18.94u aw=268.89p pw=65.64u
 
 .ends iso_switch_wells
+
+.subckt iso_switch_driven drain gate source on off level vdd vss
+
+* DRAWN DEVICE WITH ITS WELLS
+xdevice drain gate source body deep_nwell vss iso_switch_wells
+
+* DRAWN BODY DRIVE
+* on and off are the level shifter's out and out_b, level the body tap.
+xdrive on off level body deep_nwell vdd vss body_drive
+
+.ends iso_switch_driven

@@ -11,13 +11,13 @@ xwires tx_node ant_node rx_node gate_tx_series gate_rx_series gate_tx_shunt
 + gate_rx_shunt gate_ant_shunt gate_loop_tx gate_loop_rx vdd vss rf_core_wires
 
 * GATE DRIVE
-xls_tx_series en_tx_series gate_tx_series vdd_logic vdd vss level_shifter
-xls_rx_series en_rx_series gate_rx_series vdd_logic vdd vss level_shifter
-xls_tx_shunt en_tx_shunt gate_tx_shunt vdd_logic vdd vss level_shifter
-xls_rx_shunt en_rx_shunt gate_rx_shunt vdd_logic vdd vss level_shifter
-xls_ant_shunt en_ant_shunt gate_ant_shunt vdd_logic vdd vss level_shifter
-xls_loop_tx en_loop_tx gate_loop_tx vdd_logic vdd vss level_shifter
-xls_loop_rx en_loop_rx gate_loop_rx vdd_logic vdd vss level_shifter
+xls_tx_series en_tx_series gate_tx_series gate_tx_series_b vdd_logic vdd vss level_shifter
+xls_rx_series en_rx_series gate_rx_series gate_rx_series_b vdd_logic vdd vss level_shifter
+xls_tx_shunt en_tx_shunt gate_tx_shunt gate_tx_shunt_b vdd_logic vdd vss level_shifter
+xls_rx_shunt en_rx_shunt gate_rx_shunt gate_rx_shunt_b vdd_logic vdd vss level_shifter
+xls_ant_shunt en_ant_shunt gate_ant_shunt gate_ant_shunt_b vdd_logic vdd vss level_shifter
+xls_loop_tx en_loop_tx gate_loop_tx gate_loop_tx_b vdd_logic vdd vss level_shifter
+xls_loop_rx en_loop_rx gate_loop_rx gate_loop_rx_b vdd_logic vdd vss level_shifter
 
 * PORT MATCHES
 xmatch_tx tx tx_node vss port_match

@@ -10,32 +10,46 @@ well_areas = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(well_areas)
 
 
-def kit_isolbox(path, size=10.0, ring=1.05, deep=True):
-    """A well drawn as the kit's isolbox PCell draws it: n-well ring, nBuLay 0.4 um inside its outer edge."""
+def kit_isolbox(path, size=10.0, ring=1.05, deep=True, wells=1, pitch=30.0, sizes=None):
+    """Wells drawn as the kit's isolbox PCell draws them: n-well ring, nBuLay 0.4 um inside its outer edge."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("wells")
     nwell = layout.layer(31, 0)
-    outer = db.DBox(0, 0, size, size)
-    ring_region = db.Region(outer.to_itype(layout.dbu)) - db.Region(
-        outer.enlarged(-ring, -ring).to_itype(layout.dbu))
-    top.shapes(nwell).insert(ring_region)
-    if deep:
-        top.shapes(layout.layer(32, 0)).insert(outer.enlarged(-0.4, -0.4))
+    for index, side in enumerate(sizes or [size] * wells):
+        outer = db.DBox(index * pitch, 0, index * pitch + side, side)
+        ring_region = db.Region(outer.to_itype(layout.dbu)) - db.Region(
+            outer.enlarged(-ring, -ring).to_itype(layout.dbu))
+        top.shapes(nwell).insert(ring_region)
+        if deep:
+            top.shapes(layout.layer(32, 0)).insert(outer.enlarged(-0.4, -0.4))
+    layout.write(str(path))
+    return str(path)
+
+
+def no_wells(path):
+    """A cell with substrate devices only, as the body drive is drawn."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("drive")
+    top.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 5, 5))
     layout.write(str(path))
     return str(path)
 
 
 def check(tmp_path, spice, **drawing):
-    return well_areas.main([kit_isolbox(tmp_path / "wells.gds", **drawing), str(CASES / spice)])
+    return well_areas.main([kit_isolbox(tmp_path / "wells.gds", **drawing), "--spice", str(CASES / spice)])
 
 
 def test_known_areas_of_a_kit_drawing(tmp_path):
-    (footprint, pwell), = well_areas.drawn_areas(kit_isolbox(tmp_path / "wells.gds"))
+    (footprint, pwell, place), = well_areas.drawn_areas(kit_isolbox(tmp_path / "wells.gds"))
     assert footprint == pytest.approx(100e-12, rel=1e-9)
     assert pwell == pytest.approx(7.9 ** 2 * 1e-12, rel=1e-9)
+    assert place.endswith("at (5.00, 5.00) um")
 
 
 def test_kit_formulas_match_the_kit_drawing(tmp_path, capsys):
@@ -66,8 +80,10 @@ def test_wider_ring_than_the_model_fails_without_overrides(tmp_path):
 def test_count_mismatch_fails(tmp_path, capsys):
     spice = tmp_path / "none.spice"
     spice.write_text(".subckt wells a b c\nxdevice a b c iso_switch\n.ends wells\n")
-    assert well_areas.main([kit_isolbox(tmp_path / "wells.gds"), str(spice)]) == 1
-    assert "1 drawn wells, 0 isolbox instances" in capsys.readouterr().err
+    assert well_areas.main([kit_isolbox(tmp_path / "wells.gds"), "--spice", str(spice)]) == 1
+    error = capsys.readouterr().err
+    assert "1 drawn wells, 0 isolbox instances" in error
+    assert "at (5.00, 5.00) um: no isolbox instance" in error
 
 
 def test_no_deep_nwell_fails(tmp_path, capsys):
@@ -82,8 +98,40 @@ def test_garbled_spice_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("gds", [CASES / "well_layout_garbled.txt", CASES / "missing.gds"])
 def test_garbled_or_missing_layout_fails(gds):
-    assert well_areas.main([str(gds), str(CASES / "isolbox_kit_form.spice")]) == 1
+    assert well_areas.main([str(gds), "--spice", str(CASES / "isolbox_kit_form.spice")]) == 1
 
 
 def test_missing_spice_fails(tmp_path):
-    assert well_areas.main([kit_isolbox(tmp_path / "wells.gds"), str(CASES / "missing.spice")]) == 1
+    assert well_areas.main([kit_isolbox(tmp_path / "wells.gds"), "--spice", str(CASES / "missing.spice")]) == 1
+
+
+def test_second_well_without_instance_fails(tmp_path, capsys):
+    assert check(tmp_path, "isolbox_kit_form.spice", sizes=[10.0, 14.0]) == 1
+    error = capsys.readouterr().err
+    assert "2 drawn wells, 1 isolbox instances" in error
+    assert "at (37.00, 7.00) um: no isolbox instance" in error
+    assert "at (5.00, 5.00) um: no isolbox instance" not in error
+
+
+@pytest.mark.parametrize("sizes", [[10.0, 14.0], [14.0, 10.0]])
+def test_two_wells_two_instances_in_either_order(tmp_path, capsys, sizes):
+    assert check(tmp_path, "isolbox_two_wells.spice", sizes=sizes) == 0
+    assert "well areas match: 2 well(s)" in capsys.readouterr().out
+
+
+def test_instance_without_well_fails(tmp_path, capsys):
+    assert check(tmp_path, "isolbox_two_wells.spice") == 1
+    error = capsys.readouterr().err
+    assert "1 drawn wells, 2 isolbox instances" in error
+    assert "xwell_wide: no drawn well" in error
+
+
+def test_wells_over_several_files(tmp_path, capsys):
+    cells = [kit_isolbox(tmp_path / "device.gds"), no_wells(tmp_path / "drive.gds")]
+    assert well_areas.main([*cells, "--spice", str(CASES / "isolbox_kit_form.spice")]) == 0
+    assert "well areas match: 1 well(s)" in capsys.readouterr().out
+
+
+def test_cells_with_no_well_fail(tmp_path, capsys):
+    assert well_areas.main([no_wells(tmp_path / "drive.gds"), "--spice", str(CASES / "isolbox_kit_form.spice")]) == 1
+    assert "no deep n-well drawn" in capsys.readouterr().err

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -140 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 -110 0 0 {name=p6 lab=out_b}
 C {iopin.sym} -400 -80 0 0 {name=p3 lab=vdd_logic}
 C {iopin.sym} -400 -20 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p5 lab=vss}
@@ -217,3 +218,29 @@ spiceprefix=X}
 C {lab_pin.sym} 2200 -50 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2200 10 0 0 {name=l54 lab=latch_b}
 T {14 fF: latch_b follows vdd at power-up} 2140 25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 500 0 0 {name=M14
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 470 0 0 {name=l57 lab=out_b}
+C {lab_pin.sym} 3420 530 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 3380 500 0 0 {name=l59 lab=stage_1}
+C {lab_pin.sym} 3420 500 0 0 {name=l60 lab=vss}
+T {0.5u: out_b in step with stage_2 for the body drive, 6% more load on stage_1} 3340 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 300 0 0 {name=M15
+l=0.5u
+w=1.25u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 270 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 3420 330 0 0 {name=l62 lab=out_b}
+C {lab_pin.sym} 3380 300 0 0 {name=l63 lab=stage_1}
+C {lab_pin.sym} 3420 300 0 0 {name=l64 lab=vdd}
+T {1.25u: as M9 to M8} 3340 345 0 0 0.2 0.2 {}
