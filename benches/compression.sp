@@ -47,10 +47,26 @@ foreach node $inner
   save v(xdut.{$node})
 end
 
+* JUNCTIONS
+* One pair a junction: its n side, an RF node, shunt return or loop inner
+* node, then the body net on its p side, so that each is measured against its
+* own body. A node on devices of different bodies takes one pair a body.
+* Today's core has every body at vss. Inner nets come from the list above
+* (8 to 12: the three shunt returns, the two loop inner nodes), since only a
+* whole name there takes the extracted core's name.
+set junctions = ( xdut.tx_node vss xdut.ant_node vss xdut.rx_node vss
++ xdut.$inner[8] vss xdut.$inner[9] vss xdut.$inner[10] vss xdut.$inner[11] vss xdut.$inner[12] vss )
+echo $junctions > junctions.txt
+set columns = ( )
+foreach net $junctions
+  save v($net)
+  set columns = ( $columns v($net) )
+end
+
 * JUNCTION AND OXIDE
-* Each stress file holds two vectors: the largest forward bias of any
-* drain or source junction against the vss body, and the largest voltage
-* across the gate oxide of any switch, each at every time point.
+* Each stress file holds the largest voltage across the gate oxide of any
+* switch, then the two nets of each junction in the order of the list, each at
+* every time point; measure.compression takes the forward bias from them.
 define worse(a, b) ((a ge b) * a + (a lt b) * b)
 define across(g, a, b) worse(abs(g - a), abs(g - b))
 
@@ -69,11 +85,6 @@ foreach pass 1 2 3 4 5
     * A 2 ps step, 50 points a period, gave the figures of a 1 ps step within 0.02 dB.
     tran 1p 3n 0 2p
     wrdata compression_{$pin}.txt v(ant)
-    let body = v(vss)
-    let forward = body - v(xdut.tx_node)
-    foreach node ant_node rx_node $inner[8-12]
-      let forward = worse(forward, body - v(xdut.{$node}))
-    end
     let oxide = across(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node))
     let oxide = worse(oxide, across(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node)))
     let oxide = worse(oxide, across(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8])))
@@ -81,7 +92,7 @@ foreach pass 1 2 3 4 5
     let oxide = worse(oxide, across(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10])))
     let oxide = worse(oxide, across(v(xdut.$inner[6]), v(xdut.tx_node), v(xdut.$inner[11])))
     let oxide = worse(oxide, across(v(xdut.$inner[7]), v(xdut.rx_node), v(xdut.$inner[12])))
-    wrdata stress_{$pin}.txt forward oxide
+    wrdata stress_{$pin}.txt oxide $columns
   end
 end
 .endc

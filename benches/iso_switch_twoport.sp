@@ -61,9 +61,23 @@ xfeed feed 0 vss rhigh w=0.5e-6 l={feed_l} m=1 b=0
 set num_threads=1
 op
 let feed_kohm = 1 / (-i(vfeed)) / 1000
-let body_offset_mv = 1000 * abs(v(xiso_off_d.body) - v(mid))
-let deep_nwell_offset_mv = 1000 * abs(v(xiso_off_d.deep_nwell) - v(vdd))
-print feed_kohm body_offset_mv deep_nwell_offset_mv
+print feed_kohm
+
+* BODY AND DEEP N-WELL OFFSETS
+* Every isolated device's body and deep n-well beside the level of its feed;
+* measure.bodies writes back the worst of each kind as body_offset_mv and
+* deep_nwell_offset_mv.
+shell rm -f well_levels.txt
+foreach device xiso_on xiso_off_d xiso_off_s
+  let {$device}_body = v({$device}.body)
+  let {$device}_body_feed = v(mid)
+  let {$device}_deep_nwell = v({$device}.deep_nwell)
+  let {$device}_deep_nwell_feed = v(vdd)
+  print {$device}_body {$device}_body_feed {$device}_deep_nwell {$device}_deep_nwell_feed >> well_levels.txt
+end
+shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt --script well_offsets.sp
+source well_offsets.sp
+print body_offset_mv deep_nwell_offset_mv
 
 ac lin 1 10e9 10e9
 let omega = 2 * pi * 10e9

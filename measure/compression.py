@@ -14,6 +14,7 @@ WINDOW = 1e-9
 LOAD = 50.0
 NAME = re.compile(r"compression_(-?\d+(?:\.\d+)?)\.txt")
 STRESS_NAME = re.compile(r"stress_(-?\d+(?:\.\d+)?)\.txt")
+JUNCTIONS = "junctions.txt"  # junction list that the bench writes beside its runs
 FORWARD_LIMIT = 0.5  # V of forward bias on a drain or source junction
 OXIDE_LIMIT = 3.3  # V across a gate oxide, the process maximum
 
@@ -49,14 +50,43 @@ def measure(folder):
 
 # JUNCTION AND OXIDE
 
-def peak_stress(path):
-    """Largest junction forward bias and largest oxide voltage over the last window of one run."""
-    time, vectors = read_wrdata(path, 2)
+def read_junctions(path):
+    """(node, body) pairs of a junction list: the n side of each junction, then its body net."""
+    try:
+        words = Path(path).read_text().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read the junction list {path}: {error.strerror}") from error
+    if not words:
+        raise MeasureError(f"{path}: no junctions")
+    if len(words) % 2:
+        raise MeasureError(f"{path}: {len(words)} nets, so {words[-1]} has no body")
+    pairs = list(zip(words[0::2], words[1::2]))
+    for node, body in pairs:
+        if node == body:
+            raise MeasureError(f"{path}: {node} is named as its own body")
+    return pairs
+
+
+def junction_peaks(path, junctions):
+    """Largest oxide voltage, and largest forward bias of each junction, over the last window of one run.
+
+    The run holds the oxide voltage, then the node and the body of each
+    junction in the order of junctions. A junction is forward-biased by its
+    body above its node, whatever the level of vss.
+    """
+    time, vectors = read_wrdata(path, 1 + 2 * len(junctions))
     inside = time >= time[-1] - WINDOW
     if time[-1] - time[0] < WINDOW or inside.sum() < 2:
         raise MeasureError(f"{path}: shorter than the {WINDOW:g} s window")
-    forward, oxide = vectors[inside].max(axis=0)
-    return forward, oxide
+    window = vectors[inside]
+    forward = window[:, 2::2] - window[:, 1::2]
+    return window[:, 0].max(), forward.max(axis=0)
+
+
+def peak_stress(path, junctions):
+    """Largest junction forward bias and largest oxide voltage over the last window of one run."""
+    oxide, forward = junction_peaks(path, junctions)
+    return forward.max(), oxide
 
 
 def first_crossing(pin_dbm, peaks, limit):
@@ -95,7 +125,8 @@ def sweep_files(folder, pattern, prefix):
 def measure_stress(folder, powers):
     """Input powers of first 0.5 V junction forward bias and first 3.3 V oxide, each with a bound flag.
 
-    Every power of the compression sweep must have its stress file. A limit
+    Every power of the compression sweep must have its stress file, and the
+    folder the junction list that names the columns of each. A limit
     that the sweep never reaches gives the top of the sweep as a lower bound.
     """
     runs = sweep_files(folder, STRESS_NAME, "stress")
@@ -104,7 +135,8 @@ def measure_stress(folder, powers):
         missing = sorted(set(powers) - set(found))
         raise MeasureError(f"stress files do not match the sweep, missing {missing or 'none'}, "
                            f"{len(found)} found for {len(powers)} points")
-    peaks = np.array([peak_stress(path) for _, path in runs])
+    junctions = read_junctions(Path(folder) / JUNCTIONS)
+    peaks = np.array([peak_stress(path, junctions) for _, path in runs])
     results = {}
     for name, column, limit in (("junction", 0, FORWARD_LIMIT), ("oxide", 1, OXIDE_LIMIT)):
         power = first_crossing(found, peaks[:, column], limit)

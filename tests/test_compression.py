@@ -40,18 +40,30 @@ def swing(power):
 def write_stress(folder, powers, junction_at=16.0, oxide_at=19.0, late=False):
     """Stress files whose forward bias reaches 0.5 V at junction_at and oxide 3.3 V at oxide_at.
 
-    The forward bias is a sine about -1.5 V, so only its positive peak
-    reaches the limit. With late, each peak stands in the last period alone.
+    The forward bias of the first junction, its body at vss, is a sine about
+    -1.5 V, so only its positive peak reaches the limit; a second junction
+    stays 1 V further from it. With late, each peak stands in the last period
+    alone.
     """
     time = np.arange(0, 3e-9 + STEP / 2, STEP)
     wave = np.sin(2 * math.pi * 10e9 * time)
     if late:
         wave = wave * np.where(time > 2.9e-9, 1.0, 0.5)
+    vss = np.zeros_like(time)
     for power in powers:
-        forward = 2.0 * swing(power) / swing(junction_at) * wave - 1.5
+        node = 1.5 - 2.0 * swing(power) / swing(junction_at) * wave
         oxide = 1.65 + 1.65 * swing(power) / swing(oxide_at) * np.abs(wave)
-        table = np.column_stack([time, forward, time, oxide])
-        np.savetxt(folder / f"stress_{power:g}.txt", table, fmt="%.9e")
+        write_junctions(folder, time, oxide, [("xdut.tx_node", node, "vss", vss),
+                                              ("xdut.rx_node", node + 1.0, "vss", vss)], power)
+
+
+def write_junctions(folder, time, oxide, junctions, power):
+    """One stress file and the junction list beside it: (node, its wave, body, its wave) a junction."""
+    columns = [time, oxide]
+    for _, node, _, body in junctions:
+        columns += [time, node, time, body]
+    np.savetxt(folder / f"stress_{power:g}.txt", np.column_stack(columns), fmt="%.9e")
+    (folder / compression.JUNCTIONS).write_text(" ".join(f"{node} {body}" for node, _, body, _ in junctions) + "\n")
 
 
 def figures(text):
@@ -132,7 +144,8 @@ def test_known_stress_powers(tmp_path, late):
 
 def test_peaks_of_a_known_run(tmp_path):
     write_stress(tmp_path, [16], junction_at=16.0, oxide_at=19.0)
-    forward, oxide = compression.peak_stress(tmp_path / "stress_16.txt")
+    junctions = compression.read_junctions(tmp_path / compression.JUNCTIONS)
+    forward, oxide = compression.peak_stress(tmp_path / "stress_16.txt", junctions)
     # a swapped sign would give -3.5 V, a doubled swing 2.5 V
     assert forward == pytest.approx(0.5, abs=0.01)
     assert oxide == pytest.approx(1.65 + 1.65 * swing(16) / swing(19), abs=0.01)
@@ -142,9 +155,10 @@ def test_only_the_last_window_counts(tmp_path):
     write_stress(tmp_path, [16], junction_at=16.0)
     path = tmp_path / "stress_16.txt"
     table = np.loadtxt(path)
-    table[10, 1] = 5.0  # a spike in the first nanosecond, before the window
+    table[10, 5] = 5.0  # a body spike in the first nanosecond, before the window
     np.savetxt(path, table, fmt="%.9e")
-    assert compression.peak_stress(path)[0] == pytest.approx(0.5, abs=0.01)
+    junctions = compression.read_junctions(tmp_path / compression.JUNCTIONS)
+    assert compression.peak_stress(path, junctions)[0] == pytest.approx(0.5, abs=0.01)
 
 
 @pytest.mark.parametrize("junction_at, oxide_at", [(15.5, 18.5), (18.5, 15.5)])
@@ -191,7 +205,7 @@ def test_stress_file_with_one_vector_fails(tmp_path, capsys):
     table = np.loadtxt(tmp_path / "stress_12.txt")
     np.savetxt(tmp_path / "stress_12.txt", table[:, :2], fmt="%.9e")
     assert compression.main([str(tmp_path)]) == 1
-    assert "1 vectors, expected 2" in capsys.readouterr().err
+    assert "1 vectors, expected 5" in capsys.readouterr().err
 
 
 def test_garbled_stress_file_fails(tmp_path, capsys):
@@ -316,3 +330,113 @@ def test_interval_width(power, width):
 def test_interval_outside_the_sweep_fails():
     with pytest.raises(compression.MeasureError):
         compression.interval_width([0, 12, 18], 19.0)
+
+
+# JUNCTIONS AGAINST THEIR OWN BODY
+# The TX node swings at the available voltage about mid-rail, so a body at
+# level b forward-biases it by 0.5 V when the swing reaches 1.65 + 0.5 - b.
+
+SWEEP_1DB = list(range(-10, 31))
+
+
+def onset_dbm(peak_volts):
+    """Available power whose peak swing into 50 ohm is peak_volts."""
+    return 10 * math.log10(peak_volts ** 2 / (2 * 50 * 1e-3))
+
+
+def write_body_runs(folder, powers, body_level=0.0, body_rides=False, rx_junction=None):
+    """Stress files of the TX node against its body, and optionally an RX junction listed first or last.
+
+    With body_rides the body sits at the node's mid-rail level, as a body fed
+    from mid-rail does. rx_junction is (node level, body level, listed first).
+    """
+    time = np.arange(0, 3e-9 + STEP / 2, STEP)
+    wave = np.sin(2 * math.pi * 10e9 * time)
+    for power in powers:
+        node = 1.65 - swing(power) * wave
+        body = np.full_like(time, 1.65 if body_rides else body_level)
+        junctions = [("xdut.tx_node", node, "xdut.body_tx", body)]
+        if rx_junction is not None:
+            node_level, body_level_rx, first = rx_junction
+            rx = ("xdut.rx_node", np.full_like(time, node_level), "xdut.body_rx", np.full_like(time, body_level_rx))
+            junctions = [rx] + junctions if first else junctions + [rx]
+        write_junctions(folder, time, np.full_like(time, 1.0), junctions, power)
+
+
+@pytest.mark.parametrize("body_level", [0.0, -0.3])
+def test_body_below_vss_shifts_the_onset(tmp_path, body_level):
+    write_body_runs(tmp_path, SWEEP_1DB, body_level=body_level)
+    power, bound = compression.measure_stress(tmp_path, SWEEP_1DB)["junction"]
+    assert not bound
+    assert power == pytest.approx(onset_dbm(1.65 + 0.5 - body_level), abs=0.05)
+
+
+def test_body_0_3_v_below_vss_moves_the_onset_by_1_13_db(tmp_path):
+    at_vss, below = tmp_path / "vss", tmp_path / "below"
+    at_vss.mkdir(), below.mkdir()
+    write_body_runs(at_vss, SWEEP_1DB, body_level=0.0)
+    write_body_runs(below, SWEEP_1DB, body_level=-0.3)
+    shift = (compression.measure_stress(below, SWEEP_1DB)["junction"][0]
+             - compression.measure_stress(at_vss, SWEEP_1DB)["junction"][0])
+    assert shift == pytest.approx(20 * math.log10(2.45 / 2.15), abs=0.05)
+
+
+def test_body_above_the_node_forward_biases_where_vss_would_not(tmp_path):
+    riding, at_vss = tmp_path / "riding", tmp_path / "vss"
+    riding.mkdir(), at_vss.mkdir()
+    write_body_runs(riding, [10], body_rides=True)
+    write_body_runs(at_vss, [10], body_level=0.0)
+    junctions = [("xdut.tx_node", "xdut.body_tx")]
+    # 1 V of peak swing: 1 V forward against a mid-rail body, 0.65 V reverse against vss
+    assert compression.peak_stress(riding / "stress_10.txt", junctions)[0] == pytest.approx(swing(10), abs=0.01)
+    assert compression.peak_stress(at_vss / "stress_10.txt", junctions)[0] == pytest.approx(swing(10) - 1.65,
+                                                                                            abs=0.01)
+    write_body_runs(riding, SWEEP_1DB, body_rides=True)
+    assert compression.measure_stress(riding, SWEEP_1DB)["junction"][0] == pytest.approx(onset_dbm(0.5), abs=0.05)
+
+
+@pytest.mark.parametrize("rx_first", [False, True])
+def test_worst_junction_in_either_order(tmp_path, rx_first):
+    # RX body 0.2 V above its node: the worse junction at 0 dBm (0.32 V of TX swing)
+    # is TX, at -10 dBm (0.1 V) it is RX
+    write_body_runs(tmp_path, [-10, 0], body_rides=True, rx_junction=(1.65, 1.85, rx_first))
+    junctions = compression.read_junctions(tmp_path / compression.JUNCTIONS)
+    assert [node for node, _ in junctions] == (["xdut.rx_node", "xdut.tx_node"] if rx_first
+                                               else ["xdut.tx_node", "xdut.rx_node"])
+    oxide, peaks = compression.junction_peaks(tmp_path / "stress_0.txt", junctions)
+    assert list(peaks) == pytest.approx([0.2, swing(0)][::1 if rx_first else -1], abs=0.005)
+    assert oxide == pytest.approx(1.0)
+    assert compression.peak_stress(tmp_path / "stress_0.txt", junctions)[0] == pytest.approx(swing(0), abs=0.005)
+    assert compression.peak_stress(tmp_path / "stress_-10.txt", junctions)[0] == pytest.approx(0.2, abs=0.005)
+
+
+def test_junction_list_without_its_last_body_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS)
+    (tmp_path / compression.JUNCTIONS).write_text("xdut.tx_node vss xdut.rx_node\n")
+    assert compression.main([str(tmp_path)]) == 1
+    assert "xdut.rx_node has no body" in capsys.readouterr().err
+
+
+def test_missing_junction_list_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS)
+    (tmp_path / compression.JUNCTIONS).unlink()
+    assert compression.main([str(tmp_path)]) == 1
+    assert "cannot read the junction list" in capsys.readouterr().err
+
+
+def test_junction_list_longer_than_the_runs_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS)
+    (tmp_path / compression.JUNCTIONS).write_text("xdut.tx_node vss xdut.rx_node vss xdut.ant_node vss\n")
+    assert compression.main([str(tmp_path)]) == 1
+    assert "5 vectors, expected 7" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "vss vss\n"])
+def test_empty_or_self_bodied_junction_list_fails(tmp_path, text):
+    path = tmp_path / compression.JUNCTIONS
+    path.write_text(text)
+    with pytest.raises(compression.MeasureError):
+        compression.read_junctions(path)
