@@ -28,6 +28,10 @@ set diode_w 1.0 ;# sg13_hv_nmos from the follower gate to reference
 set diode_l 1.0
 set follower_w 10.0 ;# sg13_hv_nmos from vdd to bias
 set follower_l 1.0
+set mid_l 300.0 ;# rhigh, each half of the regulator's mid-rail reference
+set current_l 360.0 ;# rhigh under the current reference diode
+set load_l 1200.0 ;# rhigh between the regulator's drive and mirror nodes
+set mid_cap 30.0 ;# cap_cmim on the mid-rail reference
 
 set attenuator_w 2.0 ;# rppd pi
 set through_l 1.92
@@ -577,6 +581,205 @@ foreach end [list [lindex $divider(lower_2) 0] [lindex $lower_chain 1]] {
     stack [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}] 2 5
     rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] $row_top
 }
+
+
+# REGULATOR
+# Resistors hang from the divider's height right of the RX loop switch, each
+# a meander with its ends on top (and its vss foot at the bottom). Four metal4
+# lines above them run to the devices, which sit right of the RX shunt above
+# the bias rail, with the mid-rail cap beside them.
+proc via_pad {x y low high} {
+    stack [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $low $high
+}
+proc line {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
+}
+proc column {layer x y1 y2} {
+    rect $layer [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
+}
+# The source and drain Metal2 covers only part of each finger, clear of the
+# gates' Metal2 bars, which the generator draws 0.1 um from a full-length one.
+proc device {kind name w l nf conn cover x y} {
+    set parameters [sg13g2::sg13_hv_${kind}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters nf $nf
+    dict set parameters guard 1
+    dict set parameters conn_gates $conn
+    dict set parameters viasrc $cover
+    dict set parameters viadrn $cover
+    place sg13_hv_$kind $name $parameters $x $y
+    centre $name $x $y
+}
+# column x of a device's source or drain, counted from the left
+proc column_x {x l nf index} {
+    return [expr {$x + ($index - $nf / 2.0) * ($l + 0.38)}]
+}
+
+set chain_top $divider_top
+# The lines step down as their risers step right, so no riser crosses a line.
+set line_y(mirror) -36.9
+set line_y(current) -38.1
+set line_y(mid) -39.3
+set line_y(drive) -40.5 ;# the only one under the RX loop switch
+set chains(load) [chain rhigh load $divider_w $load_l 36 114.0 2.6 $chain_top]
+set chains(mid_upper) [chain rhigh mid_upper $divider_w $mid_l 10 210.2 2.6 $chain_top]
+set chains(mid_lower) [chain rhigh mid_lower $divider_w $mid_l 9 236.2 2.6 $chain_top]
+set chains(current) [chain rhigh current $divider_w $current_l 11 262.2 2.6 $chain_top]
+lassign [lindex $chains(mid_upper) 1] x1 y1
+lassign [lindex $chains(mid_lower) 0] x2 y2
+rect metal2 $x1 [expr {$y1 - 0.18}] $x2 [expr {$y1 + 0.18}]
+
+# vdd rail on to the regulator, the upper mid-rail half's top on it
+set vdd_riser 272.0
+line metal3 $follower_x $vdd_riser $vdd_rail
+lassign [lindex $chains(mid_upper) 0] x y
+rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$vdd_rail + 0.3}]
+rect via2 [expr {$x - 0.1}] [expr {$vdd_rail - 0.1}] [expr {$x + 0.1}] [expr {$vdd_rail + 0.1}]
+
+# pads up to their lines
+foreach {net end} [list drive [lindex $chains(load) 0] mirror [lindex $chains(load) 1] \
+        mid [lindex $chains(mid_upper) 1] current [lindex $chains(current) 0]] {
+    lassign $end x y
+    rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] $line_y($net)
+    via_pad $x $line_y($net) 2 4
+}
+foreach end [list [lindex $chains(mid_lower) 1] [lindex $chains(current) 1]] {
+    lassign $end x y
+    stack [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}] 2 5
+    rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] $row_top
+}
+
+# devices
+set mirrors_x 284.0 ;# pMOS 2 / 2: current reference, tail, source
+set mirrors_y 24.0
+set pair_x 277.0 ;# pMOS 10 / 1 pair
+set pair_y 10.0
+set nmirror_x 286.0 ;# nMOS 2 / 0.45 mirror
+set nmirror_y 12.0
+set sink_x 286.0 ;# nMOS 2 / 0.45 sink
+set sink_y 2.0
+device pmos mirrors 2 2 7 1 50 $mirrors_x $mirrors_y
+device pmos pair 10 1 2 0 80 $pair_x $pair_y
+device nmos nmirror 2 0.45 2 1 50 $nmirror_x $nmirror_y
+device nmos sink 2 0.45 4 1 50 $sink_x $sink_y
+
+set riser(vdd) $vdd_riser
+set riser(mirror) 281.0
+set riser(drive) 282.0
+set riser(bias) 290.5
+set riser(current) [column_x $mirrors_x 2 7 7]
+set riser(vss) 295.5
+set riser(mid) 313.0
+set riser(drive_low) 318.0 ;# right of the others below the rail, back left above it
+set drive_jog -20.0
+
+# vdd: mirror sources, both wells
+set vdd_turn -34.0 ;# metal3 up through the lines, metal4 above them
+column metal3 $riser(vdd) $vdd_rail $vdd_turn
+via_pad $riser(vdd) $vdd_turn 3 4
+column metal4 $riser(vdd) $vdd_turn [expr {$mirrors_y + 0.3}]
+foreach index {0 2 4 6} {
+    via_pad [column_x $mirrors_x 2 7 $index] [expr {$mirrors_y + 0.5}] 2 3
+}
+line metal3 $riser(vdd) [column_x $mirrors_x 2 7 6] [expr {$mirrors_y + 0.5}]
+via_pad $riser(vdd) [expr {$mirrors_y + 0.5}] 3 4
+foreach {edge y} [list [expr {$mirrors_x - 8.92}] [expr {$mirrors_y - 0.6}] [expr {$pair_x - 1.97}] $pair_y] {
+    rect metal1 [expr {$riser(vdd) - 0.3}] [expr {$y - 0.3}] [expr {$edge + 0.1}] [expr {$y + 0.3}]
+    via_pad $riser(vdd) $y 1 4
+}
+
+# tail: mirror column 1 to the pair's common source
+via_pad [column_x $mirrors_x 2 7 1] [expr {$mirrors_y - 0.5}] 2 4
+column metal4 [column_x $mirrors_x 2 7 1] [expr {$mirrors_y - 0.5}] $nmirror_y
+line metal4 [column_x $mirrors_x 2 7 1] $pair_x $nmirror_y
+via_pad $pair_x $nmirror_y 2 4
+
+# bias: mirror columns 3 and 5, sink drains, the pair's bias gate, the rail
+rect metal2 [expr {-$rail_left - 1.0}] [expr {$rail_y - 0.5}] [expr {$riser(bias) + 0.5}] [expr {$rail_y + 0.5}]
+via_pad $riser(bias) $rail_y 2 4
+column metal4 $riser(bias) $rail_y [expr {$mirrors_y - 0.5}]
+foreach index {3 5} {
+    via_pad [column_x $mirrors_x 2 7 $index] [expr {$mirrors_y - 0.5}] 2 3
+}
+line metal3 [column_x $mirrors_x 2 7 3] $riser(bias) [expr {$mirrors_y - 0.5}]
+via_pad $riser(bias) [expr {$mirrors_y - 0.5}] 3 4
+foreach index {1 3} {
+    via_pad [column_x $sink_x 0.45 4 $index] [expr {$sink_y - 0.5}] 2 3
+}
+line metal3 [column_x $sink_x 0.45 4 1] $riser(bias) [expr {$sink_y - 0.5}]
+via_pad $riser(bias) [expr {$sink_y - 0.5}] 3 4
+set gate_x [expr {$pair_x - 0.69}] ;# left gate, top pad
+via_pad $gate_x [expr {$pair_y + 5.22}] 2 3
+column metal3 $gate_x [expr {$pair_y + 5.22}] 18.5
+line metal3 $gate_x $riser(bias) 18.5
+via_pad $riser(bias) 18.5 3 4
+
+# mirror: pair column 0, the mirror diode and its gates, the load's far end
+set x [column_x $nmirror_x 0.45 2 0]
+rect metal2 [expr {$x - 0.25}] [expr {$nmirror_y + 0.25}] [expr {$x + 0.25}] [expr {$nmirror_y + 1.365}]
+rect metal2 $x [expr {$nmirror_y + 1.075}] [expr {$x + 0.53}] [expr {$nmirror_y + 1.365}] ;# onto the first gate's pad
+via_pad $x [expr {$nmirror_y + 0.5}] 2 3
+line metal3 $riser(mirror) $x [expr {$nmirror_y + 0.5}]
+via_pad $riser(mirror) [expr {$nmirror_y + 0.5}] 3 4
+via_pad [column_x $pair_x 1 2 0] [expr {$pair_y - 1.5}] 2 3
+line metal3 [column_x $pair_x 1 2 0] $riser(mirror) [expr {$pair_y - 1.5}]
+via_pad $riser(mirror) [expr {$pair_y - 1.5}] 3 4
+column metal4 $riser(mirror) $line_y(mirror) [expr {$nmirror_y + 0.5}]
+line metal4 [lindex $chains(load) 1 0] $riser(mirror) $line_y(mirror)
+
+# drive: pair column 2, the mirror output, the sink gates, the load's near end
+via_pad [column_x $pair_x 1 2 2] [expr {$pair_y - 3.0}] 2 3
+line metal3 [column_x $pair_x 1 2 2] $riser(drive) [expr {$pair_y - 3.0}]
+via_pad $riser(drive) [expr {$pair_y - 3.0}] 3 4
+set x [column_x $nmirror_x 0.45 2 2]
+via_pad $x [expr {$nmirror_y - 0.5}] 2 3
+line metal3 $riser(drive) 289.5 [expr {$nmirror_y - 0.5}]
+via_pad $riser(drive) [expr {$nmirror_y - 0.5}] 3 4
+rect metal2 [column_x $sink_x 0.45 4 4] [expr {$sink_y + 1.075}] 289.75 [expr {$sink_y + 1.365}]
+via_pad 289.5 [expr {$sink_y + 1.22}] 2 3
+column metal3 289.5 [expr {$sink_y + 1.22}] [expr {$nmirror_y - 0.5}]
+column metal4 $riser(drive) $drive_jog [expr {$nmirror_y - 0.5}]
+via_pad $riser(drive) $drive_jog 3 4
+line metal3 $riser(drive) $riser(drive_low) $drive_jog
+via_pad $riser(drive_low) $drive_jog 3 4
+column metal4 $riser(drive_low) $line_y(drive) $drive_jog
+line metal4 [lindex $chains(load) 0 0] $riser(drive_low) $line_y(drive)
+
+# current: the diode column to the gates, down to its resistor
+set x [column_x $mirrors_x 2 7 7]
+rect metal2 [expr {$x - 0.25}] [expr {$mirrors_y - 0.75}] [expr {$x + 0.25}] [expr {$mirrors_y + 1.365}]
+rect metal2 [expr {$x - 0.6}] [expr {$mirrors_y + 1.075}] $x [expr {$mirrors_y + 1.365}] ;# onto the last gate's pad
+via_pad $x [expr {$mirrors_y - 0.5}] 2 4
+column metal4 $x $line_y(current) [expr {$mirrors_y - 0.5}]
+line metal4 [lindex $chains(current) 0 0] $x $line_y(current)
+
+# vss: mirror and sink sources up to the top sheet
+via_pad [column_x $nmirror_x 0.45 2 1] [expr {$nmirror_y + 0.5}] 2 3
+line metal3 [column_x $nmirror_x 0.45 2 1] $riser(vss) [expr {$nmirror_y + 0.5}]
+via_pad $riser(vss) [expr {$nmirror_y + 0.5}] 3 4
+foreach index {0 2 4} {
+    via_pad [column_x $sink_x 0.45 4 $index] [expr {$sink_y + 0.4}] 2 3
+}
+line metal3 [column_x $sink_x 0.45 4 0] $riser(vss) [expr {$sink_y + 0.4}]
+via_pad $riser(vss) [expr {$sink_y + 0.4}] 3 4
+column metal4 $riser(vss) [expr {$sink_y + 0.4}] [expr {$sheet_bottom + 1.0}]
+stack [expr {$riser(vss) - 0.5}] [expr {$sheet_bottom + 0.5}] [expr {$riser(vss) + 0.5}] [expr {$sheet_bottom + 1.5}] 4 5
+
+# mid: the pair's right gate by its bottom pad, the cap, the resistors' tap
+set cap_y 10.0
+capacitor mid_cap $mid_cap $riser(mid) $cap_y
+set cap_edge [expr {$mid_cap / 2.0 + 0.6}]
+rect metal5 [expr {$riser(mid) - 8.0}] [expr {$cap_y + $cap_edge - 1.0}] [expr {$riser(mid) + 8.0}] [expr {$sheet_bottom + 1.0}]
+stack [expr {$riser(mid) - 1.0}] [expr {$cap_y - $cap_edge - 4.0}] [expr {$riser(mid) + 1.0}] [expr {$cap_y - $cap_edge - 2.0}] 4 6
+rect metal6 [expr {$riser(mid) - 1.0}] [expr {$cap_y - $cap_edge - 3.0}] [expr {$riser(mid) + 1.0}] $cap_y
+set gate_x [expr {$pair_x + 0.69}] ;# right gate, bottom pad
+via_pad $gate_x [expr {$pair_y - 5.22}] 2 3
+column metal3 $gate_x [expr {$pair_y - 5.22}] -3.0
+line metal3 $gate_x $riser(mid) -3.0
+via_pad $riser(mid) -3.0 3 4
+column metal4 $riser(mid) $line_y(mid) -3.0
+line metal4 [lindex $chains(mid_upper) 1 0] $riser(mid) $line_y(mid)
 
 # VSS AND PORTS
 # Both cap rows' Metal5 sheets join at the core's edges.

@@ -1,0 +1,134 @@
+sequence_burst: receive settling after a 20 dBm transmit burst that ends at the mode-pin change
+
+.include spice/tr_switch.spice
+
+* Transmit from the release of reset at 20 ns; a burst at TX from 50 ns that
+* ramps off by the mode-pin change to receive at 110 ns; the ANT tone from
+* 112 ns to the end, 35 ns after the make edge into receive. reference=1
+* replaces the run by the receive reference of the sequence bench.
+* KLU, as in the sequence bench.
+.options klu
+
+.param reference=0
+.csparam reference={reference}
+.param tone_amp=0.2
+* 20 dBm available from 50 ohm is 6.32 V of open-circuit peak.
+.param burst_dbm=20
+.param burst_amp={sqrt(8*50*1e-3*pwr(10, burst_dbm/10))}
+.param swap=110n
+.param edge=100p
+.param tmax=5p
+.csparam tmax={tmax}
+.param cosim_delay=1n
+.param gated={reference==0 ? 1 : 0}
+.param amp_tx={reference==1 ? 0 : burst_amp}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd_logic}
+* The return inductance is damped by 100 ohm, or the transient stalls on vss.
+lgnd vss 0 50p
+rgnd vss 0 100
+
+* CLOCK AND RESET
+vclk clk_src 0 pulse(0 {reference==0 ? vdd_logic : 0} 2.5n {edge} {edge} {2.5n-edge} 5n)
+rclk clk_src clk_in 50
+xclk clk clk_in vdd_logic 0 sg13g2_buf_4
+vrst rst_src 0 pwl(0 {reference==0 ? 0 : vdd_logic} 20n {reference==0 ? 0 : vdd_logic}
++ {20n+edge} {vdd_logic})
+rrst rst_src rst_in 50
+xrst rst_n rst_in vdd_logic 0 sg13g2_buf_2
+
+* MODE PINS
+* mode codes: 00 isolate, 01 transmit, 10 receive, 11 loopback
+* Transmit from the release of reset, receive from {swap}.
+vm1 m1_src 0 pwl(0 0 {swap} 0 {swap+edge} {vdd_logic})
+vm0 m0_src 0 pwl(0 {vdd_logic} {swap} {vdd_logic} {swap+edge} 0)
+rm1 m1_src m1_in 50
+rm0 m0_src m0_in 50
+xm1 mode_1 m1_in vdd_logic 0 sg13g2_buf_2
+xm0 mode_0 m0_in vdd_logic 0 sg13g2_buf_2
+
+* SEQUENCER
+* As in the sequence bench: the gate-level sequencer in Icarus through d_cosim,
+* behind kit buffers.
+aintake [clk rst_n mode_1 mode_0] [d_clk d_rst_n d_mode_1 d_mode_0] logic_in
+.model logic_in adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p
+aseq [d_clk d_rst_n d_mode_1 d_mode_0]
++ [d_tx_series d_rx_series d_tx_shunt d_rx_shunt d_ant_shunt d_loop_tx d_loop_rx d_busy] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
++ delay={cosim_delay}
+
+* The reference run takes the enables of receive from fixed levels.
+.model logic_and d_and rise_delay=1p fall_delay=1p
+.model logic_or d_or rise_delay=1p fall_delay=1p
+.model logic_not d_inverter rise_delay=1p fall_delay=1p
+.subckt hold_select live held pick out
+anot pick keep logic_not
+alive [live keep] from_live logic_and
+aheld [held pick] from_held logic_and
+aout [from_live from_held] out logic_or
+.ends hold_select
+vpick pick 0 {reference==0 ? 0 : vdd_logic}
+vheld_rx_series held_rx_series 0 {reference==1 ? vdd_logic : 0}
+vheld_tx_shunt held_tx_shunt 0 {reference==1 ? vdd_logic : 0}
+aheld [pick held_rx_series held_tx_shunt] [d_pick h_rx_series h_tx_shunt] logic_in
+aoff [vss vss vss vss vss] [h_tx_series h_rx_shunt h_ant_shunt h_loop_tx h_loop_rx] logic_in
+xs_tx_series d_tx_series h_tx_series d_pick s_tx_series hold_select
+xs_rx_series d_rx_series h_rx_series d_pick s_rx_series hold_select
+xs_tx_shunt d_tx_shunt h_tx_shunt d_pick s_tx_shunt hold_select
+xs_rx_shunt d_rx_shunt h_rx_shunt d_pick s_rx_shunt hold_select
+xs_ant_shunt d_ant_shunt h_ant_shunt d_pick s_ant_shunt hold_select
+xs_loop_tx d_loop_tx h_loop_tx d_pick s_loop_tx hold_select
+xs_loop_rx d_loop_rx h_loop_rx d_pick s_loop_rx hold_select
+
+aout [s_tx_series s_rx_series s_tx_shunt s_rx_shunt s_ant_shunt s_loop_tx s_loop_rx d_busy]
++ [q_tx_series q_rx_series q_tx_shunt q_rx_shunt q_ant_shunt q_loop_tx q_loop_rx busy] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p
+xq_tx_series en_tx_series q_tx_series vdd_logic vss sg13g2_buf_2
+xq_rx_series en_rx_series q_rx_series vdd_logic vss sg13g2_buf_2
+xq_tx_shunt en_tx_shunt q_tx_shunt vdd_logic vss sg13g2_buf_2
+xq_rx_shunt en_rx_shunt q_rx_shunt vdd_logic vss sg13g2_buf_2
+xq_ant_shunt en_ant_shunt q_ant_shunt vdd_logic vss sg13g2_buf_2
+xq_loop_tx en_loop_tx q_loop_tx vdd_logic vss sg13g2_buf_2
+xq_loop_rx en_loop_rx q_loop_rx vdd_logic vss sg13g2_buf_2
+
+* SWITCH
+xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
++ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
+
+* TONES
+* The burst at 10 GHz, the ANT tone at 9 GHz, each from 50 ohm; the envelopes
+* ramp over 0.5 ns.
+vgate_tx gate_tx 0 pwl(0 0 50n 0 50.5n 1 {swap-0.5n} 1 {swap} 0)
+vgate_ant gate_ant 0 pwl(0 0 112n 0 112.5n 1)
+btx tx_src 0 v={amp_tx}*{gated}*v(gate_tx)*sin(2*pi*10e9*time)
+bant ant_src 0 v={tone_amp}*({gated}*v(gate_ant)+{1-gated})*sin(2*pi*9e9*time)
+rtx tx_src tx 50
+rant ant_src ant 50
+rrx rx 0 50
+
+.control
+set num_threads=1
+
+save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)
++ v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
+
+if reference eq 0
+  tran 1p 170n 0 $&tmax
+  wrdata sequence_burst_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
+  + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
+
+  * REFERENCE RUN
+  * A child ngspice, as in the sequence bench, since the cosimulation runs once
+  * in a process.
+  shell sed -n -e "s/^.param reference=0/.param reference=1/" -e "w sequence_burst_reference.sp" run.sp
+  shell ngspice -b -o sequence_burst_reference.log sequence_burst_reference.sp
+end
+
+if reference eq 1
+  tran 1p 6n 0 $&tmax
+  wrdata sequence_burst_reference.txt v(tx_src) v(ant_src) v(ant) v(rx)
+end
+.endc
+.end
