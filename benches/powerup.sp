@@ -68,12 +68,6 @@ rrx_b rx_b 0 50
 
 .control
 set num_threads=1
-* The re-sized leaves stopped slow_cold at 5 us with a timestep too small
-* on vss; the tighter tolerance carries it through. At 3.63 V and -20 C
-* the run still stopped at 24.3 us on vss, and at slow_cold whether it ran
-* through hung on the step sequence. The tighter truncation error of
-* trtol=1 carries both through at the 50 ns step.
-option method=gear reltol=1e-4 trtol=1
 
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
@@ -102,35 +96,57 @@ foreach copy a b
 end
 
 * FINAL LEVELS
-* The operating point takes the supplies' dc values, with reset held.
-op
-let final_a = vector(9)
-let final_b = vector(9)
-let index = 0
-foreach node $levels
-  let final_a[index] = v(xdut_a.{$node})
-  let final_b[index] = v(xdut_b.{$node})
-  let index = index + 1
-end
-* A vector in the const plot outlives the change to the transient's plot.
-setplot const
-let final_a = op1.final_a
-let final_b = op1.final_b
-
-* Bias and every node on it sit near mid-rail once settled. A level outside
-* 40 to 60% of vdd is a failed operating point and fails the run: ngspice
-* then falls back to a transient operating point that holds every ramp at
-* its time-zero 0 V, and returns an unpowered circuit.
-let possible = 1
-foreach copy a b
-  let low = vecmin(final_{$copy})/$&vdd_final
-  let high = vecmax(final_{$copy})/$&vdd_final
-  if (low lt 0.4) or (high gt 0.6)
-    echo "Error: the final levels of copy $copy span $&low to $&high of vdd, outside 40 to 60%"
-    let possible = 0
+* The operating point takes the supplies' dc values, with reset held. Bias
+* and every node on it sit near mid-rail once settled, so a level outside 40
+* to 60% of vdd is a failed operating point: ngspice then falls back to a
+* transient operating point that holds every ramp at its time-zero 0 V and
+* returns an unpowered circuit. At slow_cold neither solver converges on
+* every mismatch sample, so a failed point is tried again on KLU, and a run
+* whose second point fails too is failed.
+let possible = 0
+foreach attempt 1 2
+  if possible eq 0
+    if $attempt eq 1
+      option sparse
+    else
+      option klu
+    end
+    op
+    let final_a = vector(9)
+    let final_b = vector(9)
+    let index = 0
+    foreach node $levels
+      let final_a[index] = v(xdut_a.{$node})
+      let final_b[index] = v(xdut_b.{$node})
+      let index = index + 1
+    end
+    * A vector in the const plot outlives the change to the transient's plot.
+    set final_plot = $curplot
+    setplot const
+    let final_a = {$final_plot}.final_a
+    let final_b = {$final_plot}.final_b
+    let possible = 1
+    foreach copy a b
+      let low = vecmin(final_{$copy})/$&vdd_final
+      let high = vecmax(final_{$copy})/$&vdd_final
+      if (low lt 0.4) or (high gt 0.6)
+        let possible = 0
+        if $attempt eq 2
+          echo "Error: the final levels of copy $copy span $&low to $&high of vdd, outside 40 to 60%"
+        end
+      end
+    end
   end
 end
 
+* The re-sized leaves stopped slow_cold at 5 us with a timestep too small
+* on vss; the tighter tolerance carries it through. At 3.63 V and -20 C
+* the run still stopped at 24.3 us on vss, and at slow_cold whether it ran
+* through hung on the step sequence. The tighter truncation error of
+* trtol=1 carries both through at the 50 ns step. The operating points above
+* keep the default tolerance, at which they converge more often. KLU takes
+* the transient at slow_cold to about half the time of ngspice's own solver.
+option method=gear reltol=1e-4 trtol=1 klu
 tran 5n $&stop 0 50n
 let finished = (vecmax(time) ge 0.999*$&stop)*possible
 
