@@ -371,6 +371,32 @@ Power-up
   at the release. The whole run took 19 min 41 s on 4 jobs beside the sign-off run. The failed
   operating point is still open (signoff/pending); the row startup_mismatch samples at tt, where all 10
   pass.
+* **Operating point mended.** The operating point of sample 10 at slow_cold, taken alone from a copy of
+  the run's deck with the transient left out, fails with ngspice's default solver as before (dynamic
+  gmin, true gmin and source stepping fail, and the transient fallback returns bias at 0.08 mV with both
+  supplies at 0 V, 2 min 21 s), while the same deck on KLU converges in its first dynamic gmin stepping
+  in 22 s, with bias at 1.4836 V in both copies. Altering the supply ramps to their final values before
+  the operating point, so that the fallback would at least see the supplies, was tried on the same deck
+  and stopped after several minutes in the transient fallback. On KLU the whole slow_cold run with its
+  ten samples converged (``signoff sim -j 2 signoff/tr_switch.toml powerup --corner slow_cold --samples
+  10``, extracted, before the bias regulator, 8 min 36 s beside other simulations): every run held all
+  seven gates, final bias 1.4729 to 1.5120 V, bias at 98.31 to 99.56% of it at the release (nominal
+  98.93%, as with the default solver).
+* **Operating point with the bias regulator.** With the regulator of "Settling offset at slow_hot" the
+  nominal operating point at slow_cold failed on KLU at the bench's reltol = 1e-4 and converged at the
+  default tolerance on either solver; at the default tolerance KLU then failed samples 4 and 7, which
+  ngspice's own solver solved. So no one setting converges everywhere. The bench now takes the
+  operating point at the default tolerance on ngspice's own solver, tries a point whose levels lie
+  outside 40 to 60% of vdd once more on KLU, fails the run if that fails too, and runs the transient on
+  KLU with reltol = 1e-4. ``signoff sim -j 4 signoff/tr_switch.toml powerup --corner slow_cold --samples
+  10`` (extracted, with the regulator, 16 min 13 s beside other simulations): the nominal run and all ten
+  samples converged at the first try and hold all seven gates, with final bias 1.4676 to 1.5028 V and
+  bias at 100% of it at the release, since the regulator now holds it. The two copies of one sample can
+  sit 25 mV apart (sample 4: 1.4801 and 1.4553 V), the offset of the regulator's input pair under
+  mismatch. At the 6.4 dB/V of loss against node level measured at slow_hot that is about 0.16 dB, which
+  no row samples yet (the mismatch rows sample loopback and power-up); a wider pair is left for the
+  re-sized core.
+
 * **Powerup with trtol=1.** ``signoff sim signoff/tr_switch.toml powerup --corner
   slow_cold,slow_hot,fast_hot --samples 0 -j 1`` and ``--corner tt --samples 10 -j 1`` at commit 8c5a9b4,
   extracted, each beside one other simulation. Every run kept the 50 ns step and ran through:
@@ -664,7 +690,85 @@ receive, gives 5.45 dB. Transmit levels off at 5.16 to 5.19 dB against its refer
 inside the 0.1 dB. (Loss read here by the bench's own fit every 2 ns of window start, from the run's
 files.) The offset is taken to be the slow tail of the node levels that the switching charge leaves,
 recorded above for the merged form (item 3), which the junctions of the finger form turn into more
-loss; it was not traced further here, and the rows stay pending until the redesigned core.
+loss; it was not traced further in that run. The next section traces it to the bias network and
+mends it.
+
+
+Settling offset at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make settle-dwell`` (benches/settle_dwell.sp, measure/settle_dwell.py, records/settling.toml) runs the
+switch from transmit to receive at slow_hot and then dwells for 5 us. The tone is gated on only in short
+windows, so the step grows between them, and each window is fitted as the sequence bench fits its loss;
+its 100 ps largest step moves the receive reference by 0.004 dB (5.4438 against 5.4477 dB at 5 ps). On
+today's core (``signoff sim -j 1 records/settling.toml settle_dwell --corner slow_hot``, extracted, 5 min
+13 s) the loss still sits 0.030 dB above the reference 5 us after the make edge, and the levels tell why.
+The switch from reset to isolate turns on 1070 um of shunts and lifts tx_node and rx_node by 24.6 mV,
+and the make edge into transmit adds 33 mV on tx_node and ant_node. That net charge lifts the whole bias
+network (52 pF on bias and about 125 pF behind the chokes), and only the divider and the sub-threshold
+start-up follower bring it down, with a time constant of about 9 us (bias 10.56 mV high at 1 us, 6.82
+mV at 5 us). The reference is right: the main run's loss moves towards it as the levels fall.
+
+Worked out before anything was built, for about 180 pF and 2 pC of net charge: a complementary follower
+needs about 1.8 mS, some 80 uA at rest, to settle in 100 ns; more bypass needs about 500 pF in all
+(0.21 mm2 of MIM against the core's 0.18 mm2) for a 4 mV offset; balancing the charge needs the gate
+drives, which lie outside the divider. An error amplifier fits. The bias divider now holds a regulator
+(xschem/bias_divider.sch, drawn in layout/rf_core.tcl inside the same outline): a mid-rail reference of
+its own (two 1 Mohm rhigh with a 1.4 pF bypass), a pMOS input pair on a 4 uA tail into an nMOS mirror
+whose two nodes are joined by 3.9 Mohm, and an 8 uA nMOS sink against an 8 uA pMOS source on bias. Its
+output resistance is 0.36, 0.53, 0.43 and 0.31 kohm at tt, slow_hot, slow_cold and fast_hot, and it is
+stable on the 52 pF at all four corners (peaking at most 1.3 times, no undershoot).
+
+==========  ============  ============  =============  ================  ==========  =============
+After make  Before: loss  Before: bias  Before:        Regulator:        Regulator:  Regulator:
+(ns)        offset (dB)   (mV)          ant_node (mV)  loss offset (dB)  bias (mV)   ant_node (mV)
+==========  ============  ============  =============  ================  ==========  =============
+10          +0.229        9.50          25.85          +0.198            -0.20       21.31
+20          +0.108        10.73         24.21          +0.079            0.87        19.02
+99          +0.071        12.56         16.58          +0.031            1.57        7.79
+249         +0.054        11.85         13.00          +0.005            0.13        1.67
+999         +0.046        10.56         11.16          -0.000            -0.09       0.37
+4999        +0.030        6.82          7.38           +0.000            -0.06       0.41
+==========  ============  ============  =============  ================  ==========  =============
+
+Levels are offsets from the receive operating point (1.50013 V on today's core, 1.48414 V with the
+regulator, which now holds bias at vdd/2 where the follower's leakage held it 16 mV above), and the
+offset is the loss against the receive reference (5.4438 and 5.3855 dB). The regulator run is
+build/runs/settling/dwell-slow_hot-regulator on the final layout.
+
+With the regulator the sequence bench at slow_hot gives 14.47 ns into receive and 11.69 ns into
+transmit, where it gave no value before (``signoff sim -j 1 signoff/tr_switch.toml sequence --corner
+slow_hot``, extracted, 5 min 8 s, in the work tree of this change). The same run with today's core sat
+0.112 dB high at 19 ns. The other rows moved by little at slow_hot (sparams_transmit: loss 5.74 / 5.39 dB
+against 5.78 / 5.45 dB, isolation 34.0 / 28.0 dB against 33.9 / 28.1 dB). The regulator costs 15.7 uA of
+quiescent current: idle_current at tt rose from 16.6 to 32.3 uA (limit 50 uA).
+
+``signoff run signoff/rf_core.toml`` on the redrawn core passes DRC and LVS, the layout fault is still
+caught, and the core stays 671.2 by 269.2 um.
+
+Burst before the switch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/sequence_burst.sp (post measure/burst_settle.py) drives a 20 dBm burst of available power into TX
+in transmit, ends it at the mode-pin change to receive, and measures the ANT-RX loss after the make edge
+against a receive reference from the same deck. It runs 170 ns, at every corner in the sign-off, and the
+project row burst_settle_to_receive holds it within 20 ns. At slow_cold (``signoff sim -j 1
+signoff/tr_switch.toml sequence_burst --corner slow_cold``, extracted) it settled in 12.19 ns on the core
+before the regulator (0.073 dB at 20 ns, 2 min 18 s) and in 11.34 ns with it (0.059 dB, 2 min 54 s). The
+isolated core will run it again, with its bodies pumped by the burst.
+
+Failures met on the way:
+
+* **Regulator too weak at first.** With a 1 uA tail and a 5 uA sink the resistor between the mirror nodes
+  halved the first stage's gain, the output resistance came to 4.1 kohm, and 9 mV was left 150 ns after
+  a 1.8 pC step. A 4 uA tail, 8 uA sink and source and a 3.9 Mohm load fixed it.
+* **Dwell fit refused a window.** The window where the tone ramps off carried a 15 ps step. A window is
+  fitted only where the source reaches its full peak at both ends.
+* **Regulator shorted in LVS.** The vdd riser on Metal4 crossed the Metal4 signal lines. vdd now climbs
+  on Metal3 through the lines, and the lines step down as their risers step right.
+* **Metal2 notches at the gate ties.** The generator's gate pads stop 0.05 um from a tie, and full-length
+  source and drain Metal2 sat 0.1 um from the gate bars. The ties cover the end gate pad, and source and
+  drain Metal2 covers half of each finger (80% on the pair).
 
 Return sweep
 ------------
@@ -904,6 +1008,139 @@ Off, parallel R at drain (kohm)    16.3         21.3         16.1         20.7  
   junction), so the well junctions hold the body partly at ground. A wider device in the same rings
   floats its body better.
 
+Body drive
+~~~~~~~~~~
+
+A body fed from mid-rail holds the source/drain junctions of an off device at 0 V, so they forward-bias at
+about 0.75 V of node swing. Each switch device's body therefore follows its gate. xschem/body_drive.sch
+holds one 4 um / 0.45 um sg13_hv nMOS that passes the body level to the feed node while the device is on,
+and one 1 um / 0.45 um nMOS that pulls the feed node to vss while it is off. They are gated by the level
+shifter's out and its new complementary output out_b, so one of them is always off and no DC current
+flows. The body is fed through 2.38 kohm of rhigh (1 by 1.5 um) from that node, and the deep n-well
+through the same from vdd, so the drive owns every DC feed and iso_switch stays a bare device. The body
+level comes from a tap of its own, xschem/body_tap.sch (two 556 kohm rhigh and 22.2 pF of cmim, 2.97 uA at
+tt, 1.92 to 4.98 uA over the corners), so that the charge the bodies take at a mode change never reaches
+the RF bias.
+
+out_b comes from a new 0.5 / 1.25 um inverter on stage_1, in step with stage_2. The shifter's edges at
+tt, schematic, from the buffer input to out at half supply: rise 767.9 ps before, 783.1 ps with the drive
+loaded; fall 1516.4 ps before, 1535.4 ps after. idle_current at tt is unchanged at 16.606 uA and powerup
+at tt unchanged within 0.14 mV (``signoff sim -j 1 signoff/tr_switch.toml idle_current powerup --corner
+tt``, extracted core). The drive is not yet wired into the core. With seven drives the idle current at
+tt comes to about 19.6 uA by addition (16.606 uA run, 2.97 uA of tap, 7 x 33 pA of drive leakage), not
+from a run.
+
+layout/iso_switch.tcl draws the drive as a cell of its own, body_drive (14.4 by 22.0 um, 325 um2,
+beside the 655 um2 of iso_switch), and spice/iso_switch_wells.spice joins the device, its isolbox and
+the drive in iso_switch_driven. ``signoff run signoff/iso_switch.toml`` passes DRC and LVS on both cells.
+
+The figures below come from ``signoff sim -j 1 signoff/iso_switch.toml body_drive_twoport body_drive
+--corner tt,slow_hot`` with and without ``--schematic`` (build/runs/drive/records-schematic and
+records-extracted, the extracted runs on the extractions of both cells). The gate is driven through 20
+kohm of rppd from a level shifter. All three feeds go through the drive's 2.38 kohm: held at the tap's
+mid-rail, held at vss, and switched with the gate. Each cell gives schematic / extracted.
+
+=================================  ===============  ===============  ===============  ===============
+Figure at 10 GHz                   tt, body held    tt, body held    slow_hot, held   slow_hot, held
+                                   at mid-rail      at vss           at mid-rail      at vss
+=================================  ===============  ===============  ===============  ===============
+Ron (ohm)                          53.96 / 53.97    74.16 / 74.18    87.39 / 87.39    133.17 / 133.23
+Off, drain to source (fF)          7.85 / 8.70      7.28 / 7.97      8.25 / 9.09      7.48 / 8.18
+Off, drain to ground (fF)          9.88 / 10.71     8.50 / 9.68      10.14 / 11.02    8.80 / 9.95
+Off, parallel R at drain (kohm)    7.89 / 9.84      11.75 / 13.73    8.39 / 10.31     11.93 / 14.00
+=================================  ===============  ===============  ===============  ===============
+
+The switched drive gives the mid-rail Ron and the vss off figures at both corners, to the printed digit,
+since it is the same circuit in each state. Body level after a gate edge, schematic / extracted, in mV
+(after the on edge, the shortfall below the tap's level before the edge; after the off edge, the height
+above vss):
+
+=========  =============  ==============  ==============  ==============  ===============  ===============
+Edge       tt, 5 ns       tt, 10 ns       tt, 20 ns       slow_hot, 5 ns  slow_hot, 10 ns  slow_hot, 20 ns
+=========  =============  ==============  ==============  ==============  ===============  ===============
+on         17.4 / 18.3    12.7 / 12.9     12.8 / 13.0     22.7 / 24.8     11.2 / 11.4      11.0 / 11.2
+off        0.17 / 1.98    < 0.07 / 0.006  < 0.001         3.72 / 6.96     < 0.06 / 0.17    < 0.001
+=========  =============  ==============  ==============  ==============  ===============  ===============
+
+* At 10 and 20 ns the on-edge figure is the tap's own droop (13.4 to 16.0 mV), not the drive: the body
+  follows the tap within 1 ns after 10 ns. The project rows body_drive_settled_on and
+  body_drive_settled_off hold the 20 ns figures within 20 mV at every corner.
+* Charge drawn from the tap: 0.286 / 0.293 pC at an on edge and 0.074 / 0.064 pC at an off edge at tt,
+  0.271 / 0.276 and 0.060 / 0.051 pC at slow_hot. The off-edge charge is the short overlap of the pass
+  device and the pull-down.
+* DC current: on, -9.8 pA from the tap and 23 pA from vdd; off, 0.18 pA and 33 pA (tt); at slow_hot -8.5
+  and 29 pA on, 1.7 and 38 pA off.
+* Every drive settles well inside 20 ns, so the fallback of every body at vss was not needed. Not run: a
+  200 um device through the drive leaf. A probe with an isolbox of four times the area, ideal gate edges
+  and 2.6 kohm feeds at slow_hot left 18 mV (on) and 13 mV (off) at 20 ns, and 5.6 kohm feeds left 100
+  and 95 mV, so the core keeps feeds of about 2.4 kohm.
+* For the core, by hand and not simulated: 1.65 pC of body charge on 22.2 pF droops the tap by about 74
+  mV, recovering in about 6 us, which costs the on devices about 2% of Ron.
+
+Junctions against their own body
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The compression bench takes each junction from a list of node and body pairs, which today's core fills
+with vss, and measure/compression.py takes the forward bias as v(body) - v(node). The figures of today's
+core did not move: p1db_in_dbm 21.015070, p_junction_dbm 22.110393 and p_oxide_dbm 18.309432 dBm at tt
+before and after, every peak equal within 1e-10 (``signoff sim -j 1 signoff/tr_switch.toml compression
+--corner tt``, extracted, build/runs/bodies/compression-tt-before and -after). The bench took 61 to 66 s a
+corner.
+
+Every bench that starts from an operating point with floating bodies (iso_switch_twoport,
+body_drive_twoport and body_drive) writes each body and deep n-well with the level of its feed, and
+measure/bodies.py returns the worst offset of each kind, which the project rows of iso_switch.toml hold
+within 10 mV. In every run the worst is under 0.001 mV. A copy of the slow_hot two-port deck without its
+nodesets lands on the false point (body at -2.80 V, deep n-well at 7.26 V) and prints 4287 mV for both,
+so both rows would fail (build/runs/bodies/twoport-slow_hot-no-nodeset).
+
+``make body-records`` (benches/iso_switch_stress.sp, records/body_stress.toml) puts the isolated device in
+two roles, an off shunt with its source on a return cmim and an on series device, driven with the 10 GHz
+node swings that 15 and 20 dBm at TX give in the compression bench (extracted core, fundamental against
+vss: tx_node 1.11 and 2.09 V peak at tt, 1.27 and 2.34 V at slow_hot; ant_node 0.81 and 1.34 V at tt,
+0.70 and 1.17 V at slow_hot). Each run lasts 2 us, so that a pumped body and its tap settle (the drift
+over the last 100 ns is under 1 mV, except 0.85 mV with about 3 mV left in one case). The table gives the
+largest forward bias over the last 1 ns (positive is forward) and the body level there, on the extracted
+device with the drive and tap from their schematics ("switched"), or with 20 kohm feeds from mid-rail and
+vdd ("mid-rail").
+
+==========  ====  ========  ========  ===========  ===========  ============  ========
+Role        dBm   Corner    Feed      Drain and    p-well to    deep n-well   Body (V)
+                                      source (V)   deep n-well  to substrate
+==========  ====  ========  ========  ===========  ===========  ============  ========
+off shunt   15    tt        switched  -0.791       -3.253       -3.092        0.000
+off shunt   15    tt        mid-rail  +0.788       -1.633       -3.054        1.621
+off shunt   20    tt        switched  -0.049       -3.211       -2.901        0.002
+off shunt   20    tt        mid-rail  +0.906       -2.206       -2.846        1.005
+on series   15    tt        switched  +0.534       -1.553       -2.830        1.659
+on series   15    tt        mid-rail  +0.518       -1.561       -2.821        1.650
+on series   20    tt        switched  +0.793       -1.759       -2.480        1.387
+on series   20    tt        mid-rail  +0.855       -1.687       -2.471        1.459
+off shunt   15    slow_hot  switched  -0.516       -2.916       -2.725        0.001
+off shunt   15    slow_hot  mid-rail  +0.744       -1.612       -2.681        1.306
+off shunt   20    slow_hot  switched  +0.286       -2.869       -2.503        0.005
+off shunt   20    slow_hot  mid-rail  +0.835       -2.274       -2.451        0.596
+on series   15    slow_hot  switched  +0.633       -1.408       -2.470        1.476
+on series   15    slow_hot  mid-rail  +0.628       -1.403       -2.460        1.479
+on series   20    slow_hot  switched  +0.708       -1.894       -2.121        0.923
+on series   20    slow_hot  mid-rail  +0.796       -1.799       -2.111        1.018
+==========  ====  ========  ========  ===========  ===========  ============  ========
+
+* The well junctions never forward-bias (1.4 V of reverse bias or more). The schematic run agrees within
+  0.03 V on every junction but the on series device at 20 dBm with the switched drive (0.799 V at tt,
+  0.713 V at slow_hot).
+* An off device on the switched drive keeps its junctions reverse-biased at 15 dBm (0.52 to 0.79 V) and
+  at 20 dBm at tt; at 20 dBm at slow_hot it is 0.29 V forward, where the node dips below vss. The same
+  device with its body at mid-rail forward-biases by 0.74 to 0.91 V and is pumped down to 0.6 V.
+* An on device with its body at mid-rail forward-biases by 0.52 to 0.63 V at 15 dBm whichever feed it
+  has, so the on-body level below mid-rail that the re-sized core will choose matters for the rated
+  power. On the switched drive a 20 dBm burst pulls the tap down by about 0.26 V at tt (body at 1.387 V),
+  because the tap is a high-impedance source; the core's tap needs a lower source impedance or a bypass
+  sized for it.
+* Not run: slow_cold and fast_hot; the drive's inputs are held at the rails by the bench's supplies; the
+  swings are the fundamentals of the 3 ns compression run (tx_node's own peaks at 20 dBm at tt are +2.40
+  / -1.89 V around a mean of 1.80 V).
+
 Failures met
 ~~~~~~~~~~~~
 
@@ -924,3 +1161,22 @@ Failures met
   feeds) fail any run that lands there again. The core's benches will need the same.
 * **Old GDS after a script error.** One hand run stopped on a Tcl error and left the previous GDS in
   place, which DRC then read. The make target deletes its folder first and fails on Magic's errors.
+* **Drive inside the device cell.** Drawing the drive inside iso_switch gave the cell four more ports,
+  while the junction records instantiate it with six. The drive is a drawn cell of its own, joined to the
+  body and deep n-well in iso_switch_driven.
+* **out_b from stage_2 by renaming.** The powerup bench probes every shifter net by name and failed with
+  ``RHS "v(xdut_a.xls_tx_series.stage_2)" invalid``. out_b now has an inverter of its own on stage_1, and
+  every inner net keeps its name.
+* **Vias onto a narrow ring.** With the drive inside the device cell, vias onto the p-well tap ring and
+  the n-well ring failed V1.c, V1.c1 and M2.c1; 0.5 um pads on both metals cleared it. The separate cell
+  no longer crosses the rings.
+* **Nodeset on a wrong path.** A ``.nodeset`` on xdevice.xdevice.body gave only a warning ("Nodeset on
+  non-existent node") and then ".nodeset syntax error" on the next nodeset with a parameter. The paths were
+  corrected.
+* **Compression junction list after xdut.** A list entry named ``xdut.xcore.xswitch.return_tx`` stopped
+  the extracted run with "no such vector": signoff renames a schematic path to the extracted net only where
+  the path starts at the extracted cell's instance. The list takes the inner nets from the deck's whole
+  names.
+* **Junction records too short.** At 100 ns the on device with the switched drive still drifted 3.3 to
+  5.2 mV in 10 ns at 20 dBm, because the pumped body draws its tap down (1.510 V at 100 ns, 1.406 V at 500
+  ns, 1.387 V at 1 us at tt). The runs last 2 us and count as settled under 1 mV of drift per 100 ns.

@@ -194,3 +194,78 @@ limit was eased.
        below what loopback needs
      - rows loopback_gain and loopback_gain_mismatch at both returns and ANT loads; pending until the
        redesign
+
+Review of the body-floated plan
+-------------------------------
+
+Before the core is re-sized on the isolated p-well, its body plan was read against the specification and
+the landed finger-form project, with hand calculations from the kit's model files. The first finding was
+then measured on one isolated device, and the last three come from the landed sign-off run and a clean
+clone. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A body fed from mid-rail holds every source/drain junction at 0 V, so the junctions of an off
+       device forward-bias at modest swings: 0.53 V at 0.75 V of node peak and 0.86 V at 1.5 V on one
+       isolated device of 12 fingers of 4 um, its body pumped down to 1.41 V. The compression bench
+       measured junctions against vss and would not have seen it.
+     - serious
+     - each switch device's body follows its gate through a drive of its own (body_drive): vss when
+       off, mid-rail from a tap with its own bypass when on, fed through 2.4 kohm; the compression
+       bench measures every junction against its own body net
+     - bench body_drive and body_drive_twoport in signoff/iso_switch.toml (Ron, off capacitances,
+       body level 20 ns after each edge); ``make body-records`` on the isolated device at 15 and 20 dBm;
+       tests of measure.compression with a known body offset (design notes, Body drive and Junctions
+       against their own body)
+   * - 20
+     - A false operating point passes quietly: the isolated device at slow_hot can land with its body at
+       -2.8 V and its deep n-well at 7.3 V, where the off junctions carry less capacitance, so loss and
+       isolation look better.
+     - serious
+     - every body and deep n-well starts from a nodeset at its feed level; every bench with floating
+       bodies prints the worst body and deep n-well offset from its feed (measure.bodies), and a project
+       row fails it beyond 10 mV
+     - the offset rows of signoff/iso_switch.toml; a test of measure.bodies whose case is the false
+       point; a copy of the slow_hot two-port without nodesets printed 4287 mV
+   * - 21
+     - With 20 kohm feeds the body and deep n-well of a 200 um device settle in 26 to 36 ns at the slow
+       corners, and a 20 dBm transmit burst pumps the off bodies; the sequence bench's small tones never
+       show it.
+     - serious
+     - 2.4 kohm feeds in the drive (body within 13 mV of its level 20 ns after an on edge, within 0.001
+       mV after an off edge, at tt and slow_hot); a sequence case in which a 20 dBm burst ends at the
+       mode-pin change
+     - rows body_drive_settled_on and body_drive_settled_off; bench sequence_burst and its row
+       burst_settle_to_receive at every corner (12.2 ns at slow_cold on today's core); the isolated core
+       is the next step of the redesign
+   * - 22
+     - The settle rows had no value at slow_hot: the receive loss sat 0.10 dB above its reference for
+       the whole window, a flat offset rather than a tail.
+     - serious
+     - traced with a 5 us dwell: the net switching charge lifts the whole bias network by about 12 mV,
+       which the divider brings down with a 9 us time constant; a bias regulator that sinks and sources
+       (0.3 to 0.5 kohm) now holds bias, at 15.7 uA of quiescent current
+     - ``make settle-dwell``; rows settle_to_receive and settle_to_transmit at slow_hot (14.5 and 11.7
+       ns); idle_current (32.3 uA at tt)
+   * - 23
+     - .ci/run failed at once on a system whose python3 is the Debian Python: pytest was missing and pip
+       refused to install it (externally managed environment).
+     - moderate
+     - the Python packages go into a virtual environment, build/venv, made by ``make venv`` with the
+       system's packages visible; .ci/run installs python3-venv where the venv module is missing and
+       puts the venv first in PATH
+     - .ci/run on a clean clone with an empty HOME and /usr/bin first in PATH
+   * - 24
+     - The pending rows ci_time and typical_time were stale: on a clean clone with nothing else running
+       .ci/run took 794 s and ``make typical`` 221 s.
+     - minor
+     - time rows come from a run with nothing else on the machine, and go once met
+     - the CI wall time that .ci/run prints, and the make typical time in the design notes (Bench time)
