@@ -55,7 +55,11 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/netlist_supplies.py se
 # Gate-level netlist for cosimulation in the sequence bench. The kit's cell
 # models need -gspecify, or the delayed copies of their timing checks stay X.
 STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+# ngspice's d_cosim runs the compiled netlist in its own vvp 13 runtime, which
+# refuses the output of an older iverilog found first in PATH.
 build/sequencer/sequencer_cosim.vvp: build/sequencer/sequencer.spice benches/sequencer_cosim.v
+	@iverilog -V 2>/dev/null | grep -q 'version 13\.' || { \
+	    echo "$$(command -v iverilog) is not Icarus Verilog 13, the runtime of ngspice's d_cosim"; exit 1; }
 	iverilog -g2012 -gspecify -s sequencer_cosim -o $@ benches/sequencer_cosim.v $(SEQUENCER)/sequencer_synth.v \
 	    $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2>$(SEQUENCER)/cosim.log \
 	    || { cat $(SEQUENCER)/cosim.log; exit 1; }
