@@ -485,7 +485,9 @@ def transient_deck(title, drive, amplitude, analysis, table, vectors):
              f"xdut tx ant rx {enables_of('drive')} vdd vdd_logic vss tr_switch",
              f"vtx tx_src 0 dc 0 sin(0 {amplitude:.6g} {FREQUENCY:g})",
              "rtx tx_src tx 50", "rant ant 0 50", "rrx rx 0 50", "",
-             ".control", "set num_threads=1", "option method=gear",
+             # With ngspice's default solver the switching run at slow_cold took over six minutes
+             # against 25 s on KLU, since the bias regulator joined the core.
+             ".control", "set num_threads=1", "option method=gear klu",
              f"save {vectors}", analysis, f"wrdata {table} {vectors}", ".endc", ".end", ""]
     return "\n".join(deck)
 
