@@ -527,6 +527,21 @@ about 7.5 minutes, which is over the 5 minutes aimed at. The sequence bench at t
 5 minutes, so it still needs fewer time points (a longer step outside the fitted windows, or a shorter
 schedule) with its agreement shown.
 
+Times on a clean clone, with nothing else running on the 8 cores: ``make typical`` on a clone of commit
+d09bb15, with the system's python3 first in PATH and an empty HOME, took 311 s, build included, and
+gave every row a value; the sequence bench at tt took 286 s of it and the burst case 195 s. ``.ci/run``
+on a clone of commit 87d9b77 under the same conditions passed in 1039 s (sign-off of tr_switch: rows 693
+s, faults 198 s). Each bench's longest run in that sign-off: sequence 253 s, sequence_burst 167 s,
+idle_current 202 s, powerup 170 s (slow_cold; 11 runs at tt of 123 to 148 s), model 161 s against its
+10-minute limit, compression 83 s, sequencer_flow 52 s. Every bench stays under a third of its limit.
+The run before it, on commit d09bb15, failed: the model bench at slow_cold passed its 10 minutes in the
+switching transient (see the failures below), and CI took 1438 s.
+
+* **Model switching run stalled at slow_cold.** With the bias regulator in the core, the model bench's
+  switching transient at slow_cold ran over six minutes on ngspice's own solver, and the bench passed
+  its 10-minute limit. The same deck on KLU took 25 s. The model's transients now run on KLU; the model
+  figures at tt and slow_cold were the same to the printed digit (``signoff sim -j 2
+  signoff/tr_switch.toml model --corner tt,slow_cold``).
 * **A sourced file replaced the circuit.** The first planned deck wrote each pass as a deck with a
   control section and read it with ``source``, which loaded it as a new, empty circuit, so the following
   runs simulated nothing. A file whose first line is ``*ng_script`` is run as a script, and the plan is
@@ -541,6 +556,16 @@ schedule) with its agreement shown.
 * **Singular matrix warning.** Both solvers warn of a singular matrix at one node of the extracted core
   before gmin stepping in the sequence bench's operating point (KLU at net_n7_3_n19_54, the default
   solver at the RX series gate). The operating point then converges, and the figures agree.
+* **System Python refused pip.** On a machine whose python3 is the Debian system Python, .ci/run stopped
+  at once: pytest was missing and pip refuses to install into an externally managed Python (PEP 668).
+  ``make venv`` now makes build/venv with the system's packages visible and installs what is missing
+  there, ``make test`` runs pytest from it, and .ci/run puts it first in PATH, so that the sign-off's
+  measurements run in it too, and installs python3-venv where the venv module is missing.
+* **Older Icarus first in PATH.** ``make typical`` on a clean clone with /usr/bin put first in PATH (to
+  reach the system Python) gave the sequence and burst benches no value: /usr/bin holds Icarus Verilog
+  12, and ngspice's d_cosim, whose vvp runtime is 13, refused its output ("VVP input file 12.0 can not be
+  run with run time version 13.0"). The cosimulation build now fails at once, naming the iverilog it
+  found, when that is not version 13. The system Python is tested with only python3 put first in PATH.
 
 In the sign-off run
 ~~~~~~~~~~~~~~~~~~~
@@ -1028,7 +1053,8 @@ loaded; fall 1516.4 ps before, 1535.4 ps after. idle_current at tt is unchanged 
 at tt unchanged within 0.14 mV (``signoff sim -j 1 signoff/tr_switch.toml idle_current powerup --corner
 tt``, extracted core). The drive is not yet wired into the core. With seven drives the idle current at
 tt comes to about 19.6 uA by addition (16.606 uA run, 2.97 uA of tap, 7 x 33 pA of drive leakage), not
-from a run.
+from a run; with the bias regulator that joined the core later (32.3 uA in the sign-off run of commit
+87d9b77) the same addition gives about 35.3 uA, against the 50 uA limit.
 
 layout/iso_switch.tcl draws the drive as a cell of its own, body_drive (14.4 by 22.0 um, 325 um2,
 beside the 655 um2 of iso_switch), and spice/iso_switch_wells.spice joins the device, its isolbox and
