@@ -100,9 +100,10 @@ end
 * and every node on it sit near mid-rail once settled, so a level outside 40
 * to 60% of vdd is a failed operating point: ngspice then falls back to a
 * transient operating point that holds every ramp at its time-zero 0 V and
-* returns an unpowered circuit. At slow_cold neither solver converges on
-* every mismatch sample, so a failed point is tried again on KLU, and a run
-* whose second point fails too is failed.
+* returns an unpowered circuit. At slow_cold each solver has failed on some
+* mismatch sample (ngspice's own before the bias regulator, KLU with it), so
+* a failed point is tried again on KLU, and a run whose second point fails
+* too is failed.
 let possible = 0
 foreach attempt 1 2
   if possible eq 0
