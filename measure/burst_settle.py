@@ -12,14 +12,9 @@ OFFSET_AT = 20e-9  # the settle rows' time after the make edge
 
 def receive_losses(time, table, make, end, full_tx, full_ant):
     """(window end, ANT-RX loss) of every window of one receive stretch with a steady ANT tone."""
-    series = []
-    for start in sequence.windows(make, end):
-        gains, tx_amplitude, ant_amplitude = sequence.path_gains(time, table, start)
-        shares = (tx_amplitude / full_tx, ant_amplitude / full_ant)
-        if any(sequence.TONE_OFF < share < sequence.TONE_ON for share in shares):
-            continue  # a tone ramps in this window
-        if shares[1] >= sequence.TONE_ON:
-            series.append((start + sequence.WINDOW, -gains["ant_rx"]))
+    series = [(start + sequence.WINDOW, -gains["ant_rx"])
+              for start, gains, tones in sequence.steady_windows(time, table, make, end, full_tx, full_ant)
+              if tones[1]]
     if not series:
         raise MeasureError(f"receive from {make:g} s has no window with the ANT tone on")
     return series

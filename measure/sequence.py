@@ -109,6 +109,16 @@ def windows(start, stop):
     return [start + index * WINDOW_STEP for index in range(max(count, 0))]
 
 
+def steady_windows(time, table, start, stop, full_tx, full_ant):
+    """(window start, gains, (TX tone on, ANT tone on)) of each window from start to stop where no tone ramps."""
+    for begin in windows(start, stop):
+        gains, tx_amplitude, ant_amplitude = path_gains(time, table, begin)
+        shares = (tx_amplitude / full_tx, ant_amplitude / full_ant)
+        if any(TONE_OFF < share < TONE_ON for share in shares):
+            continue  # a tone ramps in this window, so neither fit is steady
+        yield begin, gains, tuple(share >= TONE_ON for share in shares)
+
+
 def final_gain(path, key):
     time, vectors = read_wrdata(path, len(REFERENCE_COLUMNS))
     table = dict(zip(REFERENCE_COLUMNS, vectors.T))
@@ -136,14 +146,8 @@ def measure(main_path, receive_path, transmit_path):
     loopback_error = None
     previous = None
     for mode, make, end in segments:
-        series = []
-        for start in windows(make, end):
-            gains, tx_amplitude, ant_amplitude = path_gains(time, table, start)
-            shares = (tx_amplitude / full_tx, ant_amplitude / full_ant)
-            if any(TONE_OFF < share < TONE_ON for share in shares):
-                continue  # a tone ramps in this window, so neither fit is steady
-            tones = tuple(share >= TONE_ON for share in shares)
-            series.append((start + WINDOW, gains, tones))
+        series = [(start + WINDOW, gains, tones)
+                  for start, gains, tones in steady_windows(time, table, make, end, full_tx, full_ant)]
 
         both = [entry for entry in series if all(entry[2])]
         if not both:
