@@ -14,15 +14,21 @@ C {iopin.sym} 0 -380 0 0 {name=p7 lab=gate_rx_shunt}
 C {iopin.sym} 0 -420 0 0 {name=p8 lab=gate_ant_shunt}
 C {iopin.sym} 0 -460 0 0 {name=p9 lab=bias}
 C {iopin.sym} 0 -500 0 0 {name=p10 lab=vss}
+C {iopin.sym} 0 -540 0 0 {name=p11 lab=vss_rf}
+C {iopin.sym} 0 -580 0 0 {name=p12 lab=body_tx_series}
+C {iopin.sym} 0 -620 0 0 {name=p13 lab=body_rx_series}
+C {iopin.sym} 0 -660 0 0 {name=p14 lab=body_tx_shunt}
+C {iopin.sym} 0 -700 0 0 {name=p15 lab=body_rx_shunt}
+C {iopin.sym} 0 -740 0 0 {name=p16 lab=body_ant_shunt}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=577
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=50
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -30,17 +36,17 @@ spiceprefix=X
 C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=tx_node}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=g_tx_series}
 C {lab_pin.sym} 320 -270 0 0 {name=l3 lab=ant_node}
-C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
-T {577 um: Ron 10.8 ohm at slow hot against the off load it puts on ant_node, 1 um fingers} 360 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=body_tx_series}
+T {200 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized on the finger-form search} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=577
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=50
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -48,17 +54,17 @@ spiceprefix=X
 C {lab_pin.sym} 720 -330 0 0 {name=l5 lab=ant_node}
 C {lab_pin.sym} 680 -300 0 0 {name=l6 lab=g_rx_series}
 C {lab_pin.sym} 720 -270 0 0 {name=l7 lab=rx_node}
-C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=vss}
-T {577 um: Ron 10.8 ohm at slow hot against the off load it puts on ant_node, 1 um fingers} 760 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=body_rx_series}
+T {200 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized on the finger-form search} 760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M3
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=535
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=47
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -66,17 +72,17 @@ spiceprefix=X
 C {lab_pin.sym} 1120 -330 0 0 {name=l9 lab=tx_node}
 C {lab_pin.sym} 1080 -300 0 0 {name=l10 lab=g_tx_shunt}
 C {lab_pin.sym} 1120 -270 0 0 {name=l11 lab=return_tx}
-C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=vss}
-T {535 um: isolation 25 dB or more at 1 pH without help from the return} 1160 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=body_tx_shunt}
+T {188 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized} 1160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=M4
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=535
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=47
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -84,17 +90,17 @@ spiceprefix=X
 C {lab_pin.sym} 1520 -330 0 0 {name=l13 lab=rx_node}
 C {lab_pin.sym} 1480 -300 0 0 {name=l14 lab=g_rx_shunt}
 C {lab_pin.sym} 1520 -270 0 0 {name=l15 lab=return_rx}
-C {lab_pin.sym} 1520 -300 0 0 {name=l16 lab=vss}
-T {535 um: isolation 25 dB or more at 1 pH without help from the return} 1560 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 -300 0 0 {name=l16 lab=body_rx_shunt}
+T {188 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M5
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=304
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=38
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -102,8 +108,8 @@ spiceprefix=X
 C {lab_pin.sym} 1920 -330 0 0 {name=l17 lab=ant_node}
 C {lab_pin.sym} 1880 -300 0 0 {name=l18 lab=g_ant_shunt}
 C {lab_pin.sym} 1920 -270 0 0 {name=l19 lab=return_ant}
-C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=vss}
-T {304 um: holds ant_node in loopback, Ron 21 ohm at slow hot} 1960 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=body_ant_shunt}
+T {152 um in 4 um fingers, own isolated p-well: holds ant_node in loopback, the review's probe point} 1960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
 l=5.23e-6
@@ -115,7 +121,7 @@ m=1
 }
 C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=gate_tx_series}
 C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=g_tx_series}
-T {1.4 kohm: 1.9 ns with 1.33 pF on, so the gate settles within the make window} 320 -110 0 0 0.2 0.2 {}
+T {1.4 kohm: kept from the 577 um device, gate settles in under 1 ns on 200 um; re-sized on the search} 320 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R2
 w=1e-6
 l=5.23e-6
@@ -127,7 +133,7 @@ m=1
 }
 C {lab_pin.sym} 700 -130 0 0 {name=l23 lab=gate_rx_series}
 C {lab_pin.sym} 700 -70 0 0 {name=l24 lab=g_rx_series}
-T {1.4 kohm: 1.9 ns with 1.33 pF on, so the gate settles within the make window} 720 -110 0 0 0.2 0.2 {}
+T {1.4 kohm: kept from the 577 um device, gate settles in under 1 ns on 200 um; re-sized on the search} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R3
 w=1e-6
 l=5.655e-6
@@ -139,7 +145,7 @@ m=1
 }
 C {lab_pin.sym} 1100 -130 0 0 {name=l25 lab=gate_tx_shunt}
 C {lab_pin.sym} 1100 -70 0 0 {name=l26 lab=g_tx_shunt}
-T {1.5 kohm: 1.9 ns with 1.23 pF on, as the series gates} 1120 -110 0 0 0.2 0.2 {}
+T {1.5 kohm: kept from the 535 um device, gate settles in under 1 ns on 188 um; re-sized on the search} 1120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R4
 w=1e-6
 l=5.655e-6
@@ -151,7 +157,7 @@ m=1
 }
 C {lab_pin.sym} 1500 -130 0 0 {name=l27 lab=gate_rx_shunt}
 C {lab_pin.sym} 1500 -70 0 0 {name=l28 lab=g_rx_shunt}
-T {1.5 kohm: 1.9 ns with 1.23 pF on, as the series gates} 1520 -110 0 0 0.2 0.2 {}
+T {1.5 kohm: kept from the 535 um device, gate settles in under 1 ns on 188 um; re-sized on the search} 1520 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R5
 w=1e-6
 l=21.73e-6
@@ -163,7 +169,7 @@ m=1
 }
 C {lab_pin.sym} 1900 -130 0 0 {name=l29 lab=gate_ant_shunt}
 C {lab_pin.sym} 1900 -70 0 0 {name=l30 lab=g_ant_shunt}
-T {5.7 kohm: 4.0 ns with 0.70 pF on} 1920 -110 0 0 0.2 0.2 {}
+T {5.7 kohm: kept from the 304 um device, 2 ns on 152 um; re-sized on the search} 1920 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R6
 w=0.5e-6
 l=1.11e-6
@@ -238,8 +244,8 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l43 lab=return_tx}
-C {lab_pin.sym} 300 330 0 0 {name=l44 lab=vss}
-T {3 x 7.4 pF: 0.7 ohm at 10 GHz} 320 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 330 0 0 {name=l44 lab=vss_rf}
+T {3 x 7.4 pF to vss_rf, the shunt returns' own ground: 0.7 ohm at 10 GHz} 320 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 300 0 0 {name=C2
 model=cap_cmim
 w=70e-6
@@ -247,7 +253,7 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 450 270 0 0 {name=l45 lab=return_tx}
-C {lab_pin.sym} 450 330 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 450 330 0 0 {name=l46 lab=vss_rf}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3
 model=cap_cmim
 w=70e-6
@@ -255,7 +261,7 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l47 lab=return_tx}
-C {lab_pin.sym} 600 330 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 600 330 0 0 {name=l48 lab=vss_rf}
 C {sg13g2_pr/cap_cmim.sym} 750 300 0 0 {name=C4
 model=cap_cmim
 w=70e-6
@@ -263,8 +269,8 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 750 270 0 0 {name=l49 lab=return_rx}
-C {lab_pin.sym} 750 330 0 0 {name=l50 lab=vss}
-T {3 x 7.4 pF: 0.7 ohm at 10 GHz} 770 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 750 330 0 0 {name=l50 lab=vss_rf}
+T {3 x 7.4 pF to vss_rf, the shunt returns' own ground: 0.7 ohm at 10 GHz} 770 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C5
 model=cap_cmim
 w=70e-6
@@ -272,7 +278,7 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l51 lab=return_rx}
-C {lab_pin.sym} 900 330 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 900 330 0 0 {name=l52 lab=vss_rf}
 C {sg13g2_pr/cap_cmim.sym} 1050 300 0 0 {name=C6
 model=cap_cmim
 w=70e-6
@@ -280,7 +286,7 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1050 270 0 0 {name=l53 lab=return_rx}
-C {lab_pin.sym} 1050 330 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1050 330 0 0 {name=l54 lab=vss_rf}
 C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C7
 model=cap_cmim
 w=70e-6
@@ -288,8 +294,8 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l55 lab=return_ant}
-C {lab_pin.sym} 1200 330 0 0 {name=l56 lab=vss}
-T {3 x 7.4 pF: 0.7 ohm at 10 GHz} 1220 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 330 0 0 {name=l56 lab=vss_rf}
+T {3 x 7.4 pF to vss_rf, the shunt returns' own ground: 0.7 ohm at 10 GHz} 1220 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=C8
 model=cap_cmim
 w=70e-6
@@ -297,7 +303,7 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1350 270 0 0 {name=l57 lab=return_ant}
-C {lab_pin.sym} 1350 330 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 1350 330 0 0 {name=l58 lab=vss_rf}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C9
 model=cap_cmim
 w=70e-6
@@ -305,4 +311,4 @@ l=70e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l59 lab=return_ant}
-C {lab_pin.sym} 1500 330 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1500 330 0 0 {name=l60 lab=vss_rf}
