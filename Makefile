@@ -205,7 +205,7 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/rf_core.gds build/layout/rf_core_extracted.spice
 
-build/layout/rf_core.gds: layout/rf_core.tcl layout/rf_core_gds.py
+build/layout/rf_core.gds: layout/rf_core.tcl layout/draw.tcl layout/rf_core_gds.py
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl >build/layout/magic.log 2>&1 </dev/null
 	@! grep -E '^Error|error while' build/layout/magic.log || exit 1
@@ -246,7 +246,7 @@ ISO := build/iso_switch
 
 iso-switch: $(ISO)/iso_switch.gds $(ISO)/body_drive.gds $(ISO)/iso_switch_extracted.spice
 
-$(ISO)/iso_switch.gds: layout/iso_switch.tcl layout/rf_core_gds.py
+$(ISO)/iso_switch.gds: layout/iso_switch.tcl layout/draw.tcl layout/rf_core_gds.py
 	rm -rf $(ISO) && mkdir -p $(ISO)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/iso_switch.tcl >$(ISO)/magic.log 2>&1 </dev/null
 	@! grep -E '^Error|error while' $(ISO)/magic.log || exit 1

@@ -1,461 +1,134 @@
-# SIZES FROM THE SCHEMATIC
-set series_w 577.0 ;# switch_core M1 M2
-set series_ng 577
-set shunt_w 535.0 ;# switch_core M3 M4
-set shunt_ng 535
-set ant_shunt_w 304.0 ;# switch_core M5
-set ant_shunt_ng 304
-set loop_w 72.0 ;# loopback M1 M2
-set loop_ng 72
-set switch_l 0.45
+# The RF core: five switch devices, each in its own isolated p-well with its
+# body drive beside it, the gate resistors, chokes and return capacitors of
+# switch_core, the body tap, the loopback path and the mid-rail bias. One cell,
+# drawn with the kit's generators; layout/rf_core_gds.py adds the resistor
+# layers that Magic's GDS lacks.
 
-set gate_series_l 5.23 ;# rppd, w = 1
+# SIZES FROM THE SCHEMATIC
+set finger_w 4.0 ;# switch_core M1 to M5, w: the finger width of the finger-form search
+set switch_l 0.45
+set series_fingers 50 ;# switch_core M1 M2, m: 200 um
+set shunt_fingers 47 ;# switch_core M3 M4, m: 188 um
+set ant_shunt_fingers 38 ;# switch_core M5, m: 152 um
+set gate_w 1.0 ;# switch_core R1 to R5, rppd
+set gate_series_l 5.23
 set gate_shunt_l 5.655
 set gate_ant_shunt_l 21.73
-set gate_loop_l 85.65
-set gate_w 1.0
-
-set choke_w 0.5 ;# rhigh from bias to each RF node and return
+set choke_w 0.5 ;# switch_core R6 to R11, rhigh from bias to each RF node and return
 set choke_l 1.11
-set inner_choke_l 6.66 ;# rhigh from bias to each inner node of the loopback path
-set divider_w 0.5 ;# rhigh, each half of the divider
-set divider_l 37.10
-set reference_w 0.5 ;# rhigh, vdd to reference to vss
-set reference_upper_l 196.0
-set reference_lower_l 175.0
-set follower_gate_l 1150.0 ;# rhigh, vdd to the follower gate
-set diode_w 1.0 ;# sg13_hv_nmos from the follower gate to reference
-set diode_l 1.0
-set follower_w 10.0 ;# sg13_hv_nmos from vdd to bias
-set follower_l 1.0
-set mid_l 300.0 ;# rhigh, each half of the regulator's mid-rail reference
-set current_l 360.0 ;# rhigh under the current reference diode
-set load_l 1200.0 ;# rhigh between the regulator's drive and mirror nodes
-set mid_cap 30.0 ;# cap_cmim on the mid-rail reference
+set return_caps 3 ;# switch_core C1 to C9, cap_cmim on each shunt return
+set cap_side 70.0 ;# every large cap_cmim is one 70 um square
 
-set attenuator_w 2.0 ;# rppd pi
+set pass_w 4.0 ;# body_drive M1
+set pull_w 1.0 ;# body_drive M2
+set drive_l 0.45
+set feed_w 1.0 ;# body_drive R1 R2, rhigh
+set feed_l 1.5
+
+set tap_w 0.5 ;# body_tap R1 R2, rhigh
+set tap_l 171.5
+set tap_caps 3 ;# body_tap C1 to C3
+
+set loop_finger_w 1.0 ;# loopback M1 M2, on the substrate
+set loop_fingers 72
+set gate_loop_l 85.65 ;# loopback R1 R2, rppd, w = gate_w
+set attenuator_w 2.0 ;# loopback R3 to R5, rppd pi
 set through_l 1.92
 set arm_l 119.92
+set inner_choke_l 6.66 ;# loopback R6 R7, rhigh, w = choke_w
 
-set cap_side 70.0 ;# every cap_cmim is one 70 um square
-set return_caps 3 ;# each shunt return
-set bias_caps 7
-set arm_caps 1
+set divider_w 0.5 ;# bias_divider R1 R2, rhigh, each half of the divider
+set divider_l 37.10
+set bias_caps 7 ;# bias_divider C1 to C7
+set reference_w 0.5 ;# R3 R4, rhigh, vdd to reference to vss
+set reference_upper_l 196.0
+set reference_lower_l 175.0
+set follower_gate_l 1150.0 ;# R5, rhigh, vdd to the follower gate
+set diode_w 1.0 ;# M1, sg13_hv_nmos from the follower gate to reference
+set diode_l 1.0
+set follower_w 10.0 ;# M2, sg13_hv_nmos from vdd to bias
+set follower_l 1.0
+set mid_l 300.0 ;# R6 R7, rhigh, each half of the regulator's mid-rail reference
+set current_l 360.0 ;# R8, rhigh under the current reference diode
+set load_l 1200.0 ;# R9, rhigh between the regulator's drive and mirror nodes
+set mid_cap 30.0 ;# C8, cap_cmim on the mid-rail reference
 
 # DRAWING CHOICES
-set series_rows 6 ;# the rows of a device are parallel devices of the same finger width
-set shunt_rows 5
-set ant_shunt_rows 2 ;# in each mirrored half
-set loop_rows 1
-set finger_pitch [expr {$switch_l + 0.38}] ;# the generator's finger pitch
-set bus_height 2.6 ;# Metal2 alone, as wide as the old Metal3 and Metal4 pair in conductance
-set bus_metal 2 ;# buses on Metal2 alone; a Metal3 strap over them adds a sixth to the drain-source capacitance
-set gap_below 0.3 ;# from a row's diffusion down to its lower bus
-set gap_above 0.8 ;# from a row's diffusion up to its upper bus, over the poly bar
-set trunk_width 4.0 ;# TopMetal1 carries the current, a narrow trunk has less edge over the substrate
+set rf_bus 1.0 ;# Metal2 buses of tx_node, ant_node and rx_node: the probe's least, 0.6 to 1 um
+set port_w 1.0 ;# Metal2 from each RF node up to the cell's top edge
+set return_bus 1.6 ;# Metal2 buses of the shunt returns
+set gap_below 0.3 ;# from a device's diffusion to its bus on the far side of the poly bar
+set gap_above 0.8 ;# from a device's diffusion to its bus over the poly bar
+set tap_margin 1.2 ;# from the buses and gate trunk to the p-well tap ring
+set well_margin 2.0 ;# from the p-well tap ring's centre line to the deep n-well's edge
+set guard_margin 2.6 ;# from the deep n-well's edge to the substrate ring's centre line
+set top_margin 1.5 ;# from the highest ring to the cell's top edge
+set ring_gap 1.0 ;# between substrate rings that would meet in a tee, whose contacts clash (Cnt.b)
+set choke_gap 6.0 ;# between the loop switch's ring and the shunt's, where the node's choke hangs
+set below 2.0 ;# from a ring down to what hangs under it
+set feed_pitch 3.0 ;# the body drive's devices to each feed resistor
+set drive_margin 2.0 ;# the body drive's parts to its substrate ring
+set drive_reach 1.5 ;# its Metal2 ends beyond the ring
+set riser_pitch 0.8 ;# between the Metal3 risers of one drive
+set track 1.2 ;# pitch of the Metal4 lines of the channel under the drives
+set return_strap 6.0 ;# TopMetal1 from each shunt return down to its capacitors
 set cap_pitch 74.0
 set piece_length 30.0 ;# longest piece of a resistor drawn as a meander
-set gate_piece 15.0 ;# longest gate resistor piece under the devices
-set arm_piece 45.0
+set gate_piece 8.0 ;# longest gate resistor piece of a switch device
+set arm_piece 40.0
 set output [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
-set band_top -8.0 ;# top pads of the resistors under the devices
-set rail_y -27.0 ;# bias rail on Metal2
-set loop_top -30.5
 
-# HELPERS
-proc at {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+# SHARED PROCEDURES
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# The settings of one switch device for iso_device.
+proc switch_settings {fingers upper lower exit {w ""} {isolated 1}} {
+    global finger_w switch_l gap_above gap_below tap_margin well_margin guard_margin
+    return [dict create fingers $fingers finger_w [expr {$w eq "" ? $finger_w : $w}] l $switch_l \
+        upper_bus $upper lower_bus $lower gap_above $gap_above gap_below $gap_below bus_reach 0.3 gate_gap 1.0 \
+        exit $exit tap_margin $tap_margin well_margin $well_margin guard_margin $guard_margin isolated $isolated]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Metals 1 to 6 (6 is TopMetal1) over one rectangle, and the cuts between them inside it.
-proc stack {x1 y1 x2 y2 low high} {
-    set cuts {via1 via2 via3 via4 via5}
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
+# A Metal2 end, up (or down) on Metal3 to y, with the vias at both ends; the
+# far end lands on Metal4 (or on Metal2 with to 2).
+proc riser {x y1 y2 {to 4}} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y1 - 0.1}] [expr {$x + 0.1}] [expr {$y1 + 0.1}]
+    vwire metal3 $x $y1 $y2 0.4
+    if {$to == 4} {
+        rect via3 [expr {$x - 0.1}] [expr {$y2 - 0.1}] [expr {$x + 0.1}] [expr {$y2 + 0.1}]
+        rect metal4 [expr {$x - 0.3}] [expr {$y2 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+    } else {
+        rect via2 [expr {$x - 0.1}] [expr {$y2 - 0.1}] [expr {$x + 0.1}] [expr {$y2 + 0.1}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
     }
-    for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.4 : 0.1}]
-        rect [lindex $cuts [expr {$level - 1}]] [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
-            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
-    }
 }
 
-proc place {device name parameters x y} {
-    box [at $x] [at $y] [at $x] [at $y]
-    magic::gencell sg13g2::$device $name {*}$parameters
-    select clear
-}
-
-# Moves an instance so that its abutment box is centred on x y.
-proc centre {name x y} {
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    select cell $name
-    move [at [expr {$x - ($x1 + $x2) / 2.0}]] [at [expr {$y - ($y1 + $y2) / 2.0}]]
-    select clear
-}
-
-proc device_width {ng rows} {
-    global finger_pitch trunk_width
-    return [expr {2 * $trunk_width + 6.4 + (($ng + $rows - 1) / $rows) * $finger_pitch}]
-}
-
-proc device_height {w ng rows} {
-    global bus_height gap_below gap_above
-    return [expr {$rows * (round($w / $ng * 100.0) / 100.0 + $gap_below + $gap_above + $bus_height) + $bus_height}]
-}
-
-# A Metal3 path from a trunk down to a Metal2 pad, with the via at the pad. The
-# pad grows to the minimum Metal2 area.
-proc link {trunk_x trunk_y pad_x pad_y} {
-    rect metal2 [expr {$pad_x - 0.18}] [expr {$pad_y - 0.3}] [expr {$pad_x + 0.18}] [expr {$pad_y + 0.3}]
-    rect metal3 [expr {$trunk_x - 0.4}] $trunk_y [expr {$trunk_x + 0.4}] [expr {$pad_y - 0.4}]
-    rect metal3 [expr {min($trunk_x, $pad_x) - 0.4}] [expr {$pad_y - 0.4}] [expr {max($trunk_x, $pad_x) + 0.4}] [expr {$pad_y + 0.4}]
-    rect via2 [expr {$pad_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$pad_x + 0.1}] [expr {$pad_y + 0.1}]
-}
-
-# A resistor hung from its top pad at x y.
-proc hang {device name w l x y} {
-    return [resistor $device $name $w $l $x [expr {$y - $l / 2.0 - 0.24}]]
-}
-
-# A meander of equal pieces hung from y, the first at x and each next one a
-# step further, joined alternately at the bottom and the top. Returns the pads
-# of its two ends.
-proc chain {device name w l pieces x step y} {
-    set length [expr {round($l / $pieces * 200.0) / 200.0}]
-    for {set n 0} {$n < $pieces} {incr n} {
-        set pads [hang $device ${name}_$n $w $length [expr {$x + $n * $step}] $y]
-        if {$n == 0} {
-            set first [lindex $pads 0]
-        } else {
-            set end [expr {$n % 2 ? 1 : 0}]
-            lassign [lindex $previous $end] x1 y1
-            lassign [lindex $pads $end] x2 y2
-            rect metal2 $x1 [expr {$y1 - 0.185}] $x2 [expr {$y1 + 0.185}]
-        }
-        set previous $pads
-    }
-    return [list $first [lindex $previous [expr {$pieces % 2 ? 1 : 0}]]]
-}
-
-# Pieces no longer than longest; an odd count ends at the bottom, an even one at the top.
-proc pieces {l longest {parity any}} {
-    set count [expr {int(ceil($l / $longest - 1e-9))}]
-    if {($parity eq "odd" && $count % 2 == 0) || ($parity eq "even" && $count % 2)} {
-        incr count
-    }
-    return $count
-}
-
-# The label sits on a piece of its metal in this cell, since a pad that belongs
-# to a generated device does not count as drawn in the top cell.
-proc label_on {text layer x y} {
-    if {$layer ne "metal6"} {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-    box [at $x] [at $y] [at $x] [at $y]
-    label $text c $layer
-    port make
-}
-
-# RESISTOR
-# Vertical, centred on x y, with 'bar 0' (CntB.h1). Returns the centres of its top and bottom Metal2 pads.
-proc resistor {device name w l x y} {
-    set parameters [sg13g2::${device}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters bar 0
-    place $device $name $parameters $x $y
-    centre $name $x $y
-    set end [expr {$l / 2.0 + 0.24}]
-    return [list [list $x [expr {$y + $end}]] [list $x [expr {$y - $end}]]]
-}
-
-# MIM CAPACITOR
-# Top plate on TopMetal1, bottom plate on Metal5.
-proc capacitor {name side x y} {
-    set parameters [sg13g2::cap_cmim_defaults]
-    foreach key {w l wmax lmax} {
-        dict set parameters $key $side
-    }
-    place cap_cmim $name $parameters $x $y
-    centre $name $x $y
-}
-
-# SWITCH DEVICE
-# Rows of fingers between horizontal buses on Metal2 (bus_metal), which meet
-# vertical trunks (Metal2 to TopMetal1) at the left (even columns) and right
-# (odd columns). Each finger's contact strip stays on Metal1 and runs straight
-# to its own bus, up or down, so drain and source strips face each other only
-# across the channel. The gates join in a poly bar above each row, under the
-# strips that run up, and the bars meet a Metal1 gate trunk right of the rows.
-# A substrate tap runs beside the left trunk. mirror = -1 draws the block
-# flipped left to right about x.
-proc switch_device {name w ng rows x y mirror} {
-    global switch_l finger_pitch bus_height bus_metal trunk_width gap_below gap_above
-    set finger [expr {round($w / $ng * 100.0) / 100.0}]
-    set widest [expr {($ng + $rows - 1) / $rows}]
-    set pitch [expr {$bus_height + $gap_below + $finger + $gap_above}]
-
-    set tap_left [expr {$trunk_width + 1.0}]
-    set diffusion_left [expr {$tap_left + 2.0}]
-    set centre [expr {$diffusion_left + 0.15 + $widest * $finger_pitch / 2.0}]
-    set diffusion_right [expr {2 * $centre - $diffusion_left}]
-    set gate_left [expr {$diffusion_right + 1.0}]
-    set gate_right [expr {$gate_left + 0.6}]
-    set right_trunk [expr {$gate_right + 1.5}]
-    set width [expr {$right_trunk + $trunk_width}]
-    set top [expr {$rows * $pitch + $bus_height}]
-
-    # x_of maps an x across the block to the core, flipped where mirror is -1.
-    proc ::x_of {local} "return \[expr {$x + $mirror * (\$local - $width / 2.0)}\]"
-
-    # rows
-    set left_over $ng
-    for {set row 0} {$row < $rows} {incr row} {
-        set fingers [expr {$left_over / ($rows - $row)}]
-        set left_over [expr {$left_over - $fingers}]
-        set row_y [expr {$y + $row * $pitch + $bus_height + $gap_below + $finger / 2.0}]
-        set parameters [sg13g2::sg13_hv_nmos_defaults]
-        dict set parameters w $finger
-        dict set parameters l $switch_l
-        dict set parameters nf $fingers
-        dict set parameters viagate 0
-        dict set parameters viasrc 0 ;# no Metal2 over the fingers
-        dict set parameters viadrn 0
-        dict set parameters topc 0 ;# gates joined by the poly bar below
-        dict set parameters botc 0
-        set instance ${name}_$row
-        place sg13_hv_nmos $instance $parameters [x_of $centre] $row_y
-        centre $instance [x_of $centre] $row_y
-
-        # strips to the buses, even columns up on even rows
-        set upper_bus [expr {$y + ($row + 1) * $pitch}]
-        set lower_bus [expr {$y + $row * $pitch + $bus_height}]
-        for {set column 0} {$column <= $fingers} {incr column} {
-            set column_x [x_of [expr {$centre + ($column - $fingers / 2.0) * $finger_pitch}]]
-            if {($column + $row) % 2 == 0} {
-                set via_y [expr {$upper_bus + 0.3}]
-                rect metal1 [expr {$column_x - 0.13}] $row_y [expr {$column_x + 0.13}] [expr {$via_y + 0.2}]
-            } else {
-                set via_y [expr {$lower_bus - 0.3}]
-                rect metal1 [expr {$column_x - 0.13}] [expr {$via_y - 0.2}] [expr {$column_x + 0.13}] $row_y
-            }
-            rect via1 [expr {$column_x - 0.1}] [expr {$via_y - 0.1}] [expr {$column_x + 0.1}] [expr {$via_y + 0.1}]
-        }
-
-        # poly bar over the gate ends, contacted on the gate trunk
-        set first_gate [expr {$centre - ($fingers / 2.0 - 0.5) * $finger_pitch - $switch_l / 2.0}]
-        set bar_y [expr {$row_y + $finger / 2.0 + 0.27}]
-        rect poly [x_of $first_gate] [expr {$bar_y - 0.15}] [x_of [expr {$gate_right - 0.1}]] [expr {$bar_y + 0.15}]
-        set gate_x [x_of [expr {($gate_left + $gate_right) / 2.0}]]
-        rect polycont [expr {$gate_x - 0.08}] [expr {$bar_y - 0.08}] [expr {$gate_x + 0.08}] [expr {$bar_y + 0.08}]
-    }
-
-    # buses: odd numbered ones carry the even columns to the left trunk
-    for {set bus 0} {$bus <= $rows} {incr bus} {
-        set bottom [expr {$y + $bus * $pitch}]
-        set bus_top [expr {$bottom + $bus_height}]
-        if {$bus % 2} {
-            set from 0
-            set to [expr {$diffusion_right + 0.3}]
-        } else {
-            set from [expr {$diffusion_left - 0.3}]
-            set to $width
-        }
-        rect metal2 [x_of $from] $bottom [x_of $to] $bus_top
-        # The cuts stop short of the trunks, whose own cuts lie on another grid.
-        set from [expr {max($from, $trunk_width + 0.5)}]
-        set to [expr {min($to, $right_trunk - 0.5)}]
-        stack [x_of $from] [expr {$bottom + 0.6}] [x_of $to] [expr {$bus_top - 0.6}] 2 $bus_metal
-    }
-
-    # trunks
-    foreach {from to} [list 0 $trunk_width $right_trunk $width] {
-        stack [x_of $from] $y [x_of $to] [expr {$y + $top}] 2 6
-    }
-
-    # gate trunk and substrate tap
-    set last_bar [expr {$y + ($rows - 1) * $pitch + $bus_height + $gap_below + $finger + 0.62}]
-    rect metal1 [x_of $gate_left] [expr {$y - 5.5}] [x_of $gate_right] $last_bar
-    set gate_x [x_of [expr {($gate_left + $gate_right) / 2.0}]]
-    stack [expr {$gate_x - 0.5}] [expr {$y - 5.5}] [expr {$gate_x + 0.5}] [expr {$y - 4.5}] 1 2
-    rect hvpsd [x_of $tap_left] [expr {$y + 0.5}] [x_of [expr {$tap_left + 0.5}]] [expr {$y + $top - 0.5}]
-    rect hvpsc [x_of [expr {$tap_left + 0.1}]] [expr {$y + 0.6}] [x_of [expr {$tap_left + 0.4}]] [expr {$y + $top - 0.6}]
-    rect metal1 [x_of [expr {$tap_left + 0.05}]] [expr {$y + 0.55}] [x_of [expr {$tap_left + 0.45}]] [expr {$y + $top + 4.0}]
-
-    return [dict create \
-        left [list [x_of 0] [x_of $trunk_width]] \
-        right [list [x_of $right_trunk] [x_of $width]] \
-        gate $gate_x \
-        tap [list [x_of [expr {$tap_left + 0.05}]] [x_of [expr {$tap_left + 0.45}]]] \
-        bottom $y top [expr {$y + $top}] width $width]
+# A Metal2 line from x y up or down to a ring's line at ring_y, joined to the
+# ring's Metal1 there.
+proc to_ring {x y ring_y} {
+    vwire metal2 $x $y $ring_y 0.4
+    rect metal1 [expr {$x - 0.2}] [expr {$ring_y - 0.25}] [expr {$x + 0.2}] [expr {$ring_y + 0.25}]
+    via1 $x $ring_y
 }
 
 # START FROM NOTHING
 file mkdir $output
 cd $output
 file delete {*}[glob -nocomplain *.mag]
-load rf_core -quiet
-
-# SWITCH DEVICES
-# TX half, ANT shunt in two halves about x = 0, RX half mirrored. Neighbours
-# share the trunk of their common node.
-set ant_width [device_width [expr {$ant_shunt_ng / 2}] $ant_shunt_rows]
-set series_width [device_width $series_ng $series_rows]
-set shunt_width [device_width $shunt_ng $shunt_rows]
-set ant_edge [expr {$trunk_width / 2.0 - $ant_width}] ;# left edge of the left ANT half
-set series_edge [expr {$ant_edge + $trunk_width - $series_width}]
-set shunt_edge [expr {$series_edge + $trunk_width - $shunt_width}]
-
-foreach side {1 -1} half {tx rx} {
-    set blocks(${half}_shunt) [switch_device ${half}_shunt $shunt_w $shunt_ng $shunt_rows \
-        [expr {$side * ($shunt_edge + $shunt_width / 2.0)}] 0 $side]
-    set blocks(${half}_series) [switch_device ${half}_series $series_w $series_ng $series_rows \
-        [expr {$side * ($series_edge + $series_width / 2.0)}] 0 $side]
-    set blocks(ant_shunt_$half) [switch_device ant_shunt_$half [expr {$ant_shunt_w / 2.0}] [expr {$ant_shunt_ng / 2}] \
-        $ant_shunt_rows [expr {$side * ($ant_edge + $ant_width / 2.0)}] 0 $side]
-}
-set device_top [dict get $blocks(tx_series) top]
-
-# trunk centres by node
-proc middle {block key} {
-    global blocks
-    return [expr {[tcl::mathop::+ {*}[dict get $blocks($block) $key]] / 2.0}]
-}
-set node(return_tx) [middle tx_shunt left]
-set node(tx_node) [middle tx_shunt right]
-set node(ant_node) [middle tx_series right]
-set node(return_ant) [middle ant_shunt_tx right]
-set node(rx_node) [middle rx_shunt right]
-set node(return_rx) [middle rx_shunt left]
-
-# The two ANT node trunks meet under the ANT shunt, clear of its return trunk.
-foreach block {tx_series rx_series} {
-    set x [middle $block right]
-    rect metal6 [expr {$x - $trunk_width / 2.0}] -6.0 [expr {$x + $trunk_width / 2.0}] 1.0
-}
-rect metal6 [middle tx_series right] -6.0 [middle rx_series right] -3.0
-
-# RETURN CAPACITORS
-# One row above the devices: TX, ANT and RX groups, each centred over its shunt
-# return, with every bottom plate in one Metal5 sheet (vss).
-set cap_half [expr {$cap_side / 2.0 + 0.6}]
-set top_row [expr {$device_top + 10.0 + $cap_half}]
-set columns [expr {3 * $return_caps}]
-set first_column [expr {-($columns - 1) / 2.0}]
-for {set column 0} {$column < $columns} {incr column} {
-    set x [expr {($first_column + $column) * $cap_pitch}]
-    set group [lindex {return_tx return_ant return_rx} [expr {$column / $return_caps}]]
-    capacitor ${group}_cap$column $cap_side $x $top_row
-    set plate [expr {$cap_side / 2.0 - 0.2}]
-    if {$column % $return_caps} {
-        rect metal6 [expr {$x - $cap_pitch + $plate}] [expr {$top_row - $plate}] [expr {$x - $plate}] [expr {$top_row + $plate}]
-    }
-}
-set core_left [expr {$first_column * $cap_pitch - $cap_half - 4.0}]
-set core_right [expr {-$core_left}]
-set sheet_bottom [expr {$device_top + 2.0}]
-rect metal5 $core_left $sheet_bottom $core_right [expr {$top_row + $cap_half}]
-
-# returns up to their caps
-foreach group {return_tx return_ant return_rx} block {tx_shunt ant_shunt_tx rx_shunt} {
-    set x $node($group)
-    set bottom [expr {[dict get $blocks($block) top] - 1.0}]
-    rect metal6 [expr {$x - $trunk_width / 2.0}] $bottom [expr {$x + $trunk_width / 2.0}] $top_row
-}
-
-# substrate taps to the sheet
-foreach block [array names blocks] {
-    set x [tcl::mathop::+ {*}[dict get $blocks($block) tap]]
-    set x [expr {$x / 2.0}]
-    set top [dict get $blocks($block) top]
-    rect metal1 [expr {$x - 0.2}] $top [expr {$x + 0.2}] [expr {$sheet_bottom + 1.5}]
-    stack [expr {$x - 0.8}] [expr {$sheet_bottom}] [expr {$x + 0.8}] [expr {$sheet_bottom + 1.6}] 1 5
-}
-
-# GATE RESISTORS
-# Each hangs under its gate trunk; its far pad is the gate port. The two ANT
-# shunt halves share one resistor through a Metal2 bridge.
-foreach half {tx rx} side {1 -1} {
-    foreach {kind length} [list series $gate_series_l shunt $gate_shunt_l] {
-        set x [dict get $blocks(${half}_$kind) gate]
-        rect metal2 [expr {$x - 0.2}] -5.0 [expr {$x + 0.2}] $band_top
-        set pads [chain rppd gate_${half}_$kind $gate_w $length [pieces $length $gate_piece] $x [expr {-3.0 * $side}] $band_top]
-        label_on gate_${half}_$kind metal2 {*}[lindex $pads 1]
-    }
-}
-set x_tx [dict get $blocks(ant_shunt_tx) gate]
-set x_rx [dict get $blocks(ant_shunt_rx) gate]
-rect metal2 [expr {$x_tx - 0.5}] -5.5 [expr {$x_rx + 0.5}] -4.5
-rect metal2 [expr {$x_tx - 0.2}] -5.0 [expr {$x_tx + 0.2}] $band_top
-set pads [chain rppd gate_ant_shunt $gate_w $gate_ant_shunt_l [pieces $gate_ant_shunt_l $gate_piece] $x_tx -3.0 $band_top]
-label_on gate_ant_shunt metal2 {*}[lindex $pads 1]
-
-# CHOKES
-# Beside each node's trunk, from the trunk's foot to the bias rail.
-set rail_left [expr {min(-3.5 * $cap_pitch, $node(return_tx)) - 2.0}]
-rect metal2 $rail_left [expr {$rail_y - 0.5}] [expr {-$rail_left}] [expr {$rail_y + 0.5}]
-foreach name {return_tx tx_node ant_node return_ant rx_node return_rx} offset {0 3 3 0 -3 0} {
-    set trunk $node($name)
-    set x [expr {$trunk + $offset}]
-    set pads [hang rhigh choke_$name $choke_w $choke_l $x $band_top]
-    link $trunk 0.5 {*}[lindex $pads 0]
-    rect metal2 [expr {$x - 0.18}] [lindex $pads 1 1] [expr {$x + 0.18}] $rail_y
-}
-
-# LOOPBACK PATH
-# Each loop switch hangs under its node's trunk with its inner node towards the
-# middle, where the through arm of the pi sits. The shunt arms drop to their
-# caps in the bottom row.
-set loop_width [device_width $loop_ng $loop_rows]
-set loop_height [device_height $loop_w $loop_ng $loop_rows]
-set loop_bottom [expr {$loop_top - $loop_height}]
-set through_top [expr {$rail_y - 6.0}]
-foreach side {1 -1} half {tx rx} {
-    set trunk $node(${half}_node)
-    set blocks(loop_$half) [switch_device loop_$half $loop_w $loop_ng $loop_rows \
-        [expr {$trunk - $side * $trunk_width / 2.0 + $side * $loop_width / 2.0}] $loop_bottom $side]
-    set block $blocks(loop_$half)
-    set inner [middle loop_$half right]
-    rect metal6 [expr {$trunk - $trunk_width / 2.0}] [expr {$loop_top - 1.0}] [expr {$trunk + $trunk_width / 2.0}] 1.0
-
-    set x [dict get $block gate]
-    rect metal2 [expr {$x - 0.2}] [expr {$loop_bottom - 5.0}] [expr {$x + 0.2}] [expr {$loop_bottom - 8.0}]
-    set pieces [pieces $gate_loop_l $piece_length]
-    set pads [chain rppd gate_loop_$half $gate_w $gate_loop_l $pieces $x [expr {-3.0 * $side}] [expr {$loop_bottom - 8.0}]]
-    label_on gate_loop_$half metal2 {*}[lindex $pads 1]
-    set loop_gate_end($half) [expr {$x - 3.0 * $side * $pieces}]
-
-    set x [expr {$inner + $side * 6.0}]
-    set pads [hang rhigh choke_inner_$half $choke_w $inner_choke_l $x [expr {$rail_y - 1.5}]]
-    rect metal2 [expr {$x - 0.18}] [lindex $pads 0 1] [expr {$x + 0.18}] $rail_y
-    link $inner [lindex $pads 1 1] {*}[lindex $pads 1]
-
-    set x [expr {$inner + $side * 11.0}]
-    set pads [chain rppd arm_$half $attenuator_w $arm_l [pieces $arm_l $arm_piece odd] $x [expr {4.0 * $side}] [expr {$rail_y - 4.0}]]
-    link $inner [lindex $pads 0 1] {*}[lindex $pads 0]
-    lassign [lindex $pads 1] x y
-    rect metal2 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y - 3.0}]
-    stack [expr {$x - 1.0}] [expr {$y - 5.0}] [expr {$x + 1.0}] [expr {$y - 3.0}] 2 6
-    set arm($half) [list $x [expr {$y - 5.0}]]
-    set inner_x($half) $inner
-}
-set pads [hang rppd through $attenuator_w $through_l 0 $through_top]
-link $inner_x(tx) [lindex $pads 0 1] {*}[lindex $pads 0]
-link $inner_x(rx) [lindex $pads 1 1] {*}[lindex $pads 1]
-
-# MID-RAIL BIAS
-# The divider halves in two series pieces each, interleaved (upper, lower,
-# upper, lower) about x = 0. The long reference and follower-gate resistors are
-# meanders of equal pieces, the follower gate one beyond the TX loop switch, the
-# follower and its diode at the right.
-set divider_top [expr {$through_top - 11.0}]
+# MID-RAIL BIAS AND BODY TAP
+# A cell of its own, in the coordinates of the core drawn before, so that its
+# drawing is kept as it was: the divider halves in two series pieces each,
+# interleaved (upper, lower, upper, lower) about x = 0. The long reference and
+# follower-gate resistors are meanders of equal pieces, the follower gate one
+# left of the divider, the follower and its diode at the right. Its ends in the
+# core: the bias rail (Metal2, rail_y), the vdd rail (Metal3, vdd_rail), the
+# tap's level (Metal3, level_y) and the vss sheet under its capacitor row.
+load bias -quiet
+set rail_y -27.0 ;# bias rail on Metal2
+set rail_left -262.0
+set divider_top -44.0
+set follower_start -12.0
 set vdd_rail [expr {$divider_top + 1.5}]
 set follower_rail [expr {$divider_top + 2.7}]
 set piece [expr {$divider_l / 2.0}]
@@ -478,7 +151,7 @@ rect metal4 [lindex $divider(lower_1) 1 0] [expr {$bottom_y - 0.5}] [lindex $div
 rect metal2 [lindex $divider(lower_1) 0 0] [expr {$divider_top - 0.2}] [lindex $divider(upper_2) 0 0] [expr {$divider_top + 0.2}]
 
 set follower_chain [chain rhigh follower_gate $reference_w $follower_gate_l [pieces $follower_gate_l $piece_length] \
-    [expr {$loop_gate_end(tx) - 2.0}] -2.6 $divider_top]
+    $follower_start -2.6 $divider_top]
 set upper_pieces [pieces $reference_upper_l $piece_length even]
 set upper_chain [chain rhigh reference_upper $reference_w $reference_upper_l $upper_pieces 10.0 2.6 $divider_top]
 set lower_x [expr {10.0 + $upper_pieces * 2.6}]
@@ -502,7 +175,6 @@ lassign [lindex $follower_chain 1] x y
 stack [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] 2 4
 rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$follower_rail + 0.3}]
 rect metal4 [expr {$x - 0.3}] [expr {$follower_rail - 0.3}] [expr {$follower_x}] [expr {$follower_rail + 0.3}]
-label_on vdd metal3 [expr {$follower_x - 1.0}] $vdd_rail
 
 # follower and diode, single fingers
 proc single {name w l x y} {
@@ -539,16 +211,41 @@ rect metal2 [expr {$drain - 0.1}] $follower_y [expr {$drain + 0.1}] [expr {$vdd_
 rect via2 [expr {$drain - 0.1}] [expr {$vdd_rail - 0.1}] [expr {$drain + 0.1}] [expr {$vdd_rail + 0.1}]
 rect metal2 [expr {$source - 0.1}] $follower_y [expr {$source + 0.1}] $rail_y
 
-# BIAS AND BOTTOM CAPACITORS
-# The arm caps sit under their loop switches, the bias caps fill the row.
-if {$bias_caps + 2 * $arm_caps != $columns || $arm_caps != 1} {
-    error "the bottom row holds one arm cap each side and [expr {$columns - 2}] bias caps"
-}
+
+# BODY TAP
+# Its two halves hang left of the follower gate, vdd from the vdd rail to the
+# level, the level down to the vss sheet, the level on Metal3 left to its
+# caps' feed, where the core's level line arrives from above.
+set tap_x -250.0 ;# right of the level feed, so that the vdd rail meets no level riser
+set upper_pieces [pieces $tap_l $piece_length even]
+set tap_upper [chain rhigh tap_upper $tap_w $tap_l $upper_pieces $tap_x 2.6 $divider_top]
+set tap_lower [chain rhigh tap_lower $tap_w $tap_l [pieces $tap_l $piece_length odd] \
+    [expr {$tap_x + $upper_pieces * 2.6}] 2.6 $divider_top]
+lassign [lindex $tap_upper 1] x1 y1
+lassign [lindex $tap_lower 0] x2 y2
+rect metal2 $x1 [expr {$y1 - 0.18}] $x2 [expr {$y1 + 0.18}]
+set level_x [expr {(1.5 - ($tap_caps + $bias_caps) / 2.0) * $cap_pitch}] ;# over the middle level cap
+set level_y [expr {$divider_top - 1.4}]
+via_pad $x2 $y2 2 3
+hwire metal3 $x2 $level_x $level_y
+rect metal3 [expr {$x2 - 0.25}] $level_y [expr {$x2 + 0.25}] $y2
+lassign [lindex $tap_upper 0] x y
+rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$vdd_rail + 0.3}]
+rect via2 [expr {$x - 0.1}] [expr {$vdd_rail - 0.1}] [expr {$x + 0.1}] [expr {$vdd_rail + 0.1}]
+rect metal3 [expr {$x - 0.4}] [expr {$vdd_rail - 0.3}] [lindex $follower_chain 0 0] [expr {$vdd_rail + 0.3}]
+
+# CAPACITOR ROW
+# The tap's level caps left, the bias caps right, every bottom plate in one
+# Metal5 sheet (vss).
+set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set plate [expr {$cap_side / 2.0 - 0.2}]
+set columns [expr {$tap_caps + $bias_caps}]
+set first_column [expr {-($columns - 1) / 2.0}]
 set bottom_row [expr {$divider_top - $piece_length - 12.0 - $cap_half}]
 set nets [list]
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {($first_column + $column) * $cap_pitch}]
-    set net [expr {abs($first_column + $column) == 2 ? ($x < 0 ? "arm_tx" : "arm_rx") : "bias"}]
+    set net [expr {$column < $tap_caps ? "level" : "bias"}]
     capacitor ${net}_cap$column $cap_side $x $bottom_row
     if {$column && [lindex $nets end] eq $net} {
         rect metal6 [expr {$x - $cap_pitch + $plate}] [expr {$bottom_row - $plate}] [expr {$x - $plate}] [expr {$bottom_row + $plate}]
@@ -556,47 +253,37 @@ for {set column 0} {$column < $columns} {incr column} {
     lappend nets $net
 }
 set row_top [expr {$bottom_row + $cap_half}]
-rect metal5 $core_left [expr {$bottom_row - $cap_half}] $core_right [expr {$row_top + 4.0}]
+set bias_left [expr {$first_column * $cap_pitch - $cap_half - 4.0}]
+set bias_right [expr {-$bias_left}]
+set sheet_bottom 34.0 ;# a vss strip over the regulator
+rect metal5 $bias_left [expr {$bottom_row - $cap_half}] $bias_right [expr {$row_top + 4.0}]
+rect metal5 268.0 $sheet_bottom 340.0 [expr {$sheet_bottom + 4.0}]
+rect metal5 336.0 $row_top 340.0 [expr {$sheet_bottom + 4.0}]
 
-# arms down to their caps
-foreach half {tx rx} side {-1 1} {
-    lassign $arm($half) x y
-    set cap_x [expr {$side * 2 * $cap_pitch}]
-    set turn [expr {$row_top + 6.0}]
-    rect metal6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$turn - 1.0}]
-    rect metal6 [expr {min($x, $cap_x) - 1.0}] [expr {$turn - 1.0}] [expr {max($x, $cap_x) + 1.0}] [expr {$turn + 1.0}]
-    rect metal6 [expr {$cap_x - 1.0}] [expr {$turn + 1.0}] [expr {$cap_x + 1.0}] [expr {$bottom_row}]
-}
-
-# bias from the rail to the divider and the caps
-foreach x [list [expr {-3.5 * $cap_pitch}] 0 [expr {3.5 * $cap_pitch}]] {
+# bias from the rail to the divider and the caps, in the gaps between bias caps
+rect metal2 $rail_left [expr {$rail_y - 0.5}] [expr {-$rail_left}] [expr {$rail_y + 0.5}]
+foreach x [list [expr {-1.0 * $cap_pitch}] 0 [expr {2.0 * $cap_pitch}]] {
     stack [expr {$x - 1.5}] [expr {$rail_y - 1.0}] [expr {$x + 1.5}] [expr {$rail_y + 1.0}] 2 6
     rect metal6 [expr {$x - 1.0}] $rail_y [expr {$x + 1.0}] $bottom_row
 }
 stack -1.5 [expr {$divider_top - 1.5}] 1.5 [expr {$divider_top + 0.5}] 2 6
 
-# divider and reference feet to the vss sheet
-foreach end [list [lindex $divider(lower_2) 0] [lindex $lower_chain 1]] {
+# level down to its caps
+stack [expr {$level_x - 1.0}] [expr {$level_y - 1.0}] [expr {$level_x + 1.0}] [expr {$level_y + 1.0}] 3 6
+rect metal6 [expr {$level_x - 1.0}] $level_y [expr {$level_x + 1.0}] $bottom_row
+
+# divider, reference and tap feet to the vss sheet
+foreach end [list [lindex $divider(lower_2) 0] [lindex $lower_chain 1] [lindex $tap_lower 1]] {
     lassign $end x y
     stack [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}] 2 5
     rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] $row_top
 }
 
-
 # REGULATOR
-# Resistors hang from the divider's height right of the RX loop switch, each
-# a meander with its ends on top (and its vss foot at the bottom). Four metal4
-# lines above them run to the devices, which sit right of the RX shunt above
-# the bias rail, with the mid-rail cap beside them.
-proc via_pad {x y low high} {
-    stack [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $low $high
-}
-proc line {layer x1 x2 y} {
-    rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
-}
-proc column {layer x y1 y2} {
-    rect $layer [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
-}
+# Resistors hang from the divider's height at the right, each a meander with
+# its ends on top (and its vss foot at the bottom). Four metal4 lines above
+# them run to the devices, which sit above the bias rail at the right, with
+# the mid-rail cap beside them.
 # The source and drain Metal2 covers only part of each finger, clear of the
 # gates' Metal2 bars, which the generator draws 0.1 um from a full-length one.
 proc device {kind name w l nf conn cover x y} {
@@ -632,7 +319,7 @@ rect metal2 $x1 [expr {$y1 - 0.18}] $x2 [expr {$y1 + 0.18}]
 
 # vdd rail on to the regulator, the upper mid-rail half's top on it
 set vdd_riser 272.0
-line metal3 $follower_x $vdd_riser $vdd_rail
+hwire metal3 $follower_x $vdd_riser $vdd_rail
 lassign [lindex $chains(mid_upper) 0] x y
 rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$vdd_rail + 0.3}]
 rect via2 [expr {$x - 0.1}] [expr {$vdd_rail - 0.1}] [expr {$x + 0.1}] [expr {$vdd_rail + 0.1}]
@@ -676,13 +363,13 @@ set drive_jog -20.0
 
 # vdd: mirror sources, both wells
 set vdd_turn -34.0 ;# metal3 up through the lines, metal4 above them
-column metal3 $riser(vdd) $vdd_rail $vdd_turn
+vwire metal3 $riser(vdd) $vdd_rail $vdd_turn
 via_pad $riser(vdd) $vdd_turn 3 4
-column metal4 $riser(vdd) $vdd_turn [expr {$mirrors_y + 0.3}]
+vwire metal4 $riser(vdd) $vdd_turn [expr {$mirrors_y + 0.3}]
 foreach index {0 2 4 6} {
     via_pad [column_x $mirrors_x 2 7 $index] [expr {$mirrors_y + 0.5}] 2 3
 }
-line metal3 $riser(vdd) [column_x $mirrors_x 2 7 6] [expr {$mirrors_y + 0.5}]
+hwire metal3 $riser(vdd) [column_x $mirrors_x 2 7 6] [expr {$mirrors_y + 0.5}]
 via_pad $riser(vdd) [expr {$mirrors_y + 0.5}] 3 4
 foreach {edge y} [list [expr {$mirrors_x - 8.92}] [expr {$mirrors_y - 0.6}] [expr {$pair_x - 1.97}] $pair_y] {
     rect metal1 [expr {$riser(vdd) - 0.3}] [expr {$y - 0.3}] [expr {$edge + 0.1}] [expr {$y + 0.3}]
@@ -691,28 +378,28 @@ foreach {edge y} [list [expr {$mirrors_x - 8.92}] [expr {$mirrors_y - 0.6}] [exp
 
 # tail: mirror column 1 to the pair's common source
 via_pad [column_x $mirrors_x 2 7 1] [expr {$mirrors_y - 0.5}] 2 4
-column metal4 [column_x $mirrors_x 2 7 1] [expr {$mirrors_y - 0.5}] $nmirror_y
-line metal4 [column_x $mirrors_x 2 7 1] $pair_x $nmirror_y
+vwire metal4 [column_x $mirrors_x 2 7 1] [expr {$mirrors_y - 0.5}] $nmirror_y
+hwire metal4 [column_x $mirrors_x 2 7 1] $pair_x $nmirror_y
 via_pad $pair_x $nmirror_y 2 4
 
 # bias: mirror columns 3 and 5, sink drains, the pair's bias gate, the rail
 rect metal2 [expr {-$rail_left - 1.0}] [expr {$rail_y - 0.5}] [expr {$riser(bias) + 0.5}] [expr {$rail_y + 0.5}]
 via_pad $riser(bias) $rail_y 2 4
-column metal4 $riser(bias) $rail_y [expr {$mirrors_y - 0.5}]
+vwire metal4 $riser(bias) $rail_y [expr {$mirrors_y - 0.5}]
 foreach index {3 5} {
     via_pad [column_x $mirrors_x 2 7 $index] [expr {$mirrors_y - 0.5}] 2 3
 }
-line metal3 [column_x $mirrors_x 2 7 3] $riser(bias) [expr {$mirrors_y - 0.5}]
+hwire metal3 [column_x $mirrors_x 2 7 3] $riser(bias) [expr {$mirrors_y - 0.5}]
 via_pad $riser(bias) [expr {$mirrors_y - 0.5}] 3 4
 foreach index {1 3} {
     via_pad [column_x $sink_x 0.45 4 $index] [expr {$sink_y - 0.5}] 2 3
 }
-line metal3 [column_x $sink_x 0.45 4 1] $riser(bias) [expr {$sink_y - 0.5}]
+hwire metal3 [column_x $sink_x 0.45 4 1] $riser(bias) [expr {$sink_y - 0.5}]
 via_pad $riser(bias) [expr {$sink_y - 0.5}] 3 4
 set gate_x [expr {$pair_x - 0.69}] ;# left gate, top pad
 via_pad $gate_x [expr {$pair_y + 5.22}] 2 3
-column metal3 $gate_x [expr {$pair_y + 5.22}] 18.5
-line metal3 $gate_x $riser(bias) 18.5
+vwire metal3 $gate_x [expr {$pair_y + 5.22}] 18.5
+hwire metal3 $gate_x $riser(bias) 18.5
 via_pad $riser(bias) 18.5 3 4
 
 # mirror: pair column 0, the mirror diode and its gates, the load's far end
@@ -720,50 +407,50 @@ set x [column_x $nmirror_x 0.45 2 0]
 rect metal2 [expr {$x - 0.25}] [expr {$nmirror_y + 0.25}] [expr {$x + 0.25}] [expr {$nmirror_y + 1.365}]
 rect metal2 $x [expr {$nmirror_y + 1.075}] [expr {$x + 0.53}] [expr {$nmirror_y + 1.365}] ;# onto the first gate's pad
 via_pad $x [expr {$nmirror_y + 0.5}] 2 3
-line metal3 $riser(mirror) $x [expr {$nmirror_y + 0.5}]
+hwire metal3 $riser(mirror) $x [expr {$nmirror_y + 0.5}]
 via_pad $riser(mirror) [expr {$nmirror_y + 0.5}] 3 4
 via_pad [column_x $pair_x 1 2 0] [expr {$pair_y - 1.5}] 2 3
-line metal3 [column_x $pair_x 1 2 0] $riser(mirror) [expr {$pair_y - 1.5}]
+hwire metal3 [column_x $pair_x 1 2 0] $riser(mirror) [expr {$pair_y - 1.5}]
 via_pad $riser(mirror) [expr {$pair_y - 1.5}] 3 4
-column metal4 $riser(mirror) $line_y(mirror) [expr {$nmirror_y + 0.5}]
-line metal4 [lindex $chains(load) 1 0] $riser(mirror) $line_y(mirror)
+vwire metal4 $riser(mirror) $line_y(mirror) [expr {$nmirror_y + 0.5}]
+hwire metal4 [lindex $chains(load) 1 0] $riser(mirror) $line_y(mirror)
 
 # drive: pair column 2, the mirror output, the sink gates, the load's near end
 via_pad [column_x $pair_x 1 2 2] [expr {$pair_y - 3.0}] 2 3
-line metal3 [column_x $pair_x 1 2 2] $riser(drive) [expr {$pair_y - 3.0}]
+hwire metal3 [column_x $pair_x 1 2 2] $riser(drive) [expr {$pair_y - 3.0}]
 via_pad $riser(drive) [expr {$pair_y - 3.0}] 3 4
 set x [column_x $nmirror_x 0.45 2 2]
 via_pad $x [expr {$nmirror_y - 0.5}] 2 3
-line metal3 $riser(drive) 289.5 [expr {$nmirror_y - 0.5}]
+hwire metal3 $riser(drive) 289.5 [expr {$nmirror_y - 0.5}]
 via_pad $riser(drive) [expr {$nmirror_y - 0.5}] 3 4
 rect metal2 [column_x $sink_x 0.45 4 4] [expr {$sink_y + 1.075}] 289.75 [expr {$sink_y + 1.365}]
 via_pad 289.5 [expr {$sink_y + 1.22}] 2 3
-column metal3 289.5 [expr {$sink_y + 1.22}] [expr {$nmirror_y - 0.5}]
-column metal4 $riser(drive) $drive_jog [expr {$nmirror_y - 0.5}]
+vwire metal3 289.5 [expr {$sink_y + 1.22}] [expr {$nmirror_y - 0.5}]
+vwire metal4 $riser(drive) $drive_jog [expr {$nmirror_y - 0.5}]
 via_pad $riser(drive) $drive_jog 3 4
-line metal3 $riser(drive) $riser(drive_low) $drive_jog
+hwire metal3 $riser(drive) $riser(drive_low) $drive_jog
 via_pad $riser(drive_low) $drive_jog 3 4
-column metal4 $riser(drive_low) $line_y(drive) $drive_jog
-line metal4 [lindex $chains(load) 0 0] $riser(drive_low) $line_y(drive)
+vwire metal4 $riser(drive_low) $line_y(drive) $drive_jog
+hwire metal4 [lindex $chains(load) 0 0] $riser(drive_low) $line_y(drive)
 
 # current: the diode column to the gates, down to its resistor
 set x [column_x $mirrors_x 2 7 7]
 rect metal2 [expr {$x - 0.25}] [expr {$mirrors_y - 0.75}] [expr {$x + 0.25}] [expr {$mirrors_y + 1.365}]
 rect metal2 [expr {$x - 0.6}] [expr {$mirrors_y + 1.075}] $x [expr {$mirrors_y + 1.365}] ;# onto the last gate's pad
 via_pad $x [expr {$mirrors_y - 0.5}] 2 4
-column metal4 $x $line_y(current) [expr {$mirrors_y - 0.5}]
-line metal4 [lindex $chains(current) 0 0] $x $line_y(current)
+vwire metal4 $x $line_y(current) [expr {$mirrors_y - 0.5}]
+hwire metal4 [lindex $chains(current) 0 0] $x $line_y(current)
 
 # vss: mirror and sink sources up to the top sheet
 via_pad [column_x $nmirror_x 0.45 2 1] [expr {$nmirror_y + 0.5}] 2 3
-line metal3 [column_x $nmirror_x 0.45 2 1] $riser(vss) [expr {$nmirror_y + 0.5}]
+hwire metal3 [column_x $nmirror_x 0.45 2 1] $riser(vss) [expr {$nmirror_y + 0.5}]
 via_pad $riser(vss) [expr {$nmirror_y + 0.5}] 3 4
 foreach index {0 2 4} {
     via_pad [column_x $sink_x 0.45 4 $index] [expr {$sink_y + 0.4}] 2 3
 }
-line metal3 [column_x $sink_x 0.45 4 0] $riser(vss) [expr {$sink_y + 0.4}]
+hwire metal3 [column_x $sink_x 0.45 4 0] $riser(vss) [expr {$sink_y + 0.4}]
 via_pad $riser(vss) [expr {$sink_y + 0.4}] 3 4
-column metal4 $riser(vss) [expr {$sink_y + 0.4}] [expr {$sheet_bottom + 1.0}]
+vwire metal4 $riser(vss) [expr {$sink_y + 0.4}] [expr {$sheet_bottom + 1.0}]
 stack [expr {$riser(vss) - 0.5}] [expr {$sheet_bottom + 0.5}] [expr {$riser(vss) + 0.5}] [expr {$sheet_bottom + 1.5}] 4 5
 
 # mid: the pair's right gate by its bottom pad, the cap, the resistors' tap
@@ -775,21 +462,391 @@ stack [expr {$riser(mid) - 1.0}] [expr {$cap_y - $cap_edge - 4.0}] [expr {$riser
 rect metal6 [expr {$riser(mid) - 1.0}] [expr {$cap_y - $cap_edge - 3.0}] [expr {$riser(mid) + 1.0}] $cap_y
 set gate_x [expr {$pair_x + 0.69}] ;# right gate, bottom pad
 via_pad $gate_x [expr {$pair_y - 5.22}] 2 3
-column metal3 $gate_x [expr {$pair_y - 5.22}] -3.0
-line metal3 $gate_x $riser(mid) -3.0
+vwire metal3 $gate_x [expr {$pair_y - 5.22}] -3.0
+hwire metal3 $gate_x $riser(mid) -3.0
 via_pad $riser(mid) -3.0 3 4
-column metal4 $riser(mid) $line_y(mid) -3.0
-line metal4 [lindex $chains(mid_upper) 1 0] $riser(mid) $line_y(mid)
+vwire metal4 $riser(mid) $line_y(mid) -3.0
+hwire metal4 [lindex $chains(mid_upper) 1 0] $riser(mid) $line_y(mid)
 
-# VSS AND PORTS
-# Both cap rows' Metal5 sheets join at the core's edges.
-foreach x [list $core_left [expr {$core_right - 4.0}]] {
-    rect metal5 $x [expr {$bottom_row - $cap_half}] [expr {$x + 4.0}] [expr {$top_row + $cap_half}]
+
+select top cell
+set bias_box [box values]
+writeall force bias
+
+# SWITCH DEVICES
+# The series devices of the two halves meet at x = 0, where ant_node leaves
+# up; the ANT shunt hangs under that meeting, its ant_node bus on top, and each
+# half's shunt sits outside its series device with the half's node bus on top
+# of both, the loop switch beyond it. Every RF node's bus is on the side of
+# its device away from the poly bar, and the gate trunks are on the outer
+# sides, so ant_node meets no gate. Neighbouring substrate rings share a line.
+# Frame flips (fx fy): the frames' upper bus is over the poly bar.
+load rf_core -quiet
+set spec(tx_series) [switch_settings $series_fingers $rf_bus $rf_bus low] ;# upper tx, lower ant
+set spec(tx_shunt) [switch_settings $shunt_fingers $return_bus $rf_bus high] ;# upper return, lower tx
+set spec(ant_shunt) [switch_settings $ant_shunt_fingers $return_bus $rf_bus high] ;# upper return, lower ant
+set spec(loop_tx) [switch_settings $loop_fingers $rf_bus $rf_bus high $loop_finger_w 0] ;# upper inner, lower tx
+foreach kind {series shunt} {
+    set spec(rx_$kind) $spec(tx_$kind)
 }
-label_on vss metal5 [expr {$core_left + 2.0}] 0
-foreach name {tx_node ant_node rx_node} {
-    label_on $name metal6 $node($name) [expr {$device_top / 2.0}]
+set spec(loop_rx) $spec(loop_tx)
+foreach name [array names spec] {
+    set frame($name) [iso_frame $spec($name)]
 }
+proc frame_edge {name key index} {
+    global frame
+    return [lindex [dict get $frame($name) $key] $index]
+}
+
+set tx_top [frame_edge tx_series upper 3] ;# top of the tx bus
+set place(tx_series) [list [frame_edge tx_series guard 0] 0.0 -1 1]
+set series_left [expr {[frame_edge tx_series guard 0] - [frame_edge tx_series guard 2]}]
+set place(tx_shunt) [list [expr {$series_left + [frame_edge tx_shunt guard 0]}] \
+    [expr {$tx_top + [frame_edge tx_shunt lower 1]}] -1 -1]
+set shunt_left [expr {[lindex $place(tx_shunt) 0] - [frame_edge tx_shunt guard 2]}]
+set place(loop_tx) [list [expr {$shunt_left - $choke_gap + [frame_edge loop_tx guard 0]}] \
+    [expr {$tx_top + [frame_edge loop_tx lower 1]}] -1 -1]
+set place(ant_shunt) [list 0.0 [expr {[frame_edge tx_series guard 1] - $ring_gap + [frame_edge ant_shunt guard 1]}] 1 -1]
+foreach name {tx_series tx_shunt loop_tx} {
+    lassign $place($name) x y fx fy
+    set place([string map {tx rx} $name]) [list [expr {-$x}] $y [expr {-$fx}] $fy]
+}
+foreach name {tx_shunt tx_series ant_shunt rx_series rx_shunt loop_tx loop_rx} {
+    set dev($name) [iso_device $name $spec($name) {*}$place($name)]
+}
+proc bus {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+set y_top [expr {[lindex [bus tx_series guard] 3] + $top_margin}]
+
+# RF NODES
+# tx_node: the loop switch's, the shunt's and the series device's buses in one
+# Metal2 line, up to the top edge where the two rings meet.
+foreach half {tx rx} side {-1 1} {
+    lassign [bus ${half}_series upper] - y1 - y2
+    set ends [list [lindex [bus loop_$half lower] [expr {$side < 0 ? 2 : 0}]] \
+        [lindex [bus ${half}_series upper] [expr {$side < 0 ? 0 : 2}]]]
+    rect metal2 [lindex $ends 0] $y1 [lindex $ends 1] $y2
+    set node_x($half) [expr {-$side * $series_left}]
+    rect metal2 [expr {$node_x($half) - $port_w / 2.0}] $y1 [expr {$node_x($half) + $port_w / 2.0}] $y_top
+    label_on ${half}_node metal2 $node_x($half) [expr {$y_top - 0.5}]
+}
+# ant_node: the series devices' buses joined across their rings, up to the
+# top edge at x = 0 and down to the ANT shunt's bus.
+lassign [bus tx_series lower] - ant_y1 ant_x1 ant_y2
+rect metal2 $ant_x1 $ant_y1 [lindex [bus rx_series lower] 0] $ant_y2
+rect metal2 [expr {-$port_w / 2.0}] $ant_y1 [expr {$port_w / 2.0}] $y_top
+rect metal2 [expr {-$rf_bus / 2.0}] [lindex [bus ant_shunt lower] 1] [expr {$rf_bus / 2.0}] $ant_y2
+label_on ant_node metal2 0 [expr {$y_top - 0.5}]
+
+
+# UNDER THE DEVICES
+# Each device's gate resistor hangs from its gate below its rings, its body
+# drive beside it on the inner side, their feeds up into the device's rings.
+# Each shunt's return leaves down on TopMetal1 to its caps, with its choke
+# beside it; the ant_node choke hangs from the series device's ant_node bus,
+# the tx_node one between the shunt and the loop switch. Every pin, rail and
+# bias end goes down on Metal3 (riser) to its Metal4 line in the channel
+# below; the TX half's pins leave left, the others right.
+proc ring_bottom {name} {
+    return [lindex [bus $name guard] 1]
+}
+# Things that reach their line in the channel: name, x, y of their Metal2 end.
+set ends [list]
+proc down {net x y} {
+    global ends
+    lappend ends [list $net $x $y]
+}
+set gate_side [dict create tx_shunt -1 tx_series -1 loop_tx -1 ant_shunt 1 rx_shunt 1 rx_series 1 loop_rx 1]
+
+# gate resistors, their pin end at the bottom, then 1.5 um lower
+foreach name [dict keys $gate_side] {
+    set side [dict get $gate_side $name]
+    set l [dict get [dict create tx_series $gate_series_l rx_series $gate_series_l tx_shunt $gate_shunt_l \
+        rx_shunt $gate_shunt_l ant_shunt $gate_ant_shunt_l loop_tx $gate_loop_l loop_rx $gate_loop_l] $name]
+    set longest [expr {[string match loop_* $name] ? $piece_length : $gate_piece}]
+    lassign [bus $name gate] x y
+    set top [expr {[ring_bottom $name] - $below}]
+    vwire metal2 $x $y $top 0.6
+    lassign [chain rppd gate_$name $gate_w $l [pieces $l $longest odd] $x [expr {3.0 * $side}] $top] - far
+    lassign $far x y
+    set gate_end($name) [list $x [expr {$y - 1.5}]]
+    vwire metal2 $x $y [expr {$y - 1.5}] 0.4
+}
+foreach half {tx rx} {
+    down gate_loop_$half {*}$gate_end(loop_$half)
+}
+
+# body drives
+set drive_settings [dict create pass_w $pass_w pull_w $pull_w l $drive_l feed_w $feed_w feed_l $feed_l \
+    feed_pitch $feed_pitch margin $drive_margin reach $drive_reach]
+set drive_in [expr {2.0 * $feed_pitch + $drive_margin + $drive_reach}] ;# centre to the input ends
+set drive_out [expr {1.4 + $drive_margin + $drive_reach}] ;# centre to the output ends
+set drive_top [expr {9.7 + $drive_margin}] ;# centre to the top of its ring
+foreach name {tx_shunt tx_series ant_shunt rx_series rx_shunt} {
+    set side [dict get $gate_side $name]
+    set fx [expr {-$side}] ;# inputs towards the gate resistor
+    lassign [bus $name gate] gate_x
+    set x0 [expr {$gate_x - $side * (2.52 + $drive_in + 3 * $riser_pitch)}]
+    set y0 [expr {[ring_bottom $name] - $below - $drive_top}]
+    set drive [body_drive [dict merge $drive_settings [dict create prefix ${name}_]] $x0 $y0 $fx]
+    set drive_box($name) [dict get $drive ring]
+    # vss: the drive's ring up to the device's substrate ring in metal, as a
+    # source fed only through the substrate counts as open
+    vwire metal1 $x0 [lindex $drive_box($name) 3] [ring_bottom $name] 0.4
+    # inputs: each Metal2 end further out, the gate resistor's far end to on
+    foreach port {off vdd level on} step {0 1 2 3} {
+        lassign [dict get $drive $port] x y
+        set to [expr {$x - $fx * $step * $riser_pitch}]
+        hwire metal2 $x $to $y 0.4
+        set net [dict get [dict create off gate_${name}_b vdd vdd level level on gate_$name] $port]
+        down $net $to $y
+    }
+    lassign $gate_end($name) x y
+    hwire metal2 $x $to $y 0.4
+    down gate_$name $to $y
+    # outputs: body up to the p-well tap ring, deep n-well to the n-well ring
+    lassign [dict get $drive body] x body_y
+    lassign [dict get $drive deep_nwell] - well_y
+    set well_x [expr {$x + $fx * $riser_pitch}]
+    hwire metal2 $x $well_x $well_y 0.4
+    lassign [dict get $dev($name) tap] - tap_y
+    lassign [dict get $dev($name) well] - well_edge
+    to_ring $x $body_y $tap_y
+    to_ring $well_x $well_y [expr {$well_edge - 0.03}]
+    set body_name [string map {tx_ body_tx_ rx_ body_rx_ ant_ body_ant_} $name]
+    down $body_name $x $body_y
+    down [string map {body_ dnw_} $body_name] $well_x $well_y
+    set drive_outer($name) [expr {$x0 - $fx * ($drive_in + 3 * $riser_pitch)}]
+    set drive_inner($name) [expr {$x0 + $fx * ($drive_out + $riser_pitch)}]
+}
+
+# vss: the ANT shunt's substrate ring to the series devices' across their gap,
+# and each loop switch's ring to its shunt's
+lassign [bus ant_shunt guard] x1 - x2 y
+foreach x [list [expr {$x1 + 4.0}] [expr {$x2 - 4.0}]] {
+    vwire metal1 $x $y [expr {$y + $ring_gap}] 0.4
+}
+foreach half {tx rx} side {-1 1} {
+    set loop_ring [bus loop_$half guard]
+    set y [lindex $loop_ring 3]
+    hwire metal1 [lindex $loop_ring [expr {$side < 0 ? 2 : 0}]] [expr {-$side * $shunt_left}] $y 0.4
+}
+
+# chokes: from bias (the bottom pad) to each RF node and return
+proc choke {name x y {l ""}} {
+    global choke_w choke_l
+    set pads [hang rhigh choke_$name $choke_w [expr {$l eq "" ? $choke_l : $l}] $x $y]
+    down bias {*}[lindex $pads 1]
+    return $pads
+}
+lassign [bus tx_series lower] - ant_y1
+set x [expr {[lindex [bus ant_shunt guard] 0] - 2.5}]
+set top [expr {[ring_bottom tx_series] - $below}]
+vwire metal2 $x $ant_y1 $top 0.6
+choke ant_node $x $top
+foreach half {tx rx} side {-1 1} {
+    set x [expr {$side * ($shunt_left - $choke_gap / 2.0)}]
+    lassign [bus ${half}_series upper] - y
+    set top [expr {$y - 1.5}]
+    vwire metal2 $x $y $top 0.6
+    choke ${half}_node $x $top
+}
+
+# returns: Metal2 down across the rings, TopMetal1 below them, the choke beside
+foreach name {tx_shunt ant_shunt rx_shunt} {
+    set side [dict get $gate_side $name]
+    set x [expr {$drive_inner($name) - $side * (3.0 + $return_strap / 2.0)}]
+    lassign [bus $name upper] - - - y
+    set top [expr {[ring_bottom $name] - $below}]
+    rect metal2 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$top - 2.0}]
+    stack [expr {$x - $return_strap / 2.0}] [expr {$top - 2.0}] [expr {$x + $return_strap / 2.0}] [expr {$top - 4.0}] 2 6
+    set strap($name) [list $x [expr {$top - 3.0}]]
+    set choke_x [expr {$x - $side * ($return_strap / 2.0 + 2.0)}]
+    hwire metal2 $x $choke_x $top 0.6
+    choke [string map {_shunt ""} $name]_return $choke_x $top
+}
+
+# loop switches: inner node down to its choke and line, the arm beside it
+foreach half {tx rx} side {-1 1} {
+    lassign [bus loop_$half upper] x1 y x2
+    set inner_x [expr {$side < 0 ? $x2 - 3.0 : $x1 + 3.0}]
+    set top [expr {[ring_bottom loop_$half] - $below}]
+    vwire metal2 $inner_x $y $top 0.6
+    down inner_$half $inner_x $top
+    set choke_x [expr {$inner_x + $side * 3.0}]
+    hwire metal2 $inner_x $choke_x $top 0.6
+    choke inner_$half $choke_x $top $inner_choke_l
+    set arm_x [expr {($x1 + $x2) / 2.0}]
+    vwire metal2 $arm_x $y $top 0.6
+    set pads [chain rppd arm_$half $attenuator_w $arm_l [pieces $arm_l $arm_piece odd] $arm_x [expr {4.0 * $side}] $top]
+    set arm_end($half) [lindex $pads 1]
+}
+
+# CHANNEL
+# Metal4 lines under everything above: bias, level, vdd and the loopback's
+# inner nodes along the core, each pin from its riser out to its edge.
+lassign $bias_box bias_x1 bias_y1 bias_x2 bias_y2
+set x_left $bias_x1
+set x_right $bias_x2
+set lows [lmap item $ends {lindex $item 2}]
+foreach name [array names drive_box] {
+    lappend lows [lindex $drive_box($name) 1]
+}
+foreach half {tx rx} {
+    lappend lows [lindex $arm_end($half) 1]
+}
+set channel_top [expr {[tcl::mathfunc::min {*}$lows] - 3.0}]
+set left_pins [list gate_loop_tx]
+set right_pins [list gate_loop_rx]
+foreach name {tx_shunt tx_series} {
+    foreach pin {gate_@ gate_@_b body_@ dnw_@} {
+        lappend left_pins [string map [list @ $name] $pin]
+        lappend right_pins [string map [list @ [string map {tx_ rx_} $name]] $pin]
+    }
+}
+foreach pin {gate_@ gate_@_b body_@ dnw_@} {
+    lappend right_pins [string map {@ ant_shunt} $pin]
+}
+set rails {bias level vdd inner}
+proc track_y {index} {
+    global channel_top track
+    return [expr {$channel_top - $index * $track}]
+}
+proc track_of {net} {
+    global rails left_pins right_pins
+    foreach list [list $rails $left_pins $right_pins] offset [list 0 [llength $rails] [llength $rails]] {
+        set index [lsearch -exact $list [string map {inner_tx inner inner_rx inner} $net]]
+        if {$index >= 0} {
+            return [expr {$index + $offset}]
+        }
+    }
+    error "no channel line for $net"
+}
+set channel_bottom [expr {[track_y [expr {[llength $rails] + max([llength $left_pins], [llength $right_pins]) - 1}]] - 1.0}]
+
+# the rails' extents include their links down to the bias cell and the pin
+set link_x [dict create bias [expr {-0.5 * $cap_pitch}] vdd [expr {0.5 * $cap_pitch}] level $level_x]
+set span [dict create bias {} level {} vdd [list $x_left] inner_tx [list -5.0] inner_rx [list 5.0]]
+foreach net {bias level vdd} {
+    dict lappend span $net [dict get $link_x $net]
+}
+foreach item $ends {
+    lassign $item net x y
+    set y2 [track_y [track_of $net]]
+    riser $x $y $y2
+    if {[dict exists $span $net]} {
+        dict lappend span $net $x
+    } elseif {[lsearch -exact $left_pins $net] >= 0} {
+        hwire metal4 $x_left $x $y2
+        label_on $net metal4 [expr {$x_left + 0.5}] $y2
+    } else {
+        hwire metal4 $x $x_right $y2
+        label_on $net metal4 [expr {$x_right - 0.5}] $y2
+    }
+}
+dict for {net xs} $span {
+    hwire metal4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_y [track_of $net]]
+}
+label_on vdd metal4 [expr {$x_left + 0.5}] [track_y [track_of vdd]]
+
+# through arm of the pi between the inner nodes, under the channel
+set through_y [expr {$channel_bottom - 4.0}]
+set pads [resistor rppd through $attenuator_w $through_l 0 $through_y]
+foreach pad $pads x {-5.0 5.0} {
+    lassign $pad px py
+    set y1 [track_y [track_of inner]]
+    vwire metal3 $x $y1 $py 0.4
+    rect via3 [expr {$x - 0.1}] [expr {$y1 - 0.1}] [expr {$x + 0.1}] [expr {$y1 + 0.1}]
+    hwire metal3 $x $px $py 0.4
+    rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+    rect metal2 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+}
+
+# RETURN CAPACITORS
+# One row under the channel: the TX, ANT and RX groups, the ANT group under
+# the ANT shunt, every bottom plate in one Metal5 sheet (vss_rf), which a
+# strip takes to the right edge.
+set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set plate [expr {$cap_side / 2.0 - 0.2}]
+set row_top [expr {$through_y - 6.0}]
+set row [expr {$row_top - $cap_half}]
+set columns [expr {3 * $return_caps}]
+set first_column [expr {-($columns - 1) / 2.0}]
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {($first_column + $column) * $cap_pitch}]
+    set group [lindex {return_tx return_ant return_rx} [expr {$column / $return_caps}]]
+    capacitor ${group}_cap$column $cap_side $x $row
+    if {$column % $return_caps} {
+        rect metal6 [expr {$x - $cap_pitch + $plate}] [expr {$row - $plate}] [expr {$x - $plate}] [expr {$row + $plate}]
+    }
+    set group_x($group) $x
+}
+set sheet_right [expr {$x + $cap_half + 4.0}]
+rect metal5 [expr {-$sheet_right}] [expr {$row - $cap_half}] $sheet_right $row_top
+rect metal5 $sheet_right [expr {$row - 2.0}] $x_right [expr {$row + 2.0}] ;# narrow, as a wide plate needs slots (Slt.c.M5)
+label_on vss_rf metal5 [expr {$x_right - 1.0}] $row
+
+# returns down to their groups: the ANT one straight, the others to the
+# group's inner cap
+foreach name {tx_shunt ant_shunt rx_shunt} group {return_tx return_ant return_rx} side {-1 0 1} {
+    lassign $strap($name) x y
+    set land [expr {$row + $plate - 2.0}]
+    if {$side == 0} {
+        vwire metal6 $x $y $land $return_strap
+    } else {
+        set inner_cap [expr {$side * (($columns - 1) / 2.0 - $return_caps + 1) * $cap_pitch}]
+        set land_x [expr {$inner_cap - $side * ($plate - $return_strap)}]
+        set jog [expr {$row_top + 2.0 + $return_strap / 2.0}]
+        vwire metal6 $x $y $jog $return_strap
+        hwire metal6 $x $land_x $jog $return_strap
+        vwire metal6 $land_x $jog $land $return_strap
+    }
+}
+
+# ARM CAPACITORS
+# At the top corners beyond the loop switches, their bottom plates (vss) on
+# the loop switch's ring, the TX one also on the vss line down the left edge.
+foreach half {tx rx} side {-1 1} {
+    set ring [bus loop_$half guard]
+    set ring_x [lindex $ring [expr {$side < 0 ? 0 : 2}]]
+    set outer [expr {$side < 0 ? min($ring_x, [lindex $gate_end(loop_$half) 0] - 1.6) : \
+        max($ring_x, [lindex $gate_end(loop_$half) 0] + 1.6)}]
+    set cap_x [expr {$outer + $side * (3.0 + $cap_half)}]
+    set cap_y [expr {$y_top - 0.5 - $cap_half}]
+    capacitor arm_${half}_cap $cap_side $cap_x $cap_y
+    set arm_cap_x($half) $cap_x
+    lassign $arm_end($half) x y
+    stack [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}] 2 6
+    hwire metal6 $x [expr {$cap_x - $side * ($plate - 1.0)}] $y 2.0
+    set tie_y [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    stack [expr {$ring_x - 0.5}] [expr {$tie_y - 0.5}] [expr {$ring_x + 0.5}] [expr {$tie_y + 0.5}] 1 5
+    hwire metal5 $ring_x [expr {$cap_x - $side * $cap_half}] $tie_y 1.0
+}
+set cap_y [expr {$y_top - 0.5 - $cap_half}]
+
+# MID-RAIL BIAS AND BODY TAP CELL
+# Under the return row, its bias, vdd and level joined to their lines above
+# through the gaps of the return row.
+set by [expr {$row - $cap_half - 4.0 - $bias_y2}]
+box [at $bias_x1] [at [expr {$by + $bias_y1}]] [at $bias_x1] [at [expr {$by + $bias_y1}]]
+getcell bias
+select clear
+riser [dict get $link_x bias] [expr {$by + $rail_y}] [track_y [track_of bias]]
+foreach net {vdd level} target [list [expr {$by + $vdd_rail}] [expr {$by + $level_y}]] {
+    set x [dict get $link_x $net]
+    set y1 [track_y [track_of $net]]
+    vwire metal3 $x $y1 $target 0.4
+    rect via3 [expr {$x - 0.1}] [expr {$y1 - 0.1}] [expr {$x + 0.1}] [expr {$y1 + 0.1}]
+}
+
+# VSS
+# A Metal5 line down the left edge from the TX arm cap to the bias cell's sheet.
+set sheet_top [expr {$by + $bias_y1 + 2.0 * $cap_half + 4.0}]
+rect metal5 $x_left $sheet_top [expr {$x_left + 4.0}] $cap_y
+hwire metal5 $x_left [expr {$arm_cap_x(tx) - $cap_half}] $cap_y 2.0
+label_on vss metal5 [expr {$x_left + 2.0}] [expr {($sheet_top + $cap_y) / 2.0}]
 
 # WRITE
 select top cell
