@@ -200,12 +200,12 @@ return-sweep: all
 # LAYOUT
 # The drawn RF core. Magic draws it with the kit's generators, and KLayout adds
 # the resistor layers that Magic's GDS lacks.
-.PHONY: layout layout-png layout-check
+.PHONY: layout layout-png layout-check node-wiring
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/rf_core.gds build/layout/rf_core_extracted.spice
 
-build/layout/rf_core.gds: layout/rf_core.tcl layout/draw.tcl layout/rf_core_gds.py
+build/layout/rf_core.gds: layout/rf_core.tcl layout/bias_cell.tcl layout/draw.tcl layout/rf_core_gds.py
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl >build/layout/magic.log 2>&1 </dev/null
 	@! grep -E '^Error|error while' build/layout/magic.log || exit 1
@@ -227,6 +227,11 @@ layout-png: build/layout/rf_core.gds
 layout-check: netlists build/layout/rf_core_extracted.spice
 	signoff run signoff/rf_core.toml
 
+# The extracted wiring capacitance on tx_node, ant_node and rx_node, split by
+# what it reaches.
+node-wiring: build/layout/rf_core_extracted.spice
+	python3 layout/node_wiring.py build/layout/rf_core_extracted.spice
+
 # DATASHEET
 # The datasheet's plots, from the run folders that `make signoff` leaves in
 # build/signoff/tr_switch. RUN names that run in every plot.
@@ -240,7 +245,8 @@ datasheet-plots: $(VENV)/ready
 # One switch device in the kit's isolated p-well and its body drive, drawn
 # ahead of the core. The device's well junctions are isolbox instances in
 # spice/iso_switch_wells.spice, since Magic extracts none, and well-areas holds
-# them to the drawn wells.
+# them to the drawn wells, as it holds those of spice/rf_core_wells.spice to
+# the drawn core's five wells.
 .PHONY: iso-switch iso-switch-check iso-switch-records well-areas
 ISO := build/iso_switch
 
@@ -262,8 +268,9 @@ $(ISO)/iso_switch_extracted.spice: $(ISO)/iso_switch.gds layout/merge_fingers.py
 	signoff extract layout/extract.toml iso_switch
 	python3 layout/merge_fingers.py build/extracted/iso_switch.spice $@
 
-well-areas: $(ISO)/iso_switch.gds $(ISO)/body_drive.gds $(VENV)/ready
+well-areas: $(ISO)/iso_switch.gds $(ISO)/body_drive.gds build/layout/rf_core.gds $(VENV)/ready
 	$(PYTHON) layout/well_areas.py $(ISO)/iso_switch.gds $(ISO)/body_drive.gds --spice spice/iso_switch_wells.spice
+	$(PYTHON) layout/well_areas.py build/layout/rf_core.gds --spice spice/rf_core_wells.spice
 
 iso-switch-check: build/xschem/iso_switch.spice build/xschem/body_drive.spice build/xschem/body_tap.spice \
 	    build/xschem/level_shifter.spice build/stdcells.spice $(ISO)/iso_switch_extracted.spice $(ISO)/body_drive.gds

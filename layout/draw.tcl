@@ -318,6 +318,15 @@ proc capacitor {name side x y} {
 }
 
 # BODY DRIVE
+# How far the body drive reaches from its centre: to its input and output
+# Metal2 ends, and up and down to its ring, as body_drive draws it (the pass
+# device 5 um above the centre, its gate contact 1.4 um beside it).
+proc body_drive_extent {settings} {
+    dict with settings {}
+    return [dict create in [expr {2.0 * $feed_pitch + $margin + $reach}] out [expr {1.4 + $margin + $reach}] \
+        top [expr {5.0 + $pass_w / 2.0 + 2.7 + $margin}] bottom [expr {5.0 + $pull_w / 2.0 + 2.5 + $margin}]]
+}
+
 # A single-finger device centred on x y, its gate contacted on a poly bar
 # above it, beside the drain (right, or left with fx -1). Returns the x of its
 # source and drain contact strips (left and right with fx 1) and the centre of
@@ -354,6 +363,7 @@ proc drive_device {name w l x y {fx 1}} {
 # body and deep n-well to the right, or the other way round with fx -1.
 # Returns a dict of those Metal2 ends (x y) and the ring box.
 proc body_drive {settings x0 y0 {fx 1}} {
+    set extent [body_drive_extent $settings]
     dict with settings {}
     set to [list apply {{x0 fx dx} {expr {$x0 + $fx * $dx}}} $x0 $fx]
     set body_x [{*}$to [expr {-$feed_pitch}]]
@@ -368,8 +378,8 @@ proc body_drive {settings x0 y0 {fx 1}} {
     set off_y [expr {$pull_bottom - 2.5}]
     set ring [map_box [list [expr {-2.0 * $feed_pitch - $margin}] [expr {$off_y - $margin}] \
         [expr {$fx * ([lindex $on_contact 0] - $x0) + $margin}] [expr {$on_y + $margin}]] $x0 0 $fx 1]
-    set in [{*}$to [expr {-2.0 * $feed_pitch - $margin - $reach}]]
-    set out [{*}$to [expr {$fx * ([lindex $on_contact 0] - $x0) + $margin + $reach}]]
+    set in [{*}$to [expr {-[dict get $extent in]}]]
+    set out [{*}$to [dict get $extent out]]
 
     # feed node
     rect metal1 [expr {$feed_x - 0.13}] [expr {$pull_bottom + 0.1}] [expr {$feed_x + 0.13}] [expr {$pass_top - 0.1}]

@@ -135,3 +135,21 @@ def test_wells_over_several_files(tmp_path, capsys):
 def test_cells_with_no_well_fail(tmp_path, capsys):
     assert well_areas.main([no_wells(tmp_path / "drive.gds"), "--spice", str(CASES / "isolbox_kit_form.spice")]) == 1
     assert "no deep n-well drawn" in capsys.readouterr().err
+
+
+def test_five_wells_of_the_core_in_any_order(tmp_path, capsys):
+    assert check(tmp_path, "isolbox_core_wells.spice", sizes=[12.0, 10.0, 14.0, 10.0, 12.0]) == 0
+    assert "well areas match: 5 well(s)" in capsys.readouterr().out
+
+
+def test_one_core_well_drawn_small_fails(tmp_path, capsys):
+    assert check(tmp_path, "isolbox_core_wells.spice", sizes=[12.0, 10.0, 13.8, 10.0, 12.0]) == 1
+    error = capsys.readouterr().err
+    assert "xwell_ant_shunt: footprint 196.00 um2 against 190.44 um2 drawn" in error
+    assert "xwell_tx_shunt" not in error
+
+
+def test_the_core_level_has_one_isolbox_a_switch_device():
+    wells = well_areas.instance_areas((ROOT / "spice" / "rf_core_wells.spice").read_text())
+    assert sorted(name for name, _, _ in wells) == sorted(
+        f"xwell_{device}" for device in ("tx_series", "rx_series", "tx_shunt", "rx_shunt", "ant_shunt"))
