@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Table of the extracted wiring capacitance on the RF nodes, by what it reaches."""
 import argparse
+import os
 import re
 import sys
 from collections import OrderedDict
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from well_areas import WellError, number, spice_lines  # noqa: E402  the same SPICE reader
+
 RF_NODES = ("tx_node", "ant_node", "rx_node")
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # what the capacitance reaches, in the order of the table's columns
 GROUPS = (
     ("vss", lambda net: net == "vss"),
@@ -21,27 +24,12 @@ class WiringError(Exception):
     pass
 
 
-def number(text):
-    """A SPICE value in farads, with an optional scale letter (meg is refused: no capacitor is that large)."""
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([afpnum]?)f?", text.lower())
-    if not match:
-        raise WiringError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def capacitors(text):
     """(node, node, farads) of every two-terminal C card; continuation lines are joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError("continuation with nothing before it")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    try:
+        lines = spice_lines(text)
+    except WellError as error:
+        raise WiringError(str(error))
     found = []
     for line in lines:
         words = line.split()
@@ -49,7 +37,10 @@ def capacitors(text):
             continue
         if len(words) < 4:
             raise WiringError(f"{words[0]}: a capacitor has two nodes and a value")
-        value = number(words[3].split("=")[-1])
+        try:
+            value = number(words[3].split("=")[-1])
+        except WellError as error:
+            raise WiringError(str(error))
         if value < 0:
             raise WiringError(f"{words[0]}: negative capacitance")
         found.append((words[1], words[2], value))

@@ -268,7 +268,6 @@ foreach name {tx_shunt tx_series ant_shunt rx_series rx_shunt} {
     set body_name [string map {tx_ body_tx_ rx_ body_rx_ ant_ body_ant_} $name]
     down $body_name $x $body_y
     down [string map {body_ dnw_} $body_name] $well_x $well_y
-    set drive_outer($name) [expr {$x0 - $fx * ($drive_in + 3 * $riser_pitch)}]
     set drive_inner($name) [expr {$x0 + $fx * ($drive_out + $riser_pitch)}]
 }
 

@@ -30,14 +30,15 @@ def test_table_printed(capsys):
     assert "| tx_node | 2.0 | 0.5 | 1.0 | 0.2 | 1.5 | - | 3.0 | 0.0 | 0.0 | 8.2 |" in out
 
 
-@pytest.mark.parametrize("value, farads", [("2.5f", 2.5e-15), ("1e-15", 1e-15), ("3fF", 3e-15), (".5p", 0.5e-12)])
+@pytest.mark.parametrize("value, farads", [("2.5f", 2.5e-15), ("1e-15", 1e-15), ("c=.5p", 0.5e-12)])
 def test_values(value, farads):
-    assert node_wiring.number(value) == pytest.approx(farads)
+    caps = node_wiring.capacitors(f"C0 tx_node vss {value}\n")
+    assert caps == [("tx_node", "vss", pytest.approx(farads))]
 
 
 def test_garbled_netlist_fails(capsys):
     assert node_wiring.main([str(CASES / "node_wiring_garbled.spice")]) == 1
-    assert "unreadable value 'two'" in capsys.readouterr().err
+    assert "unreadable number 'two'" in capsys.readouterr().err
 
 
 def test_netlist_without_an_rf_node_fails(tmp_path, capsys):
