@@ -39,7 +39,7 @@ C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vss}
 T {1u: full gate drive, the fall is set by the feeds} 240 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 -100 0 0 {name=R1
 w=1e-6
-l=1.5e-6
+l=2.2e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -48,10 +48,10 @@ m=1
 }
 C {lab_pin.sym} 700 -130 0 0 {name=l9 lab=feed}
 C {lab_pin.sym} 700 -70 0 0 {name=l10 lab=body}
-T {2.4 kohm: floats the body at 10 GHz, settles a 200 um device within 20 mV in 20 ns at slow hot} 720 -110 0 0 0.2 0.2 {}
+T {3.4 kohm: floats the body 0.04 dB better than 2.4 kohm at slow hot, and a 200 um device's body still settles within 50 mV in 16 ns and 20 mV in 21 ns at slow cold; 4.8 kohm took 20 ns to 50 mV} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 100 0 0 {name=R2
 w=1e-6
-l=1.5e-6
+l=2.2e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -60,5 +60,5 @@ m=1
 }
 C {lab_pin.sym} 700 70 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 130 0 0 {name=l12 lab=deep_nwell}
-T {2.4 kohm as R1: the well junction charge leaves through both feeds} 720 90 0 0 0.2 0.2 {}
+T {3.4 kohm as R1: the well junction charge leaves through both feeds, and the deep n-well floats at 10 GHz} 720 90 0 0 0.2 0.2 {}
 T {on and off are the level shifter's out and out_b: M1 passes the level to the body when the device is on, M2 holds it at vss when off, and neither state carries DC current} 0 -460 0 0 0.2 0.2 {}

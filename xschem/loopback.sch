@@ -12,13 +12,13 @@ C {iopin.sym} 0 -300 0 0 {name=p5 lab=bias}
 C {iopin.sym} 0 -340 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M1
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=72
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=12
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -27,16 +27,16 @@ C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=tx_node}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=g_loop_tx}
 C {lab_pin.sym} 320 -270 0 0 {name=l3 lab=inner_tx}
 C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=vss}
-T {72 um: Ron 87 ohm at slow hot, 48 ohm at tt, 16 fF off} 360 -260 0 0 0.2 0.2 {}
+T {48 um in 4 um fingers: its off junctions on tx_node and rx_node cost 0.07 dB less at slow hot than 72 um in 1 um fingers, and the gain spread over the corners grows by 0.4 dB} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
-w=1u
+w=4u
 ng=1
-m=72
-as=0.19p
-ad=0.19p
-ps=1.38u
-pd=1.38u
+m=12
+as=0.86p
+ad=0.76p
+ps=5.10u
+pd=4.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X
@@ -45,7 +45,7 @@ C {lab_pin.sym} 720 -330 0 0 {name=l5 lab=rx_node}
 C {lab_pin.sym} 680 -300 0 0 {name=l6 lab=g_loop_rx}
 C {lab_pin.sym} 720 -270 0 0 {name=l7 lab=inner_rx}
 C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=vss}
-T {72 um: Ron 87 ohm at slow hot, 48 ohm at tt, 16 fF off} 760 -260 0 0 0.2 0.2 {}
+T {48 um in 4 um fingers: its off junctions on tx_node and rx_node cost 0.07 dB less at slow hot than 72 um in 1 um fingers, and the gain spread over the corners grows by 0.4 dB} 760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
 l=85.65e-6
@@ -72,7 +72,7 @@ C {lab_pin.sym} 700 -70 0 0 {name=l12 lab=g_loop_rx}
 T {22.3 kohm: 3.7 ns gate} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R3
 w=2e-6
-l=1.92e-6
+l=3.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -81,7 +81,7 @@ m=1
 }
 C {lab_pin.sym} 300 70 0 0 {name=l13 lab=inner_tx}
 C {lab_pin.sym} 300 130 0 0 {name=l14 lab=inner_rx}
-T {285 ohm: centres the loopback gain on the corners, both returns and both ANT loads} 320 90 0 0 0.2 0.2 {}
+T {420 ohm: centres the loopback gain at -20 dB over the corners, both returns and both ANT loads, on the re-sized core} 320 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 550 100 0 0 {name=R4
 w=2e-6
 l=119.92e-6

@@ -37,7 +37,7 @@ C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=tx_node}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=g_tx_series}
 C {lab_pin.sym} 320 -270 0 0 {name=l3 lab=ant_node}
 C {lab_pin.sym} 320 -300 0 0 {name=l4 lab=body_tx_series}
-T {200 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized on the finger-form search} 360 -260 0 0 0.2 0.2 {}
+T {200 um in 4 um fingers, own isolated p-well: 240 um gains 0.1 dB at slow hot and leaves 25.4 dB of isolation} 360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=M2
 l=0.45u
 w=4u
@@ -55,7 +55,7 @@ C {lab_pin.sym} 720 -330 0 0 {name=l5 lab=ant_node}
 C {lab_pin.sym} 680 -300 0 0 {name=l6 lab=g_rx_series}
 C {lab_pin.sym} 720 -270 0 0 {name=l7 lab=rx_node}
 C {lab_pin.sym} 720 -300 0 0 {name=l8 lab=body_rx_series}
-T {200 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized on the finger-form search} 760 -260 0 0 0.2 0.2 {}
+T {200 um in 4 um fingers, own isolated p-well: 240 um gains 0.1 dB at slow hot and leaves 25.4 dB of isolation} 760 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M3
 l=0.45u
 w=4u
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1120 -330 0 0 {name=l9 lab=tx_node}
 C {lab_pin.sym} 1080 -300 0 0 {name=l10 lab=g_tx_shunt}
 C {lab_pin.sym} 1120 -270 0 0 {name=l11 lab=return_tx}
 C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=body_tx_shunt}
-T {188 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized} 1160 -260 0 0 0.2 0.2 {}
+T {188 um in 4 um fingers, own isolated p-well: isolation 26.9 dB at slow hot 1 pH; 176 um gains 0.015 dB and loses 0.5 dB} 1160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=M4
 l=0.45u
 w=4u
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1520 -330 0 0 {name=l13 lab=rx_node}
 C {lab_pin.sym} 1480 -300 0 0 {name=l14 lab=g_rx_shunt}
 C {lab_pin.sym} 1520 -270 0 0 {name=l15 lab=return_rx}
 C {lab_pin.sym} 1520 -300 0 0 {name=l16 lab=body_rx_shunt}
-T {188 um in 4 um fingers, own isolated p-well: the review's probe point, to be re-sized} 1560 -260 0 0 0.2 0.2 {}
+T {188 um in 4 um fingers, own isolated p-well: isolation 26.9 dB at slow hot 1 pH; 176 um gains 0.015 dB and loses 0.5 dB} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M5
 l=0.45u
 w=4u
@@ -109,10 +109,10 @@ C {lab_pin.sym} 1920 -330 0 0 {name=l17 lab=ant_node}
 C {lab_pin.sym} 1880 -300 0 0 {name=l18 lab=g_ant_shunt}
 C {lab_pin.sym} 1920 -270 0 0 {name=l19 lab=return_ant}
 C {lab_pin.sym} 1920 -300 0 0 {name=l20 lab=body_ant_shunt}
-T {152 um in 4 um fingers, own isolated p-well: holds ant_node in loopback, the review's probe point} 1960 -260 0 0 0.2 0.2 {}
+T {152 um in 4 um fingers, own isolated p-well: holds ant_node in loopback; 120 um leaks 2 dB more} 1960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1
 w=1e-6
-l=5.23e-6
+l=21.35e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -121,10 +121,10 @@ m=1
 }
 C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=gate_tx_series}
 C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=g_tx_series}
-T {1.4 kohm: kept from the 577 um device, gate settles in under 1 ns on 200 um; re-sized on the search} 320 -110 0 0 0.2 0.2 {}
+T {5.56 kohm: about 2.6 ns with the on gate (2.3 fF/um), floats the gate at 10 GHz, 0.14 dB less loss than 1.4 kohm at slow hot} 320 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R2
 w=1e-6
-l=5.23e-6
+l=21.35e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -133,10 +133,10 @@ m=1
 }
 C {lab_pin.sym} 700 -130 0 0 {name=l23 lab=gate_rx_series}
 C {lab_pin.sym} 700 -70 0 0 {name=l24 lab=g_rx_series}
-T {1.4 kohm: kept from the 577 um device, gate settles in under 1 ns on 200 um; re-sized on the search} 720 -110 0 0 0.2 0.2 {}
+T {5.56 kohm: about 2.6 ns with the on gate (2.3 fF/um), floats the gate at 10 GHz, 0.14 dB less loss than 1.4 kohm at slow hot} 720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R3
 w=1e-6
-l=5.655e-6
+l=22.88e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -145,10 +145,10 @@ m=1
 }
 C {lab_pin.sym} 1100 -130 0 0 {name=l25 lab=gate_tx_shunt}
 C {lab_pin.sym} 1100 -70 0 0 {name=l26 lab=g_tx_shunt}
-T {1.5 kohm: kept from the 535 um device, gate settles in under 1 ns on 188 um; re-sized on the search} 1120 -110 0 0 0.2 0.2 {}
+T {5.95 kohm: about 2.6 ns with the on gate, as the series gates} 1120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R4
 w=1e-6
-l=5.655e-6
+l=22.88e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -157,10 +157,10 @@ m=1
 }
 C {lab_pin.sym} 1500 -130 0 0 {name=l27 lab=gate_rx_shunt}
 C {lab_pin.sym} 1500 -70 0 0 {name=l28 lab=g_rx_shunt}
-T {1.5 kohm: kept from the 535 um device, gate settles in under 1 ns on 188 um; re-sized on the search} 1520 -110 0 0 0.2 0.2 {}
+T {5.95 kohm: about 2.6 ns with the on gate, as the series gates} 1520 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R5
 w=1e-6
-l=21.73e-6
+l=22.88e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -169,10 +169,10 @@ m=1
 }
 C {lab_pin.sym} 1900 -130 0 0 {name=l29 lab=gate_ant_shunt}
 C {lab_pin.sym} 1900 -70 0 0 {name=l30 lab=g_ant_shunt}
-T {5.7 kohm: kept from the 304 um device, 2 ns on 152 um; re-sized on the search} 1920 -110 0 0 0.2 0.2 {}
+T {5.95 kohm: about 2.1 ns with the on gate, as the other shunts} 1920 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R6
 w=0.5e-6
-l=1.11e-6
+l=2.3e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -181,10 +181,10 @@ m=1
 }
 C {lab_pin.sym} 300 70 0 0 {name=l31 lab=bias}
 C {lab_pin.sym} 300 130 0 0 {name=l32 lab=tx_node}
-T {3.9 kohm choke: switching charge on the DC blocks decays in 55 ns} 320 90 0 0 0.2 0.2 {}
+T {7.8 kohm chokes on the through nodes (R6 to R8): 3.9 kohm cost about 0.04 dB each across 50 ohm, and the charge on the one-plate DC block still decays in 54 ns; 3.9 kohm on the returns (R9 to R11), where the shunt's 22 pF sets the time constant} 320 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 550 100 0 0 {name=R7
 w=0.5e-6
-l=1.11e-6
+l=2.3e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -195,7 +195,7 @@ C {lab_pin.sym} 550 70 0 0 {name=l33 lab=bias}
 C {lab_pin.sym} 550 130 0 0 {name=l34 lab=ant_node}
 C {sg13g2_pr/rhigh.sym} 800 100 0 0 {name=R8
 w=0.5e-6
-l=1.11e-6
+l=2.3e-6
 model=rhigh
 body=vss
 spiceprefix=X
