@@ -11,12 +11,14 @@ LEAVES := switch_core bias_divider loopback level_shifter port_match port_match_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/tr_switch.toml
 
-.PHONY: all netlists sequencer typical sequence-fine test pytest venv signoff clean
+.PHONY: all netlists feeds sequencer typical sequence-fine test pytest venv signoff clean
 
 all: netlists build/stdcells.spice sequencer layout iso-switch
 
 # XSCHEM LEAVES
-netlists: $(NETLISTS)
+# The benches' body and deep n-well nodesets follow the tap, so they are
+# written with the netlists.
+netlists: $(NETLISTS) feeds
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -24,6 +26,19 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ is not a subcircuit"; exit 1; }
+
+# BODY AND DEEP N-WELL FEEDS
+# One nodeset include file a mode and a copy of the switch, each body at its
+# drive's level and each deep n-well at vdd, the on-body level from the tap's
+# divider ratio (measure/feeds.py).
+FEEDS := build/feeds/ready
+
+feeds: $(FEEDS)
+
+$(FEEDS): build/xschem/body_tap.spice measure/feeds.py
+	@rm -rf build/feeds
+	python3 -m measure.feeds nodesets build/xschem/body_tap.spice --out build/feeds
+	@touch $@
 
 # KIT DIGITAL CELLS
 build/stdcells.spice:

@@ -14,15 +14,23 @@ compression: input 1 dB compression at TX in transmit, 10 GHz
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
 * The return inductance is damped by 100 ohm, or the transient stalls on vss.
+* The shunt returns' own ground, vss_rf, has a return of its own, as vss.
 lgnd vss 0 50p
 rgnd vss 0 100
+lgnd_rf vss_rf 0 50p
+rgnd_rf vss_rf 0 100
 
 * MODE
 xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
 + en_loop_tx en_loop_rx vdd_logic 0 mode_transmit
 
 xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
-+ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
++ en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf tr_switch
+
+* FEED LEVELS
+* Every body and deep n-well starts at its feed level in transmit, or the
+* operating point can land on a false one (design review, finding 20).
+.include build/feeds/transmit.spice
 
 * PORTS
 * The source amplitude is twice the available voltage, so pin_dbm is the
@@ -38,10 +46,15 @@ option method=gear
 save v(tx_src) v(ant) v(vss)
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
-set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
-+ xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
-+ xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
-+ xcore.xloop.inner_rx )
+* The core (xcore.xcore) sits in its wells' level (xcore), which holds the
+* body nets of the switch devices.
+set inner = ( xcore.xcore.xswitch.g_tx_series xcore.xcore.xswitch.g_rx_series
++ xcore.xcore.xswitch.g_tx_shunt xcore.xcore.xswitch.g_rx_shunt xcore.xcore.xswitch.g_ant_shunt
++ xcore.xcore.xloop.g_loop_tx xcore.xcore.xloop.g_loop_rx xcore.xcore.xswitch.return_tx
++ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
++ xcore.xcore.xloop.inner_rx )
+set bodies = ( xcore.body_tx_series xcore.body_rx_series xcore.body_tx_shunt xcore.body_rx_shunt
++ xcore.body_ant_shunt )
 save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
 foreach node $inner
   save v(xdut.{$node})
@@ -50,12 +63,18 @@ end
 * JUNCTIONS
 * One pair a junction: its n side, an RF node, shunt return or loop inner
 * node, then the body net on its p side, so that each is measured against its
-* own body. A node on devices of different bodies takes one pair a body.
-* Today's core has every body at vss. Inner nets come from the list above
-* (8 to 12: the three shunt returns, the two loop inner nodes), since only a
-* whole name there takes the extracted core's name.
-set junctions = ( xdut.tx_node vss xdut.ant_node vss xdut.rx_node vss
-+ xdut.$inner[8] vss xdut.$inner[9] vss xdut.$inner[10] vss xdut.$inner[11] vss xdut.$inner[12] vss )
+* own body. A node on devices of different bodies takes one pair a body:
+* the drain and source of each switch device against its own body, then
+* those of the two loop switches, which stay on the substrate, against vss.
+* Inner nets come from the lists above (8 to 12: the three shunt returns, the
+* two loop inner nodes), since only a whole name there takes the extracted
+* core's name.
+set junctions = ( xdut.tx_node xdut.$bodies[1] xdut.ant_node xdut.$bodies[1]
++ xdut.ant_node xdut.$bodies[2] xdut.rx_node xdut.$bodies[2]
++ xdut.tx_node xdut.$bodies[3] xdut.$inner[8] xdut.$bodies[3]
++ xdut.rx_node xdut.$bodies[4] xdut.$inner[9] xdut.$bodies[4]
++ xdut.ant_node xdut.$bodies[5] xdut.$inner[10] xdut.$bodies[5]
++ xdut.tx_node vss xdut.$inner[11] vss xdut.rx_node vss xdut.$inner[12] vss )
 echo $junctions > junctions.txt
 set columns = ( )
 foreach net $junctions
@@ -63,12 +82,22 @@ foreach net $junctions
   set columns = ( $columns v($net) )
 end
 
+* BODY AND DEEP N-WELL OFFSETS
+* The transient's first point is its operating point, the same in every run
+* of the sweep, so the first run's is read: every body and deep n-well beside
+* its feed in transmit; measure.bodies sets the worst of each kind.
+shell PYTHONPATH=$ROOT python3 -m measure.feeds levels transmit --point first --script feed_levels.sp --saves feed_saves.sp
+source feed_saves.sp
+set offsets_read = 0
+
 * JUNCTION AND OXIDE
 * Each stress file holds the largest voltage across the gate oxide of any
 * switch, then the two nets of each junction in the order of the list, each at
-* every time point; measure.compression takes the forward bias from them.
+* every time point; measure.compression takes the forward bias from them. An
+* oxide is taken from the gate to drain, source and body.
 define worse(a, b) ((a ge b) * a + (a lt b) * b)
 define across(g, a, b) worse(abs(g - a), abs(g - b))
+define across_body(g, a, b, w) worse(across(g, a, b), abs(g - w))
 
 * SWEEP
 * measure.compression plans each pass from the runs before it: small-signal
@@ -83,13 +112,23 @@ foreach pass 1 2 3 4 5
     alterparam pin_dbm=$pin
     reset
     * A 2 ps step, 50 points a period, gave the figures of a 1 ps step within 0.02 dB.
-    tran 1p 3n 0 2p
+    * 20 ns: a body pumped through its drive's feed settles within 20 mV in 20 ns
+    * at slow_hot; measure.compression fails a shorter run and prints the drift
+    * of the runs that set the figures over their last 5 ns.
+    tran 1p 20n 0 2p
     wrdata compression_{$pin}.txt v(ant)
-    let oxide = across(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node))
-    let oxide = worse(oxide, across(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node)))
-    let oxide = worse(oxide, across(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8])))
-    let oxide = worse(oxide, across(v(xdut.$inner[4]), v(xdut.rx_node), v(xdut.$inner[9])))
-    let oxide = worse(oxide, across(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10])))
+    if $offsets_read eq 0
+      source feed_levels.sp
+      shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt --script well_offsets.sp
+      source well_offsets.sp
+      print body_offset_mv deep_nwell_offset_mv tap_offset_mv
+      set offsets_read = 1
+    end
+    let oxide = across_body(v(xdut.$inner[1]), v(xdut.tx_node), v(xdut.ant_node), v(xdut.$bodies[1]))
+    let oxide = worse(oxide, across_body(v(xdut.$inner[2]), v(xdut.ant_node), v(xdut.rx_node), v(xdut.$bodies[2])))
+    let oxide = worse(oxide, across_body(v(xdut.$inner[3]), v(xdut.tx_node), v(xdut.$inner[8]), v(xdut.$bodies[3])))
+    let oxide = worse(oxide, across_body(v(xdut.$inner[4]), v(xdut.rx_node), v(xdut.$inner[9]), v(xdut.$bodies[4])))
+    let oxide = worse(oxide, across_body(v(xdut.$inner[5]), v(xdut.ant_node), v(xdut.$inner[10]), v(xdut.$bodies[5])))
     let oxide = worse(oxide, across(v(xdut.$inner[6]), v(xdut.tx_node), v(xdut.$inner[11])))
     let oxide = worse(oxide, across(v(xdut.$inner[7]), v(xdut.rx_node), v(xdut.$inner[12])))
     wrdata stress_{$pin}.txt oxide $columns

@@ -22,6 +22,9 @@ lgnd vss 0 50p
 * The return inductance alone leaves vss undamped, and the clock edges
 * then stop the transient with a timestep too small at slow_cold.
 rgnd vss 0 100
+* The shunt returns' own ground, vss_rf, has a return of its own, as vss.
+lgnd_rf vss_rf 0 50p
+rgnd_rf vss_rf 0 100
 
 * BENCH DRIVERS
 * The input drivers have their own supply, so their current is not counted.
@@ -42,10 +45,16 @@ xseq clk rst_n mode_1 mode_0 en_tx_series en_rx_series en_tx_shunt en_rx_shunt
 + en_ant_shunt en_loop_tx en_loop_rx busy vdd_logic vss sequencer
 cbusy busy vss 5f
 xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
-+ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
++ en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf tr_switch
 rtx tx 0 50
 rant ant 0 50
 rrx rx 0 50
+
+* FEED LEVELS
+* The transient starts from an operating point with every supply at 0, so
+* every body, deep n-well and the tap starts at 0; where they end, in
+* isolate, is checked after the run.
+.include build/feeds/unpowered.spice
 
 .control
 set num_threads=1
@@ -53,6 +62,9 @@ option method=gear
 save i(vdd) i(vdd_logic)
 save v(xdut.gate_tx_series) v(xdut.gate_rx_series) v(xdut.gate_tx_shunt) v(xdut.gate_rx_shunt)
 save v(xdut.gate_ant_shunt) v(xdut.gate_loop_tx) v(xdut.gate_loop_rx)
+* every body and deep n-well beside its feed in isolate at the end of the run
+shell PYTHONPATH=$ROOT python3 -m measure.feeds levels isolate --point last --script feed_levels.sp --saves feed_saves.sp
+source feed_saves.sp
 tran 1n $&stop 0 20n
 linearize
 let finished = vecmax(time) ge 0.999*$&stop
@@ -85,5 +97,13 @@ else
   echo "idle state is not isolate"
 end
 echo "total_ua = $&total_ua"
+
+* BODY AND DEEP N-WELL OFFSETS
+* At the end of the run, in isolate, 19 us after the release of reset; a
+* run that did not reach isolate has printed no current above.
+source feed_levels.sp
+shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt --script well_offsets.sp
+source well_offsets.sp
+print body_offset_mv deep_nwell_offset_mv tap_offset_mv
 .endc
 .end

@@ -24,13 +24,18 @@ powerup: supply ramps in both orders with reset held low
 * levels; the transient starts from the ramps at zero.
 vdd_a vdd_a 0 dc {vdd} pwl(0 0 {first} 0 {first+ramp} {vdd})
 vdd_logic_a vdd_logic_a 0 dc {vdd_logic} pwl(0 0 {second} 0 {second+ramp} {vdd_logic})
-* Each return inductance is damped by 100 ohm, as in the idle bench.
+* Each return inductance is damped by 100 ohm, as in the idle bench. The
+* shunt returns' own ground, vss_rf, has a return of its own, as vss.
 lgnd_a vss_a 0 50p
 rgnd_a vss_a 0 100
+lgnd_rf_a vss_rf_a 0 50p
+rgnd_rf_a vss_rf_a 0 100
 vdd_b vdd_b 0 dc {vdd} pwl(0 0 {second} 0 {second+ramp} {vdd})
 vdd_logic_b vdd_logic_b 0 dc {vdd_logic} pwl(0 0 {first} 0 {first+ramp} {vdd_logic})
 lgnd_b vss_b 0 50p
 rgnd_b vss_b 0 100
+lgnd_rf_b vss_rf_b 0 50p
+rgnd_rf_b vss_rf_b 0 100
 
 * LOGIC INPUTS
 * Reset, clock and mode pins are held low through kit buffers that
@@ -51,7 +56,7 @@ xseq_a clk_a rst_n_a mode_1_a mode_0_a en_tx_series_a en_rx_series_a en_tx_shunt
 + en_rx_shunt_a en_ant_shunt_a en_loop_tx_a en_loop_rx_a busy_a vdd_logic_a vss_a sequencer
 cbusy_a busy_a vss_a 5f
 xdut_a tx_a ant_a rx_a en_tx_series_a en_rx_series_a en_tx_shunt_a en_rx_shunt_a
-+ en_ant_shunt_a en_loop_tx_a en_loop_rx_a vdd_a vdd_logic_a vss_a tr_switch
++ en_ant_shunt_a en_loop_tx_a en_loop_rx_a vdd_a vdd_logic_a vss_a vss_rf_a tr_switch
 rtx_a tx_a 0 50
 rant_a ant_a 0 50
 rrx_a rx_a 0 50
@@ -61,24 +66,34 @@ xseq_b clk_b rst_n_b mode_1_b mode_0_b en_tx_series_b en_rx_series_b en_tx_shunt
 + en_rx_shunt_b en_ant_shunt_b en_loop_tx_b en_loop_rx_b busy_b vdd_logic_b vss_b sequencer
 cbusy_b busy_b vss_b 5f
 xdut_b tx_b ant_b rx_b en_tx_series_b en_rx_series_b en_tx_shunt_b en_rx_shunt_b
-+ en_ant_shunt_b en_loop_tx_b en_loop_rx_b vdd_b vdd_logic_b vss_b tr_switch
++ en_ant_shunt_b en_loop_tx_b en_loop_rx_b vdd_b vdd_logic_b vss_b vss_rf_b tr_switch
 rtx_b tx_b 0 50
 rant_b ant_b 0 50
 rrx_b rx_b 0 50
+
+* FEED LEVELS
+* The operating point is taken with reset held, every gate off: each body at
+* vss and each deep n-well at vdd, or the point can land on a false one
+* (design review, finding 20).
+.include build/feeds/reset_a.spice
+.include build/feeds/reset_b.spice
 
 .control
 set num_threads=1
 
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
-set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
-+ xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
-+ xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
-+ xcore.xloop.inner_rx )
+* The core (xcore.xcore) sits in its wells' level (xcore).
+set inner = ( xcore.xcore.xswitch.g_tx_series xcore.xcore.xswitch.g_rx_series
++ xcore.xcore.xswitch.g_tx_shunt xcore.xcore.xswitch.g_rx_shunt xcore.xcore.xswitch.g_ant_shunt
++ xcore.xcore.xloop.g_loop_tx xcore.xcore.xloop.g_loop_rx xcore.xcore.xswitch.return_tx
++ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
++ xcore.xcore.xloop.inner_rx )
 * Bias comes first in the list of levels, then the RF nodes and the shunt
 * and loop returns.
-set levels = ( xcore.bias tx_node ant_node rx_node xcore.xswitch.return_tx xcore.xswitch.return_rx
-+ xcore.xswitch.return_ant xcore.xloop.inner_tx xcore.xloop.inner_rx )
+set levels = ( xcore.xcore.bias tx_node ant_node rx_node xcore.xcore.xswitch.return_tx
++ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
++ xcore.xcore.xloop.inner_rx )
 foreach copy a b
   save v(vdd_{$copy}) v(vss_{$copy})
   foreach node $levels
@@ -94,6 +109,10 @@ foreach copy a b
     save v(xdut_{$copy}.{$node})
   end
 end
+
+* every body and deep n-well of both copies, read at the operating point
+shell PYTHONPATH=$ROOT python3 -m measure.feeds levels reset:a reset:b --script feed_levels.sp --saves feed_saves.sp
+source feed_saves.sp
 
 * FINAL LEVELS
 * The operating point takes the supplies' dc values, with reset held. Bias
@@ -113,6 +132,9 @@ foreach attempt 1 2
       option klu
     end
     op
+    * every body and deep n-well of both copies beside its feed, in reset
+    shell rm -f well_levels.txt
+    source feed_levels.sp
     let final_a = vector(9)
     let final_b = vector(9)
     let index = 0
@@ -139,6 +161,13 @@ foreach attempt 1 2
     end
   end
 end
+
+* BODY AND DEEP N-WELL OFFSETS
+* Of the operating point that gave the final levels; measure.bodies sets the
+* worst of each kind.
+shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt --script well_offsets.sp
+source well_offsets.sp
+print body_offset_mv deep_nwell_offset_mv tap_offset_mv
 
 * The re-sized leaves stopped slow_cold at 5 us with a timestep too small
 * on vss; the tighter tolerance carries it through. At 3.63 V and -20 C

@@ -28,8 +28,11 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
 * The return inductance is damped by 100 ohm, or the transient stalls on vss.
+* The shunt returns' own ground, vss_rf, has a return of its own, as vss.
 lgnd vss 0 50p
 rgnd vss 0 100
+lgnd_rf vss_rf 0 50p
+rgnd_rf vss_rf 0 100
 
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {reference==0 ? vdd_logic : 0} 2.5n {edge} {edge} {2.5n-edge} 5n)
@@ -104,7 +107,20 @@ xq_loop_rx en_loop_rx q_loop_rx vdd_logic vss sg13g2_buf_2
 
 * SWITCH
 xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
-+ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
++ en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf tr_switch
+
+* FEED LEVELS
+* Every body and deep n-well starts at its feed level in the mode of the
+* operating point, or the point can land on a false one (design review,
+* finding 20): reset with every gate off in the main run, receive or transmit
+* in a reference run.
+.if (reference == 1)
+.include build/feeds/receive.spice
+.elseif (reference == 2)
+.include build/feeds/transmit.spice
+.else
+.include build/feeds/reset.spice
+.endif
 
 * TONES
 * 10 GHz at TX and 9 GHz at ANT, each from 50 ohm, on only around the
@@ -140,10 +156,12 @@ save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_s
 * gate, drain and source of every switch, and each shifter's output stage
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
-set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series xcore.xswitch.g_tx_shunt
-+ xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx
-+ xcore.xswitch.return_tx xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
-+ xcore.xloop.inner_rx )
+* The core (xcore.xcore) sits in its wells' level (xcore).
+set inner = ( xcore.xcore.xswitch.g_tx_series xcore.xcore.xswitch.g_rx_series
++ xcore.xcore.xswitch.g_tx_shunt xcore.xcore.xswitch.g_rx_shunt xcore.xcore.xswitch.g_ant_shunt
++ xcore.xcore.xloop.g_loop_tx xcore.xcore.xloop.g_loop_rx xcore.xcore.xswitch.return_tx
++ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
++ xcore.xcore.xloop.inner_rx )
 foreach node $inner
   save v(xdut.{$node})
 end
@@ -151,9 +169,22 @@ save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node) v(vdd) v(vss)
 foreach gate tx_series rx_series tx_shunt rx_shunt ant_shunt loop_tx loop_rx
   save v(xdut.xls_{$gate}.stage_2) v(xdut.gate_{$gate})
 end
+* every body and deep n-well beside its feed at the transient's first point,
+* its operating point: reset in the main run, each reference in its mode
+if reference eq 0
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels reset --label main --point first --script feed_levels.sp --saves feed_saves.sp
+end
+if reference eq 1
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels receive --label receive --point first --script feed_levels_receive.sp --levels well_levels_receive.txt --saves feed_saves.sp
+end
+if reference eq 2
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels transmit --label transmit --point first --script feed_levels_transmit.sp --levels well_levels_transmit.txt --saves feed_saves.sp
+end
+source feed_saves.sp
 
 if reference eq 0
   tran 1p 410n 0 $&tmax
+  source feed_levels.sp
   wrdata sequence_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
   + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
 
@@ -182,15 +213,24 @@ if reference eq 0
   shell ngspice -b -o reference_receive.log reference_receive.sp
   shell sed -n -e "s/^.param reference=0/.param reference=2/" -e "w reference_transmit.sp" run.sp
   shell ngspice -b -o reference_transmit.log reference_transmit.sp
+
+  * BODY AND DEEP N-WELL OFFSETS
+  * Of the three operating points, the main run's and each reference's;
+  * measure.bodies sets the worst of each kind.
+  shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt well_levels_receive.txt well_levels_transmit.txt --script well_offsets.sp
+  source well_offsets.sp
+  print body_offset_mv deep_nwell_offset_mv tap_offset_mv
 end
 
 if reference eq 1
   tran 1p 6n 0 $&tmax
   wrdata sequence_ref_receive.txt v(tx_src) v(ant_src) v(ant) v(rx)
+  source feed_levels_receive.sp
 end
 if reference eq 2
   tran 1p 6n 0 $&tmax
   wrdata sequence_ref_transmit.txt v(tx_src) v(ant_src) v(ant) v(rx)
+  source feed_levels_transmit.sp
 end
 .endc
 .end

@@ -27,8 +27,11 @@ sequence_burst: receive settling after a 20 dBm transmit burst that ends at the 
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
 * The return inductance is damped by 100 ohm, or the transient stalls on vss.
+* The shunt returns' own ground, vss_rf, has a return of its own, as vss.
 lgnd vss 0 50p
 rgnd vss 0 100
+lgnd_rf vss_rf 0 50p
+rgnd_rf vss_rf 0 100
 
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {reference==0 ? vdd_logic : 0} 2.5n {edge} {edge} {2.5n-edge} 5n)
@@ -95,7 +98,18 @@ xq_loop_rx en_loop_rx q_loop_rx vdd_logic vss sg13g2_buf_2
 
 * SWITCH
 xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
-+ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
++ en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf tr_switch
+
+* FEED LEVELS
+* Every body and deep n-well starts at its feed level in the mode of the
+* operating point, or the point can land on a false one (design review,
+* finding 20): reset with every gate off in the main run, receive in the
+* reference run.
+.if (reference == 1)
+.include build/feeds/receive.spice
+.else
+.include build/feeds/reset.spice
+.endif
 
 * TONES
 * The burst at 10 GHz, the ANT tone at 9 GHz, each from 50 ohm; the envelopes
@@ -113,9 +127,19 @@ set num_threads=1
 
 save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)
 + v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
+* every body and deep n-well beside its feed at the transient's first point,
+* its operating point: reset in the main run, receive in the reference
+if reference eq 0
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels reset --label main --point first --script feed_levels.sp --saves feed_saves.sp
+end
+if reference eq 1
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels receive --label receive --point first --script feed_levels_receive.sp --levels well_levels_receive.txt --saves feed_saves.sp
+end
+source feed_saves.sp
 
 if reference eq 0
   tran 1p 170n 0 $&tmax
+  source feed_levels.sp
   wrdata sequence_burst_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
   + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
 
@@ -124,11 +148,19 @@ if reference eq 0
   * in a process.
   shell sed -n -e "s/^.param reference=0/.param reference=1/" -e "w sequence_burst_reference.sp" run.sp
   shell ngspice -b -o sequence_burst_reference.log sequence_burst_reference.sp
+
+  * BODY AND DEEP N-WELL OFFSETS
+  * Of both operating points, the main run's and the reference's;
+  * measure.bodies sets the worst of each kind.
+  shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt well_levels_receive.txt --script well_offsets.sp
+  source well_offsets.sp
+  print body_offset_mv deep_nwell_offset_mv tap_offset_mv
 end
 
 if reference eq 1
   tran 1p 6n 0 $&tmax
   wrdata sequence_burst_reference.txt v(tx_src) v(ant_src) v(ant) v(rx)
+  source feed_levels_receive.sp
 end
 .endc
 .end

@@ -25,8 +25,11 @@ settle_dwell: receive loss for microseconds after one switch from transmit, with
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
 * The return inductance is damped by 100 ohm, or the transient stalls on vss.
+* The shunt returns' own ground, vss_rf, has a return of its own, as vss.
 lgnd vss 0 50p
 rgnd vss 0 100
+lgnd_rf vss_rf 0 50p
+rgnd_rf vss_rf 0 100
 
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {reference==0 ? vdd_logic : 0} 2.5n {edge} {edge} {2.5n-edge} 5n)
@@ -92,7 +95,17 @@ xq_loop_rx en_loop_rx q_loop_rx vdd_logic vss sg13g2_buf_2
 
 * SWITCH
 xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
-+ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
++ en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf tr_switch
+
+* FEED LEVELS
+* Every body and deep n-well starts at its feed level in the mode of the
+* operating point (design review, finding 20): reset with every gate off in
+* the main run, receive in the reference run.
+.if (reference == 1)
+.include build/feeds/receive.spice
+.else
+.include build/feeds/reset.spice
+.endif
 
 * TONES
 * 10 GHz at TX and 9 GHz at ANT, each from 50 ohm. Up to 206 ns as in the
@@ -124,25 +137,42 @@ set num_threads=1
 
 save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)
 + v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
-save v(xdut.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+save v(xdut.xcore.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+* every body and deep n-well beside its feed at the transient's first point,
+* its operating point: reset in the main run, receive in the reference
+if reference eq 0
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels reset --label main --point first --script feed_levels.sp --saves feed_saves.sp
+end
+if reference eq 1
+  shell PYTHONPATH=$ROOT python3 -m measure.feeds levels receive --label receive --point first --script feed_levels_receive.sp --levels well_levels_receive.txt --saves feed_saves.sp
+end
+source feed_saves.sp
 
 if reference eq 0
   tran 10p 5174n 0 $&tmax
+  source feed_levels.sp
   wrdata settle_dwell_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
   + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
-  + v(xdut.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+  + v(xdut.xcore.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
 
   * REFERENCE RUN
   * A child ngspice, as in the sequence bench, since the cosimulation runs once
   * in a process.
   shell sed -n -e "s/^.param reference=0/.param reference=1/" -e "w settle_dwell_reference.sp" run.sp
   shell ngspice -b -o settle_dwell_reference.log settle_dwell_reference.sp
+
+  * BODY AND DEEP N-WELL OFFSETS
+  * Of both operating points; measure.bodies sets the worst of each kind.
+  shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt well_levels_receive.txt --script well_offsets.sp
+  source well_offsets.sp
+  print body_offset_mv deep_nwell_offset_mv tap_offset_mv
 end
 
 if reference eq 1
   tran 1p 6n 0 $&tmax
   wrdata settle_dwell_reference.txt v(tx_src) v(ant_src) v(ant) v(rx)
-  + v(xdut.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+  + v(xdut.xcore.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+  source feed_levels_receive.sp
 end
 .endc
 .end

@@ -6,15 +6,23 @@ sparams_receive: S-parameters in receive, 9 to 11 GHz
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
-* The return is a bench condition: each row holds at 1 pH and 50 pH.
+* The return is a bench condition: each row holds at 1 pH and 50 pH. The
+* shunt returns' own ground, vss_rf, is joined to the chip ground apart from
+* vss, through a return of its own.
 lgnd vss 0 {l_return}
+lgnd_rf vss_rf 0 {l_return}
 
 * MODE
 xmode en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
 + en_loop_tx en_loop_rx vdd_logic 0 mode_receive
 
 xdut tx ant rx en_tx_series en_rx_series en_tx_shunt en_rx_shunt en_ant_shunt
-+ en_loop_tx en_loop_rx vdd vdd_logic vss tr_switch
++ en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf tr_switch
+
+* FEED LEVELS
+* Every body and deep n-well starts at its feed level in receive, or the
+* operating point can land on a false one (design review, finding 20).
+.include build/feeds/receive.spice
 
 * PORTS
 vtx tx 0 dc 0 ac 1 portnum 1 z0 50
@@ -23,6 +31,17 @@ vrx rx 0 dc 0 ac 1 portnum 3 z0 50
 
 .control
 set num_threads=1
+
+* BODY AND DEEP N-WELL OFFSETS
+* The operating point of the S-parameter run, every body and deep n-well
+* beside its feed; measure.bodies sets the worst of each kind.
+op
+shell PYTHONPATH=$ROOT python3 -m measure.feeds levels receive --script feed_levels.sp
+source feed_levels.sp
+shell PYTHONPATH=$ROOT python3 -m measure.bodies well_levels.txt --script well_offsets.sp
+source well_offsets.sp
+print body_offset_mv deep_nwell_offset_mv tap_offset_mv
+
 sp lin 81 9e9 11e9 0
 let il_max_db = -vecmin(db(s_3_2))
 let rl_ant_min_db = -vecmax(db(s_2_2))

@@ -9,9 +9,12 @@ from measure.tonefit import MeasureError
 
 # Each isolated device's body and deep n-well, with the level of its feed, as
 # a deck prints them: DEVICE_body, DEVICE_body_feed, DEVICE_deep_nwell and
-# DEVICE_deep_nwell_feed, one "name = value" a line.
+# DEVICE_deep_nwell_feed, one "name = value" a line. A deck may add its body
+# tap beside its divider's level, as NAME_tap and NAME_tap_feed, which is
+# worked out apart, since mismatch of the divider's legs moves it by tens of mV.
 KINDS = ("body", "deep_nwell")
-LINE = re.compile(r"(\w+?)_(body|deep_nwell)(_feed)? = (\S+)")
+OPTIONAL = ("tap",)
+LINE = re.compile(r"(\w+?)_(body|deep_nwell|tap)(_feed)? = (\S+)")
 
 
 def read_levels(path):
@@ -45,7 +48,7 @@ def read_levels(path):
 
 def pairs(levels):
     """(device, level, feed level) of each body and each deep n-well, by kind."""
-    found = {kind: [] for kind in KINDS}
+    found = {kind: [] for kind in KINDS + OPTIONAL}
     for (kind, device, feed), value in sorted(levels.items()):
         if feed:
             if (kind, device, False) not in levels:
@@ -54,10 +57,10 @@ def pairs(levels):
         if (kind, device, True) not in levels:
             raise MeasureError(f"{device}: a {kind} level with no feed level")
         found[kind].append((device, value, levels[(kind, device, True)]))
-    for kind, entries in found.items():
-        if not entries:
+    for kind in KINDS:
+        if not found[kind]:
             raise MeasureError(f"no {kind} levels")
-    return found
+    return {kind: entries for kind, entries in found.items() if entries}
 
 
 def worst_offset_mv(entries):
@@ -72,9 +75,20 @@ def worst_offset_mv(entries):
     return max(offsets)
 
 
-def offsets(path):
-    """Worst body and worst deep n-well offset from the feed in mV, each with its device, by kind."""
-    return {kind: worst_offset_mv(entries) for kind, entries in pairs(read_levels(path)).items()}
+def offsets(*paths):
+    """Worst body and worst deep n-well offset from the feed in mV, each with its device, by kind.
+
+    Several printouts, as of the operating points of several runs of one
+    bench, are read as one; a device named in two of them fails.
+    """
+    levels = {}
+    for path in paths:
+        for key, value in read_levels(path).items():
+            if key in levels:
+                kind, device, feed = key
+                raise MeasureError(f"{path}: {device} {kind}{' feed' * feed} given in an earlier printout too")
+            levels[key] = value
+    return {kind: worst_offset_mv(entries) for kind, entries in pairs(levels).items()}
 
 
 def write_script(path, found):
@@ -91,8 +105,8 @@ def write_script(path, found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst body and deep n-well offset from their feeds")
-    parser.add_argument("levels", help="printout of DEVICE_body, DEVICE_body_feed, DEVICE_deep_nwell and "
-                                       "DEVICE_deep_nwell_feed lines")
+    parser.add_argument("levels", nargs="+", help="printouts of DEVICE_body, DEVICE_body_feed, DEVICE_deep_nwell "
+                                                  "and DEVICE_deep_nwell_feed lines")
     parser.add_argument("--script", metavar="FILE", required=True,
                         help="ngspice script that sets the offsets as vectors")
     args = parser.parse_args(argv)
@@ -101,7 +115,7 @@ def main(argv=None):
     # The deck runs this, so its messages land in the ngspice log, where a
     # line that starts with Error voids the run.
     try:
-        found = offsets(args.levels)
+        found = offsets(*args.levels)
     except MeasureError as error:
         print(f"Error: bodies: {error}")
         return 1

@@ -17,6 +17,11 @@ STRESS_NAME = re.compile(r"stress_(-?\d+(?:\.\d+)?)\.txt")
 JUNCTIONS = "junctions.txt"  # junction list that the bench writes beside its runs
 FORWARD_LIMIT = 0.5  # V of forward bias on a drain or source junction
 OXIDE_LIMIT = 3.3  # V across a gate oxide, the process maximum
+# A body pumped through its drive's feed settles within 20 mV in 20 ns at
+# slow_hot (xschem/body_drive.sch), so a run is at least that long, and the
+# drift of each figure's runs over their last DRIFT_SPAN is printed.
+LEAST_RUN = 20e-9
+DRIFT_SPAN = 5e-9
 
 # SWEEP PLAN
 SMALL_SIGNAL_DBM = (-10, -5, 0)
@@ -26,13 +31,26 @@ TOP_DBM = 30
 FINE_STEP = 1  # dB, the widest sweep interval that may hold a figure
 
 
-def output_dbm(path):
-    """Power of the fundamental into the ANT load over the last window of one run."""
+def output_dbm(path, before=0.0):
+    """Power of the fundamental into the ANT load over the last window of one run, or one ending before it."""
     time, vectors = read_wrdata(path, 1)
-    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - WINDOW, [TONE], WINDOW)[0]
+    long_enough(path, time)
+    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - before - WINDOW, [TONE], WINDOW)[0]
     if not amplitude > 0:
         raise MeasureError(f"{path}: no output tone")
     return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
+
+
+def long_enough(path, time):
+    """Fail a run too short for a pumped body to settle."""
+    if time[-1] - time[0] < LEAST_RUN * (1 - 1e-6):
+        raise MeasureError(f"{path}: a run of {1e9 * (time[-1] - time[0]):.3g} ns, shorter than the "
+                           f"{1e9 * LEAST_RUN:g} ns in which a pumped body settles")
+
+
+def output_drift_db(path):
+    """Change of the output power over the last DRIFT_SPAN of one run."""
+    return output_dbm(path) - output_dbm(path, DRIFT_SPAN)
 
 
 def measure(folder):
@@ -75,12 +93,25 @@ def junction_peaks(path, junctions):
     body above its node, whatever the level of vss.
     """
     time, vectors = read_wrdata(path, 1 + 2 * len(junctions))
+    long_enough(path, time)
     inside = time >= time[-1] - WINDOW
-    if time[-1] - time[0] < WINDOW or inside.sum() < 2:
-        raise MeasureError(f"{path}: shorter than the {WINDOW:g} s window")
+    if inside.sum() < 2:
+        raise MeasureError(f"{path}: fewer than two points in the last {WINDOW:g} s")
     window = vectors[inside]
     forward = window[:, 2::2] - window[:, 1::2]
     return window[:, 0].max(), forward.max(axis=0)
+
+
+def body_drift_mv(path, junctions):
+    """Largest change of a body's mean level over the last DRIFT_SPAN of one run, in mV."""
+    time, vectors = read_wrdata(path, 1 + 2 * len(junctions))
+    long_enough(path, time)
+    last = time >= time[-1] - WINDOW
+    earlier = (time >= time[-1] - DRIFT_SPAN - WINDOW) & (time < time[-1] - DRIFT_SPAN)
+    if last.sum() < 2 or earlier.sum() < 2:
+        raise MeasureError(f"{path}: fewer than two points in a window")
+    bodies = vectors[:, 2::2]
+    return 1000 * np.abs(bodies[last].mean(axis=0) - bodies[earlier].mean(axis=0)).max()
 
 
 def peak_stress(path, junctions):
@@ -163,6 +194,22 @@ def estimates(folder):
     return powers, {"p1db": measure(folder), **measure_stress(folder, powers)}
 
 
+def drifts(folder, rated_dbm):
+    """Worst output drift in dB and body drift in mV over the last DRIFT_SPAN, of the runs that set the figures.
+
+    Those are the runs up to the first at or above the rated power, between
+    which the lowest figure is interpolated.
+    """
+    runs = sweep_files(folder, NAME, "compression")
+    stress = dict(sweep_files(folder, STRESS_NAME, "stress"))
+    top = min((power for power, _ in runs if power >= rated_dbm), default=max(power for power, _ in runs))
+    junctions = read_junctions(Path(folder) / JUNCTIONS)
+    chosen = [(power, path) for power, path in runs if power <= top]
+    gain = max(abs(output_drift_db(path)) for _, path in chosen)
+    body = max(body_drift_mv(stress[power], junctions) for power, _ in chosen)
+    return gain, body
+
+
 def plan(folder):
     """Input powers of the next pass of the sweep, empty once the sweep is complete.
 
@@ -224,8 +271,11 @@ def unfinished(powers, found):
 
 # FIGURES
 
-def report(p1db_dbm, p1db_bound, stress):
-    """Print the figures, each bound with a line on stderr, and the rated power as the lowest of the three."""
+def report(p1db_dbm, p1db_bound, stress, drift=None):
+    """Print the figures, each bound with a line on stderr, and the rated power as the lowest of the three.
+
+    drift is the worst output drift (dB) and body drift (mV) of the runs that set them.
+    """
     if p1db_bound:
         print(f"compression: no 1 dB compression up to {p1db_dbm:g} dBm, printed as a lower bound",
               file=sys.stderr)
@@ -240,6 +290,10 @@ def report(p1db_dbm, p1db_bound, stress):
     print(f"p_junction_dbm = {stress['junction'][0]:.4g}")
     print(f"p_oxide_dbm = {stress['oxide'][0]:.4g}")
     print(f"p_max_in_dbm = {rated:.4g}")
+    if drift is not None:
+        print(f"gain_drift_db = {drift[0]:.4g}")
+        print(f"body_drift_mv = {drift[1]:.4g}")
+    return rated
 
 
 def main(argv=None):
@@ -266,10 +320,12 @@ def main(argv=None):
         gaps = unfinished(powers, found)
         if gaps:
             raise MeasureError("sweep not complete: " + "; ".join(gaps))
+        rated = min(power for power, _ in found.values())
+        drift = drifts(run_folder(args.folder), rated)
     except MeasureError as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
-    report(*found.pop("p1db"), found)
+    report(*found.pop("p1db"), found, drift)
     return 0
 
 

@@ -10,23 +10,32 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.compression import output_dbm as fitted_output_dbm
+from measure import bodies, feeds
+from measure.compression import WINDOW as FIT_WINDOW
 from measure.tonefit import MeasureError, read_wrdata, settle_time, tone_amplitudes
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "tr_switch_model.sv"
 DRIVER = ROOT / "model" / "tr_switch_model_driver.sv"
 TOP_LEVEL = ROOT / "spice" / "tr_switch.spice"
-WIRES = ROOT / "spice" / "rf_core_wires.spice"
+# The drawn core, which the run's netlist brings, simulated from its
+# schematic or its extraction; the top level's other SPICE levels (the wells'
+# junctions, the estimated wires) are included from the project.
+CORE = "rf_core.spice"
+# The body tap's netlist, whose divider ratio starts every on body, as the
+# benches' nodesets (make feeds) do.
+TAP = ROOT / "build" / "xschem" / "body_tap.spice"
 
 FREQUENCY = 10e9
 Z0 = 50.0
 # The locked 1 pH return, in the block decks and the whole-switch deck alike.
-# Each block copy has its own return, which a shared 50 pH would couple.
+# Each block copy has its own return, which a shared 50 pH would couple. The
+# shunt returns' own ground, vss_rf, has a return of its own, as vss.
 RETURN = "1p"
 # Transients take the 50 pH of the compression and sequence benches, damped by
 # 100 ohm as there, or a run can stall on vss.
 TRANSIENT_RETURN = ("50p", "100")
+GROUNDS = ("vss", "vss_rf")
 BIAS_OPEN = "1e12"  # port series resistor while the operating point is found
 BIAS_SHORT = "1e-3"  # the same resistor during the S-parameter run
 
@@ -45,7 +54,10 @@ PORTS = ("tx", "ant", "rx")
 P1DB_SMALL_DBM = 0.0  # small-signal reference run
 P1DB_COARSE_DBM = (20.0, 24.0, 28.0, 32.0)  # stepped until 1 dB is lost
 P1DB_HALVINGS = 2  # of the bracket, to 1 dB
-P1DB_RUN = "tran 1p 3n 0 2p"  # 50 points a period; the last 1 ns is fitted, as in the compression bench
+# 50 points a period, the last 1 ns fitted. The compression bench runs 20 ns,
+# so that a pumped body settles; the model's P1dB is taken from 3 ns runs,
+# which leave the bodies' pumping out, to keep the bench short.
+P1DB_RUN = "tran 1p 3n 0 2p"
 
 # SWITCHING RUN
 # Receive, then the break (every enable low), two 200 MHz clocks of dead time
@@ -331,9 +343,31 @@ def top_level(path=TOP_LEVEL):
     return lines, matches
 
 
+def supplies(lines):
+    """The supply and ground pins of tr_switch, in its order: those after its ports and enables."""
+    header, inside = [], False
+    for line in lines:
+        if line.lower().startswith(".subckt tr_switch"):
+            header, inside = line.split()[2:], True
+        elif inside and line.startswith("+"):
+            header += line[1:].split()
+        elif inside:
+            break
+    if not inside:
+        raise BenchError("no .subckt tr_switch in the top level")
+    expected = [*PORTS, *("en_" + name for name in ENABLES)]
+    if header[:len(expected)] != expected:
+        raise BenchError(f"tr_switch pins start {' '.join(header[:len(expected)])}, not {' '.join(expected)}")
+    rest = header[len(expected):]
+    if not {"vdd", "vdd_logic", *GROUNDS} <= set(rest):
+        raise BenchError(f"tr_switch supplies are {' '.join(rest)}, without vdd, vdd_logic or {' or '.join(GROUNDS)}")
+    return rest
+
+
 def core_block(lines, matches):
     """Subcircuit core_block: the top level less its port matches, with the core nodes as ports."""
     nodes = [matches[port][2] for port in PORTS]
+    pins = supplies(lines)
     body, inside, header_done = [], False, False
     for line in lines:
         lower = line.lower()
@@ -348,11 +382,20 @@ def core_block(lines, matches):
             break
         if inside and not lower.startswith("xmatch_"):
             body.append(line)
-    if not inside:
-        raise BenchError("no .subckt tr_switch in the top level")
     enables = " ".join("en_" + name for name in ENABLES)
-    return "\n".join([f".subckt core_block {' '.join(nodes)} {enables} vdd vdd_logic vss", *body,
+    return "\n".join([f".subckt core_block {' '.join(nodes)} {enables} {' '.join(pins)}", *body,
                       ".ends core_block"])
+
+
+def returns(inductance, damping=None):
+    """Each ground pin's own return to the chip ground, damped where a transient needs it."""
+    lines = []
+    for ground in GROUNDS:
+        suffix = ground.removeprefix("vss")
+        lines.append(f"lgnd{suffix} {ground} 0 {inductance}")
+        if damping:
+            lines.append(f"rgnd{suffix} {ground} 0 {damping}")
+    return lines
 
 
 def mode_drive(name, pattern, vss):
@@ -368,9 +411,20 @@ def enables_of(name):
     return " ".join(f"{name}_en_{enable}" for enable in ENABLES)
 
 
+def levels_above(path=TOP_LEVEL):
+    """The SPICE levels that the top level includes beside the core, as absolute paths."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1] != CORE:
+            found.append(str((Path(path).parent / fields[1]).resolve()))
+    return found
+
+
 def deck_start(title):
     return [title, "", ".include " + os.environ["SIGNOFF_HEADER"], ".include " + os.environ["SIGNOFF_NETLIST"],
-            ".include " + str(WIRES), "", "vdd vdd 0 {vdd}", "vdd_logic vdd_logic 0 {vdd_logic}"]
+            *(".include " + level for level in levels_above()), "", "vdd vdd 0 {vdd}",
+            "vdd_logic vdd_logic 0 {vdd_logic}"]
 
 
 class PortList:
@@ -398,11 +452,16 @@ class PortList:
             self.lines.append(f"vp{number} {node} 0 dc 0 ac 1 portnum {number} z0 {Z0:g}")
         return number
 
-    def control(self):
-        """Find the operating point with biased ports open, then hold each at its node's level."""
+    def control(self, levels=()):
+        """Find the operating point with biased ports open, then hold each at its node's level.
+
+        levels are control lines that read the operating point, which is then
+        found even where no port is biased.
+        """
         lines = []
-        if self.biased:
+        if self.biased or levels:
             lines.append("op")
+            lines += levels
             for number, node in self.biased:
                 lines.append(f"let bias_{number} = v({node})")
             for number, _ in self.biased:
@@ -448,15 +507,34 @@ def block_decks():
             ends = path.split("_")
             off = [port for port in PORTS if port not in ends][0]
             deck = deck_start(f"model block: core in {mode}, {ends[0].upper()} to {ends[1].upper()}, at 10 GHz")
-            deck += ["", core_block(lines, matches), "", f"lgnd vss 0 {RETURN}"]
+            deck += ["", core_block(lines, matches), "", *returns(RETURN)]
             deck += mode_drive("mode", pattern, "0")
-            deck.append(f"xcore tx_node ant_node rx_node {enables_of('mode')} vdd vdd_logic vss core_block")
+            deck.append(f"xcore tx_node ant_node rx_node {enables_of('mode')} {' '.join(supplies(lines))} core_block")
             deck.append(f"xterm load {off}_node vss {matches[off][3]}")
             deck.append(f"rterm load 0 {Z0:g}")
+            deck += feeds.nodesets(mode, "xcore", feed_ratio())
             ports = PortList()
             pair = ports.group(ports.add(f"{ends[0]}_node", biased=True), ports.add(f"{ends[1]}_node", biased=True))
-            control, names = ports.control()
+            control, names = ports.control(levels(mode, "xcore", f"block_{mode}_{path}"))
             yield f"{mode}_{path}", finish(deck, ports, control), names, pair
+
+
+def feed_ratio():
+    """Share of vdd at the body tap, from its divider."""
+    return feeds.tap_ratio(TAP)
+
+
+def levels(mode, dut, name, point="op"):
+    """Control lines that write the tap, each body and each deep n-well of dut beside its feed to levels_NAME.txt."""
+    return feeds.level_lines(mode, dut, "vdd", f"levels_{name}.txt", point, f"{name}_", feed_ratio())
+
+
+def well_offsets(folder):
+    """Worst body and deep n-well offset from its feed over every deck's operating point, in mV."""
+    paths = sorted(Path(folder).glob("levels_*.txt"))
+    if not paths:
+        raise MeasureError("no deck wrote its body and deep n-well levels")
+    return bodies.offsets(*paths)
 
 
 def finish(deck, ports, control):
@@ -467,28 +545,36 @@ def whole_deck(mode):
     """The whole switch in one mode, with all three ports at 50 ohm, at 10 GHz."""
     lines, _ = top_level()
     deck = deck_start(f"model whole switch: S-parameters of tr_switch in {mode} at 10 GHz")
-    deck += ["", *lines, "", f"lgnd vss 0 {RETURN}"]
+    deck += ["", *lines, "", *returns(RETURN)]
     deck += mode_drive("mode", MODES[mode], "0")
-    deck.append(f"xdut tx ant rx {enables_of('mode')} vdd vdd_logic vss tr_switch")
+    deck.append(f"xdut tx ant rx {enables_of('mode')} {' '.join(supplies(lines))} tr_switch")
+    deck += feeds.nodesets(mode, "xdut", feed_ratio())
     ports = PortList()
     where = {port: ports.add(port) for port in PORTS}
     ports.group(*where.values())
-    control, names = ports.control()
+    control, names = ports.control(levels(mode, "xdut", f"whole_{mode}"))
     return finish(deck, ports, control), names, where
 
 
-def transient_deck(title, drive, amplitude, analysis, table, vectors):
-    """The whole switch in a 10 GHz transient from TX, its table written by wrdata."""
+def transient_deck(title, drive, amplitude, analysis, table, vectors, mode, name):
+    """The whole switch in a 10 GHz transient from TX, its table written by wrdata.
+
+    mode is that of the operating point at the start, from which every body
+    and deep n-well starts and beside whose feeds they are written.
+    """
     lines, _ = top_level()
+    saves = " ".join(f"v({net})" for net in feeds.level_nets([("xdut", "vdd")]))
     deck = deck_start(title)
-    deck += ["", *lines, "", f"lgnd vss 0 {TRANSIENT_RETURN[0]}", f"rgnd vss 0 {TRANSIENT_RETURN[1]}", *drive,
-             f"xdut tx ant rx {enables_of('drive')} vdd vdd_logic vss tr_switch",
+    deck += ["", *lines, "", *returns(*TRANSIENT_RETURN), *drive,
+             f"xdut tx ant rx {enables_of('drive')} {' '.join(supplies(lines))} tr_switch",
+             *feeds.nodesets(mode, "xdut", feed_ratio()),
              f"vtx tx_src 0 dc 0 sin(0 {amplitude:.6g} {FREQUENCY:g})",
              "rtx tx_src tx 50", "rant ant 0 50", "rrx rx 0 50", "",
              # With ngspice's default solver the switching run at slow_cold took over six minutes
              # against 25 s on KLU, since the bias regulator joined the core.
              ".control", "set num_threads=1", "option method=gear klu",
-             f"save {vectors}", analysis, f"wrdata {table} {vectors}", ".endc", ".end", ""]
+             f"save {vectors} {saves}", analysis, f"wrdata {table} {vectors}",
+             *levels(mode, "xdut", name, "first"), ".endc", ".end", ""]
     return "\n".join(deck)
 
 
@@ -496,17 +582,19 @@ def compression_deck(power_dbm, table):
     # The open source amplitude is twice that of the available wave.
     return transient_deck(f"model compression: transmit at {power_dbm:g} dBm, 10 GHz",
                           mode_drive("drive", MODES["transmit"], "0"), 2 * amplitude_of_dbm(power_dbm),
-                          P1DB_RUN, table, "v(ant)")
+                          P1DB_RUN, table, "v(ant)", "transmit", f"compression_{power_dbm:g}".replace(".", "p"))
 
 
 def reference_deck():
     return transient_deck("model switching: reference in transmit", mode_drive("drive", MODES["transmit"], "0"),
-                          TONE_AMPLITUDE, f"tran 1p 3n 0 {SETTLE_STEP}", "reference.txt", "v(tx_src) v(ant)")
+                          TONE_AMPLITUDE, f"tran 1p 3n 0 {SETTLE_STEP}", "reference.txt", "v(tx_src) v(ant)",
+                          "transmit", "reference")
 
 
 def switching_deck():
     return transient_deck("model switching: receive to transmit, ANT-TX", switching_drive(), TONE_AMPLITUDE,
-                          f"tran 1p {MAKE_AT + SETTLE_SPAN:g} 0 {SETTLE_STEP}", "switching.txt", "v(tx_src) v(ant)")
+                          f"tran 1p {MAKE_AT + SETTLE_SPAN:g} 0 {SETTLE_STEP}", "switching.txt", "v(tx_src) v(ant)",
+                          "receive", "switching")
 
 
 def switching_drive():
@@ -577,6 +665,15 @@ def output_dbm(folder, power_dbm):
     output = fitted_output_dbm(folder / (name + ".txt"))
     print(f"model: transmit gain {output - power_dbm:.3f} dB at {power_dbm:g} dBm", file=sys.stderr)
     return output
+
+
+def fitted_output_dbm(path):
+    """Power of the fundamental into the ANT load over the last window of one run, as the compression bench fits it."""
+    time, vectors = read_wrdata(path, 1)
+    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - FIT_WINDOW, [FREQUENCY], FIT_WINDOW)[0]
+    if not amplitude > 0:
+        raise MeasureError(f"{path}: no output tone")
+    return 10 * math.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
 
 
 def compression_point(folder):
@@ -703,12 +800,15 @@ def main(argv=None):
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
+        for stale in folder.glob("levels_*.txt"):
+            stale.unlink()
         cascaded = block_gains(folder)
         transistors = whole_gains(folder)
         p1db_dbm = compression_point(folder)
         delay, tau = switching_response(folder)
         parameters = model_parameters(cascaded, p1db_dbm, delay, tau)
         il_model = run_model(folder, parameters)
+        offsets = well_offsets(folder)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -726,6 +826,9 @@ def main(argv=None):
     print(f"p1db_dbm = {p1db_dbm:.3f}")
     print(f"settle_delay_ns = {delay * 1e9:.3f}")
     print(f"settle_tau_ns = {tau * 1e9:.3f}")
+    for kind, (offset, device) in offsets.items():
+        print(f"model: worst {kind.replace('_', ' ')} offset {offset:.4g} mV, on {device}", file=sys.stderr)
+        print(f"{kind}_offset_mv = {offset:.6g}")
     return 0
 
 

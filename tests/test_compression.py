@@ -7,6 +7,16 @@ from measure import compression
 
 STEP = 2e-12
 LOSS_DB = 1.5
+# Every synthetic run is as long as the bench's shortest, in which a pumped
+# body settles. Only its last FINE seconds, which hold the fitted window and
+# the window before the drift span, are stepped finely; before them a coarse
+# step keeps the files small, as no measure reads there.
+RUN = compression.LEAST_RUN
+FINE = compression.DRIFT_SPAN + 2 * compression.WINDOW
+
+
+def run_time():
+    return np.concatenate([np.arange(0, RUN - FINE, 100e-12), np.arange(RUN - FINE, RUN + STEP / 2, STEP)])
 
 
 def one_db_drive():
@@ -22,7 +32,7 @@ def one_db_drive():
 
 def write_sweep(folder, powers, p1db_in=16.0, sign=1.0):
     """Runs of a path with LOSS_DB of loss and a tanh limit whose 1 dB point is p1db_in."""
-    time = np.arange(0, 3e-9 + STEP / 2, STEP)
+    time = run_time()
     limit = math.sqrt(2 * 50 * 1e-3 * 10 ** (p1db_in / 10)) / one_db_drive()
     for power in powers:
         available = math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
@@ -45,10 +55,10 @@ def write_stress(folder, powers, junction_at=16.0, oxide_at=19.0, late=False):
     stays 1 V further from it. With late, each peak stands in the last period
     alone.
     """
-    time = np.arange(0, 3e-9 + STEP / 2, STEP)
+    time = run_time()
     wave = np.sin(2 * math.pi * 10e9 * time)
     if late:
-        wave = wave * np.where(time > 2.9e-9, 1.0, 0.5)
+        wave = wave * np.where(time > RUN - 0.1e-9, 1.0, 0.5)
     vss = np.zeros_like(time)
     for power in powers:
         node = 1.5 - 2.0 * swing(power) / swing(junction_at) * wave
@@ -129,7 +139,45 @@ def test_prints_the_figures(tmp_path, capsys):
     assert printed == {"p1db_in_dbm": pytest.approx(16.0, abs=0.15),
                        "p_junction_dbm": pytest.approx(17.3, abs=0.05),
                        "p_oxide_dbm": pytest.approx(18.6, abs=0.05),
-                       "p_max_in_dbm": pytest.approx(16.0, abs=0.15)}
+                       "p_max_in_dbm": pytest.approx(16.0, abs=0.15),
+                       # steady runs: nothing drifts over their last 5 ns
+                       "gain_drift_db": pytest.approx(0.0, abs=1e-6),
+                       "body_drift_mv": pytest.approx(0.0, abs=1e-6)}
+
+
+# RUN LENGTH AND DRIFT
+
+def test_run_too_short_for_a_pumped_body_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS, junction_at=17.3, oxide_at=18.6)
+    path = tmp_path / "compression_0.txt"
+    table = np.loadtxt(path)
+    np.savetxt(path, table[table[:, 0] >= RUN - 3e-9], fmt="%.9e")  # the last 3 ns alone
+    assert compression.main([str(tmp_path)]) == 1
+    assert "shorter than the 20 ns in which a pumped body settles" in capsys.readouterr().err
+
+
+def test_known_drifts_of_the_runs_that_set_the_figures(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS, junction_at=17.3, oxide_at=18.6)
+    # at 14 dBm the output grows 1% (0.0864 dB) and the body of the first
+    # junction falls 7 mV over the last 5 ns; at 25 dBm, above the rated
+    # power, a larger drift is left out
+    for power, growth, fall in ((14, 0.01, 0.007), (25, 0.2, 0.3)):
+        path = tmp_path / f"compression_{power}.txt"
+        table = np.loadtxt(path)
+        time = table[:, 0]
+        scale = 1 + growth * np.clip((time - (RUN - 5e-9)) / 4e-9, 0, 1)
+        table[:, 1] = 1.65 + (table[:, 1] - 1.65) * scale
+        np.savetxt(path, table, fmt="%.9e")
+        path = tmp_path / f"stress_{power}.txt"
+        table = np.loadtxt(path)
+        table[:, 5] -= fall * np.clip((time - (RUN - 5e-9)) / 4e-9, 0, 1)
+        np.savetxt(path, table, fmt="%.9e")
+    assert compression.main([str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["gain_drift_db"] == pytest.approx(20 * math.log10(1.01), abs=0.002)
+    assert printed["body_drift_mv"] == pytest.approx(7.0, abs=0.05)
 
 
 # JUNCTION AND OXIDE
@@ -268,7 +316,9 @@ def test_planned_sweep_stops_at_the_top_and_prints_bounds(tmp_path, capsys):
     assert sorted(swept) == [-10, -5, 0, 12, 18, 24, 30]
     assert compression.main([str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert figures(captured.out) == {"p1db_in_dbm": 30, "p_junction_dbm": 30, "p_oxide_dbm": 30, "p_max_in_dbm": 30}
+    assert figures(captured.out) == {"p1db_in_dbm": 30, "p_junction_dbm": 30, "p_oxide_dbm": 30, "p_max_in_dbm": 30,
+                                     "gain_drift_db": pytest.approx(0.0, abs=1e-6),
+                                     "body_drift_mv": pytest.approx(0.0, abs=1e-6)}
     assert captured.err.count("printed as a lower bound") == 3
 
 
@@ -350,7 +400,7 @@ def write_body_runs(folder, powers, body_level=0.0, body_rides=False, rx_junctio
     With body_rides the body sits at the node's mid-rail level, as a body fed
     from mid-rail does. rx_junction is (node level, body level, listed first).
     """
-    time = np.arange(0, 3e-9 + STEP / 2, STEP)
+    time = run_time()
     wave = np.sin(2 * math.pi * 10e9 * time)
     for power in powers:
         node = 1.65 - swing(power) * wave

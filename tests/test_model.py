@@ -233,9 +233,21 @@ def test_core_block_is_the_top_level_less_its_matches():
     lines, matches = bench.top_level(CASES / "model_top.spice")
     assert matches["ant"] == ("xmatch_ant", "ant", "ant_node", "port_match_ant")
     core = bench.core_block(lines, matches)
-    assert core.splitlines()[0].startswith(".subckt core_block tx_node ant_node rx_node en_tx_series")
+    header = core.splitlines()[0]
+    assert header.startswith(".subckt core_block tx_node ant_node rx_node en_tx_series")
+    # the supplies and both grounds of tr_switch, in its order
+    assert header.endswith(" en_loop_rx vdd vdd_logic vss vss_rf")
     assert "xmatch" not in core
     assert "xcore tx_node" in core and core.rstrip().endswith(".ends core_block")
+
+
+def test_top_level_without_its_shunt_ground_fails(tmp_path):
+    old = (CASES / "model_top.spice").read_text()
+    path = tmp_path / "top.spice"
+    path.write_text(old.replace(" vdd vdd_logic vss vss_rf\n", " vdd vdd_logic vss\n"))
+    lines, _ = bench.top_level(path)
+    with pytest.raises(bench.BenchError, match="without vdd, vdd_logic or vss or vss_rf"):
+        bench.supplies(lines)
 
 
 def test_top_level_without_a_match_fails():
@@ -246,11 +258,41 @@ def test_top_level_without_a_match_fails():
 def test_block_decks_cover_every_mode_and_path(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(bench, "TAP", CASES / "body_tap.spice")
     decks = bench.block_decks()
     next(decks)
-    names = [name for name, *_ in decks]
-    assert sorted(names) == sorted(["port_match", "port_match_ant"]
+    found = {name: deck for name, deck, *_ in decks}
+    assert sorted(found) == sorted(["port_match", "port_match_ant"]
                                    + [f"{mode}_{path}" for mode in bench.MODES for path in bench.PATHS])
+    # a core deck: both grounds with their own return, the wells started at
+    # their feeds in its mode and read beside them at its operating point
+    deck = found["transmit_tx_ant"]
+    assert "lgnd vss 0 1p" in deck and "lgnd_rf vss_rf 0 1p" in deck
+    assert ".nodeset v(xcore.xcore.body_tx_series)={0.500000*vdd}" in deck
+    assert ".nodeset v(xcore.xcore.body_tx_shunt)=0" in deck
+    control = deck.split(".control")[1]
+    assert control.index("op\n") < control.index(">> levels_block_transmit_tx_ant.txt") < control.index("sp lin")
+
+
+def test_decks_include_the_levels_above_the_core():
+    levels = bench.levels_above()
+    assert [Path(level).name for level in levels] == ["rf_core_wells.spice", "rf_core_wires.spice"]
+    assert all(Path(level).is_file() for level in levels)
+
+
+def test_whole_and_transient_decks_follow_the_pins(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(bench, "TAP", CASES / "body_tap.spice")
+    whole, _, _ = bench.whole_deck("loopback")
+    assert "vdd vdd_logic vss vss_rf tr_switch" in whole and "lgnd_rf vss_rf 0 1p" in whole
+    assert ".nodeset v(xdut.xcore.body_ant_shunt)={0.500000*vdd}" in whole
+    switching = bench.switching_deck()
+    assert "lgnd_rf vss_rf 0 50p" in switching and "rgnd_rf vss_rf 0 100" in switching
+    # the switching run starts in receive and is read at its first point
+    assert ".nodeset v(xdut.xcore.body_rx_series)={0.500000*vdd}" in switching
+    assert "let switching_rx_series_body = well_level[0]" in switching
+    assert "save v(tx_src) v(ant) v(xdut.xcore.xcore.level)" in switching
 
 
 def test_bench_without_its_environment_fails(monkeypatch):
