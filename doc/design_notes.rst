@@ -1206,3 +1206,42 @@ Failures met
 * **Junction records too short.** At 100 ns the on device with the switched drive still drifted 3.3 to
   5.2 mV in 10 ns at 20 dBm, because the pumped body draws its tap down (1.510 V at 100 ns, 1.406 V at 500
   ns, 1.387 V at 1 us at tt). The runs last 2 us and count as settled under 1 mV of drift per 100 ns.
+
+Core redrawn to the re-sized schematic
+--------------------------------------
+
+layout/rf_core.tcl, layout/bias_cell.tcl and layout/iso_switch.tcl take the sizes of 31d2bbb: gate
+meanders of three pieces (21.35 um series, 22.88 um shunts and ANT shunt, each piece under 8 um),
+7.8 kohm chokes on the three RF nodes apart from the 3.9 kohm return chokes (node_choke_l,
+return_choke_l), 2.2 um drive feeds, the tap split into 72.67 and 41.67 um halves with five level caps,
+loop switches of 12 fingers of 4 um on the substrate, a 3.0 um through arm. The loop switch is now about
+13 um wide in place of 64 um, and tx_node's and rx_node's buses shrink with it. Under it the pi's arm to
+its cap steps in towards the shunt, the inner node rises down the arm's first piece, and the inner choke
+hangs between the arm and the gate meander, which steps out. ``signoff run signoff/rf_core.toml``: DRC
+clean, LVS match, the fault caught, 900.5 x 304.0 um (273,752 um2, from 240,008 um2: the two added level
+caps lengthen the bias cell's row by 148 um and the core by 111 um), il_transmit_extracted 2.05 to
+2.81 dB (worst slow_hot, 50 pH), met at every corner. ``make node-wiring``, extracted wiring in fF:
+
+========  ======  ======  ========  =============  =====  =======  ========  =======  =====  =====
+Node      vss     vss_rf  bodies    deep n-wells   gates  tx_node  ant_node  rx_node  other  total
+========  ======  ======  ========  =============  =====  =======  ========  =======  =====  =====
+tx_node   4.9     0.0     7.5       1.1            11.1   -        12.2      0.0      14.5   51.3
+ant_node  4.3     0.0     10.6      1.6            13.5   12.2     -         12.2     9.3    63.7
+rx_node   4.9     0.0     7.5       1.1            11.1   0.0      12.2      -        14.5   51.3
+========  ======  ======  ========  =============  =====  =======  ========  =======  =====  =====
+
+tx_node's 9.3 fF to vss, most of it the old loop switch's 60 um bus, fell to 4.9 fF. The five wells did
+not move, so spice/rf_core_wells.spice keeps its areas.
+
+* **Contact bars between the inner choke and the arm.** The first redraw hung the inner choke 2.5 um
+  beside the arm's first piece. Every generated resistor carries a guard ring 0.74 um beyond its body,
+  and the two rings overlapped, which gave 48 CntB.a1, 46 CntB.b, 2 CntB.b2 and 96 CntB.h1 errors along
+  the choke. The choke now hangs 3.4 um out from the arm: its ring is 0.67 um from the arm's and 0.8 um
+  from the gate meander's (gate meanders at a 3 um pitch keep 0.52 um).
+* **TGO.b under the shunt's ring.** A series device's gate meander steps out and its third piece reaches
+  under the shunt's substrate ring, which lies 0.6 um lower than the series device's, so the piece's
+  guard came within the ring's ThickGateOx (2 errors at x = -55.6 and 55.6 um). The series meanders now
+  hang from the lower of the two rings.
+* **A settled body read as a unit error.** With 3.4 kohm feeds the body of the iso_switch bench is 16 uV
+  above vss 20 ns after the off edge at slow_cold (0.3 uV with 2.4 kohm), and signoff took the figure for
+  one printed in V. The bench lists body_after_off_20ns_mv in as_printed (signoff/iso_switch.toml).

@@ -104,14 +104,14 @@ rect metal2 [expr {$source - 0.1}] $follower_y [expr {$source + 0.1}] $rail_y
 # level, the level down to the vss sheet, the level on Metal3 left to its
 # caps' feed, where the core's level line arrives from above.
 set tap_x -250.0 ;# right of the level feed, so that the vdd rail meets no level riser
-set upper_pieces [pieces $tap_l $piece_length even]
-set tap_upper [chain rhigh tap_upper $tap_w $tap_l $upper_pieces $tap_x 2.6 $divider_top]
-set tap_lower [chain rhigh tap_lower $tap_w $tap_l [pieces $tap_l $piece_length odd] \
+set upper_pieces [pieces $tap_upper_l $piece_length even]
+set tap_upper [chain rhigh tap_upper $tap_w $tap_upper_l $upper_pieces $tap_x 2.6 $divider_top]
+set tap_lower [chain rhigh tap_lower $tap_w $tap_lower_l [pieces $tap_lower_l $piece_length odd] \
     [expr {$tap_x + $upper_pieces * 2.6}] 2.6 $divider_top]
 lassign [lindex $tap_upper 1] x1 y1
 lassign [lindex $tap_lower 0] x2 y2
 rect metal2 $x1 [expr {$y1 - 0.18}] $x2 [expr {$y1 + 0.18}]
-set level_x [expr {(1.5 - ($tap_caps + $bias_caps) / 2.0) * $cap_pitch}] ;# over the middle level cap
+set level_x [expr {-$bias_caps / 2.0 * $cap_pitch}] ;# over the middle level cap
 set level_y [expr {$divider_top - 1.4}]
 via_pad $x2 $y2 2 3
 hwire metal3 $x2 $level_x $level_y
@@ -150,7 +150,12 @@ rect metal5 336.0 $row_top 340.0 [expr {$sheet_bottom + 4.0}]
 
 # bias from the rail to the divider and the caps, in the gaps between bias caps
 rect metal2 $rail_left [expr {$rail_y - 0.5}] [expr {-$rail_left}] [expr {$rail_y + 0.5}]
-foreach x [list [expr {-1.0 * $cap_pitch}] 0 [expr {2.0 * $cap_pitch}]] {
+set first_gap [expr {$tap_caps + 0.5 - ($columns - 1) / 2.0}] ;# between the first two bias caps
+set drops [lmap gap {0 1 2} {expr {($first_gap + $gap) * $cap_pitch}}]
+if {[lsearch -real $drops 0.0] < 0} {
+    error "no bias drop over the divider at x = 0"
+}
+foreach x $drops {
     stack [expr {$x - 1.5}] [expr {$rail_y - 1.0}] [expr {$x + 1.5}] [expr {$rail_y + 1.0}] 2 6
     rect metal6 [expr {$x - 1.0}] $rail_y [expr {$x + 1.0}] $bottom_row
 }

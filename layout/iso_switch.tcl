@@ -6,7 +6,7 @@ set pass_w 4.0 ;# body_drive M1
 set pull_w 1.0 ;# body_drive M2
 set drive_l 0.45
 set feed_w 1.0 ;# body_drive R1 R2, rhigh
-set feed_l 1.5
+set feed_l 2.2 ;# 3.4 kohm
 
 # DRAWING CHOICES
 set bus_height 2.6 ;# Metal2, as in rf_core

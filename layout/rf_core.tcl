@@ -10,12 +10,13 @@ set switch_l 0.45
 set series_fingers 50 ;# switch_core M1 M2, m: 200 um
 set shunt_fingers 47 ;# switch_core M3 M4, m: 188 um
 set ant_shunt_fingers 38 ;# switch_core M5, m: 152 um
-set gate_w 1.0 ;# switch_core R1 to R5, rppd
-set gate_series_l 5.23
-set gate_shunt_l 5.655
-set gate_ant_shunt_l 21.73
+set gate_w 1.0 ;# switch_core R1 to R5, rppd, each a meander of three pieces beside its device
+set gate_series_l 21.35 ;# R1 R2: 5.56 kohm
+set gate_shunt_l 22.88 ;# R3 R4: 5.95 kohm
+set gate_ant_shunt_l 22.88 ;# R5: 5.95 kohm
 set choke_w 0.5 ;# switch_core R6 to R11, rhigh from bias to each RF node and return
-set choke_l 1.11
+set node_choke_l 2.3 ;# R6 R7 R8, to tx_node, ant_node and rx_node: 7.8 kohm
+set return_choke_l 1.11 ;# R9 R10 R11, to the three returns: 3.9 kohm
 set return_caps 3 ;# switch_core C1 to C9, cap_cmim on each shunt return
 set cap_side 70.0 ;# every large cap_cmim is one 70 um square
 
@@ -23,17 +24,18 @@ set pass_w 4.0 ;# body_drive M1
 set pull_w 1.0 ;# body_drive M2
 set drive_l 0.45
 set feed_w 1.0 ;# body_drive R1 R2, rhigh
-set feed_l 1.5
+set feed_l 2.2 ;# 3.4 kohm
 
 set tap_w 0.5 ;# body_tap R1 R2, rhigh
-set tap_l 171.5
-set tap_caps 3 ;# body_tap C1 to C3
+set tap_upper_l 72.67 ;# R1, vdd to level: 235 kohm
+set tap_lower_l 41.67 ;# R2, level to vss: 135 kohm
+set tap_caps 5 ;# body_tap C1 to C5
 
-set loop_finger_w 1.0 ;# loopback M1 M2, on the substrate
-set loop_fingers 72
+set loop_finger_w 4.0 ;# loopback M1 M2, on the substrate: 48 um in 4 um fingers
+set loop_fingers 12
 set gate_loop_l 85.65 ;# loopback R1 R2, rppd, w = gate_w
 set attenuator_w 2.0 ;# loopback R3 to R5, rppd pi
-set through_l 1.92
+set through_l 3.0 ;# R3: 420 ohm
 set arm_l 119.92
 set inner_choke_l 6.66 ;# loopback R6 R7, rhigh, w = choke_w
 
@@ -209,7 +211,10 @@ proc down {net x y} {
 }
 set gate_side [dict create tx_shunt -1 tx_series -1 loop_tx -1 ant_shunt 1 rx_shunt 1 rx_series 1 loop_rx 1]
 
-# gate resistors, their pin end at the bottom, then 1.5 um lower
+# gate resistors, their pin end at the bottom, then 1.5 um lower; a meander
+# steps out from its gate, and a series device's reaches under its shunt's
+# ring, which is deeper, so it hangs from the lower of the two rings
+set reach_under [dict create tx_series tx_shunt rx_series rx_shunt]
 foreach name [dict keys $gate_side] {
     set side [dict get $gate_side $name]
     set l [dict get [dict create tx_series $gate_series_l rx_series $gate_series_l tx_shunt $gate_shunt_l \
@@ -217,6 +222,9 @@ foreach name [dict keys $gate_side] {
     set longest [expr {[string match loop_* $name] ? $piece_length : $gate_piece}]
     lassign [bus $name gate] x y
     set top [expr {[ring_bottom $name] - $below}]
+    if {[dict exists $reach_under $name]} {
+        set top [expr {min($top, [ring_bottom [dict get $reach_under $name]] - $below)}]
+    }
     vwire metal2 $x $y $top 0.6
     lassign [chain rppd gate_$name $gate_w $l [pieces $l $longest odd] $x [expr {3.0 * $side}] $top] - far
     lassign $far x y
@@ -284,9 +292,9 @@ foreach half {tx rx} side {-1 1} {
 }
 
 # chokes: from bias (the bottom pad) to each RF node and return
-proc choke {name x y {l ""}} {
-    global choke_w choke_l
-    set pads [hang rhigh choke_$name $choke_w [expr {$l eq "" ? $choke_l : $l}] $x $y]
+proc choke {name x y l} {
+    global choke_w
+    set pads [hang rhigh choke_$name $choke_w $l $x $y]
     down bias {*}[lindex $pads 1]
     return $pads
 }
@@ -294,13 +302,13 @@ lassign [bus tx_series lower] - ant_y1
 set x [expr {[lindex [bus ant_shunt guard] 0] - 2.5}]
 set top [expr {[ring_bottom tx_series] - $below}]
 vwire metal2 $x $ant_y1 $top 0.6
-choke ant_node $x $top
+choke ant_node $x $top $node_choke_l
 foreach half {tx rx} side {-1 1} {
     set x [expr {$side * ($shunt_left - $choke_gap / 2.0)}]
     lassign [bus ${half}_series upper] - y
     set top [expr {$y - 1.5}]
     vwire metal2 $x $y $top 0.6
-    choke ${half}_node $x $top
+    choke ${half}_node $x $top $node_choke_l
 }
 
 # returns: Metal2 down across the rings, TopMetal1 below them, the choke beside
@@ -314,22 +322,23 @@ foreach name {tx_shunt ant_shunt rx_shunt} {
     set strap($name) [list $x [expr {$top - 3.0}]]
     set choke_x [expr {$x - $side * ($return_strap / 2.0 + 2.0)}]
     hwire metal2 $x $choke_x $top 0.6
-    choke [string map {_shunt ""} $name]_return $choke_x $top
+    choke [string map {_shunt ""} $name]_return $choke_x $top $return_choke_l
 }
 
-# loop switches: inner node down to its choke and line, the arm beside it
+# loop switches: the pi's arm to its cap hangs from the inner bus and steps in
+# towards the shunt, the inner node's riser down its first piece and the
+# inner choke beside it on the outer side, clear of the gate resistor, which
+# steps out; the arm's far end leaves on TopMetal1 to its cap at the corner
 foreach half {tx rx} side {-1 1} {
     lassign [bus loop_$half upper] x1 y x2
-    set inner_x [expr {$side < 0 ? $x2 - 3.0 : $x1 + 3.0}]
-    set top [expr {[ring_bottom loop_$half] - $below}]
-    vwire metal2 $inner_x $y $top 0.6
-    down inner_$half $inner_x $top
-    set choke_x [expr {$inner_x + $side * 3.0}]
-    hwire metal2 $inner_x $choke_x $top 0.6
-    choke inner_$half $choke_x $top $inner_choke_l
     set arm_x [expr {($x1 + $x2) / 2.0}]
+    set top [expr {[ring_bottom loop_$half] - $below}]
     vwire metal2 $arm_x $y $top 0.6
-    set pads [chain rppd arm_$half $attenuator_w $arm_l [pieces $arm_l $arm_piece odd] $arm_x [expr {4.0 * $side}] $top]
+    down inner_$half $arm_x $top
+    set choke_x [expr {$arm_x + $side * 3.4}] ;# its guard 0.67 um from the arm's, 0.8 um from the gate resistor's
+    hwire metal2 $arm_x $choke_x $top 0.6
+    choke inner_$half $choke_x $top $inner_choke_l
+    set pads [chain rppd arm_$half $attenuator_w $arm_l [pieces $arm_l $arm_piece odd] $arm_x [expr {-4.0 * $side}] $top]
     set arm_end($half) [lindex $pads 1]
 }
 
