@@ -8,9 +8,8 @@ sequence: whole switch with the synthesised sequencer, mode steps and switching 
 * reference=1 or 2 replaces the run by a short one that starts from the
 * operating point of receive (1) or transmit (2), with the clock stopped and
 * the enables of that mode held.
-* KLU takes the time of a run to about 40% of that with ngspice's default
-* solver, which spent half of it factoring the matrix.
-.options klu
+* ngspice's own solver: on KLU the operating point of the isolated core failed
+* and ngspice fell back to a transient one (design notes, Isolated core).
 
 .param reference=0
 .csparam reference={reference}

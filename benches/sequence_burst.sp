@@ -6,8 +6,8 @@ sequence_burst: receive settling after a 20 dBm transmit burst that ends at the 
 * ramps off by the mode-pin change to receive at 110 ns; the ANT tone from
 * 112 ns to the end, 35 ns after the make edge into receive. reference=1
 * replaces the run by the receive reference of the sequence bench.
-* KLU, as in the sequence bench.
-.options klu
+* ngspice's own solver: on KLU the operating point of the isolated core failed
+* and ngspice fell back to a transient one (design notes, Isolated core).
 
 .param reference=0
 .csparam reference={reference}

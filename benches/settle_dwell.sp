@@ -9,7 +9,8 @@ settle_dwell: receive loss for microseconds after one switch from transmit, with
 * needs a step of 10 ps or less, which the tone itself brings (the fit refuses
 * a coarser one). reference=1 replaces the run by the receive reference of the
 * sequence bench, at this bench's step.
-.options klu
+* ngspice's own solver: on KLU the operating point of the isolated core failed
+* and ngspice fell back to a transient one (design notes, Isolated core).
 
 .param reference=0
 .csparam reference={reference}

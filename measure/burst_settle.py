@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure import sequence
-from measure.tonefit import MeasureError, read_wrdata, run_folder, settle_time
+from measure.tonefit import MeasureError, operating_points_held, read_wrdata, run_folder, settle_time
 
 OFFSET_AT = 20e-9  # the settle rows' time after the make edge
 
@@ -54,6 +54,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder = run_folder(args.folder)
+        operating_points_held(folder, ["run.log", "sequence_burst_reference.log"])
         figures = measure(folder / "sequence_burst_main.txt", folder / "sequence_burst_reference.txt")
     except MeasureError as error:
         print(f"burst_settle: {error}", file=sys.stderr)

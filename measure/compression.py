@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.tonefit import MeasureError, NoCompression, p1db, read_wrdata, run_folder, tone_amplitudes
+from measure.tonefit import (MeasureError, NoCompression, operating_points_held, p1db, read_wrdata, run_folder,
+                             tone_amplitudes)
 
 TONE = 10e9
 WINDOW = 1e-9
@@ -316,6 +317,7 @@ def main(argv=None):
             print("compression plan: sweep resolved")
         return 0
     try:
+        operating_points_held(run_folder(args.folder), ["run.log"])
         powers, found = estimates(run_folder(args.folder))
         gaps = unfinished(powers, found)
         if gaps:

@@ -48,6 +48,9 @@ COPIES = {"": ("xdut", "vdd"), "a": ("xdut_a", "vdd_a"), "b": ("xdut_b", "vdd_b"
 # deep n-well nets in the isolbox level (rf_core_wells), the tap in the core.
 WELLS = "xcore"
 TAP = "xcore.xcore.level"
+# The RF bias, which the divider and its regulator hold at mid-rail. Its
+# operating point failed on KLU without a start there (design notes, Isolated core).
+BIAS = "xcore.xcore.bias"
 
 # The tap's netlist, whose divider ratio sets its own feed level.
 TAP_NETLIST = Path(__file__).resolve().parent.parent / "build" / "xschem" / "body_tap.spice"
@@ -146,7 +149,8 @@ def nodesets(mode, dut, ratio):
     if mode not in ON:
         raise MeasureError(f"no mode {mode!r}; modes are {', '.join(ON)}")
     level, vdd = (f"{{{ratio:.6f}*vdd}}", "{vdd}") if mode != "unpowered" else ("0", "0")
-    lines = [f".nodeset v({tap_net(dut)})={level}"]
+    mid = "{vdd/2}" if mode != "unpowered" else "0"
+    lines = [f".nodeset v({tap_net(dut)})={level} v({dut}.{BIAS})={mid}"]
     for device in DEVICES:
         body = level if device in ON[mode] else "0"
         lines.append(f".nodeset v({body_net(dut, device)})={body} v({deep_nwell_net(dut, device)})={vdd}")

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from measure.tonefit import MeasureError, read_wrdata, run_folder, settle_time, tone_amplitudes
+from measure.tonefit import (MeasureError, operating_points_held, read_wrdata, run_folder, settle_time,
+                             tone_amplitudes)
 
 TX_TONE = 10e9
 ANT_TONE = 9e9
@@ -191,6 +192,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder = run_folder(args.folder)
+        operating_points_held(folder, ["run.log", "reference_receive.log", "reference_transmit.log"])
         figures = measure(folder / "sequence_main.txt", folder / "sequence_ref_receive.txt",
                           folder / "sequence_ref_transmit.txt")
     except MeasureError as error:

@@ -196,6 +196,26 @@ def run_folder(folder=None):
     return Path(folder)
 
 
+# ngspice's words when an operating point fails and it starts the transient
+# from a transient operating point instead, with no error: the run then starts
+# from levels that the circuit does not hold.
+TRANSIENT_OP = "Transient op started"
+
+
+def operating_points_held(folder, logs):
+    """Fail when a simulation log of the run is missing or shows a failed operating point.
+
+    logs names the ngspice logs of the run folder that a bench's figures come
+    from (its run.log and the logs of the runs it starts itself).
+    """
+    for name in logs:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise MeasureError(f"{path}: no simulation log")
+        if TRANSIENT_OP in path.read_text(errors="replace"):
+            raise MeasureError(f"{path}: the operating point failed and ngspice fell back to a transient one")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Amplitude of each tone in each vector of an ngspice wrdata table")

@@ -63,6 +63,7 @@ def test_never_settling_fails(tmp_path):
 def test_missing_reference_fails_from_the_command_line(tmp_path, capsys):
     synthesise(schedule(("transmit", 40, 0, 0), ("receive", 50, 3.0, 2.0)), tmp_path)
     burst_files(tmp_path)
+    sound_logs(tmp_path)
     (tmp_path / "sequence_burst_reference.txt").unlink()
     assert burst_settle.main([str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
@@ -76,9 +77,24 @@ def test_garbled_table_fails_from_the_command_line(tmp_path):
     assert burst_settle.main([str(tmp_path)]) == 1
 
 
+def sound_logs(folder):
+    for name in ("run.log", "sequence_burst_reference.log"):
+        (folder / name).write_text("Note: Simulation executed from .control section\n")
+
+
 def test_command_line_prints_the_figures(tmp_path, capsys):
     synthesise(schedule(("transmit", 40, 0, 0), ("receive", 50, 3.0, 2.0)), tmp_path)
     burst_files(tmp_path)
+    sound_logs(tmp_path)
     assert burst_settle.main([str(tmp_path)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["burst_settle_to_receive_ns", "burst_offset_at_20ns_db"]
+
+
+def test_failed_operating_point_of_the_main_run_fails(tmp_path, capsys):
+    synthesise(schedule(("transmit", 40, 0, 0), ("receive", 50, 3.0, 2.0)), tmp_path)
+    burst_files(tmp_path)
+    sound_logs(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert burst_settle.main([str(tmp_path)]) == 1
+    assert "fell back to a transient one" in capsys.readouterr().err

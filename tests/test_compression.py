@@ -40,6 +40,7 @@ def write_sweep(folder, powers, p1db_in=16.0, sign=1.0):
         output = sign * limit * np.tanh(drive / limit) * 10 ** (-LOSS_DB / 20)
         values = 1.65 + output
         np.savetxt(folder / f"compression_{power:g}.txt", np.column_stack([time, values]), fmt="%.9e")
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
 
 
 def swing(power):
@@ -118,6 +119,14 @@ def test_sweep_that_never_compresses_gives_its_top_as_a_bound(tmp_path, capsys):
 def test_sweep_compressed_from_its_start_fails(tmp_path):
     write_sweep(tmp_path, POWERS, -8.0)
     assert compression.main([str(tmp_path)]) == 1
+
+
+def test_failed_operating_point_fails(tmp_path, capsys):
+    write_sweep(tmp_path, POWERS, 16.0)
+    write_stress(tmp_path, POWERS, junction_at=17.3, oxide_at=18.6)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    assert compression.main([str(tmp_path)]) == 1
+    assert "fell back to a transient one" in capsys.readouterr().err
 
 
 def test_garbled_run_fails(tmp_path, capsys):

@@ -57,7 +57,8 @@ def test_nodesets_of_transmit():
     for device in ("rx_series", "tx_shunt", "ant_shunt"):
         assert values[f"xdut.xcore.body_{device}"] == "0"
     assert all(values[f"xdut.xcore.dnw_{device}"] == "{vdd}" for device in feeds.DEVICES)
-    assert len(values) == 1 + 2 * len(feeds.DEVICES)
+    assert values["xdut.xcore.xcore.bias"] == "{vdd/2}"
+    assert len(values) == 2 + 2 * len(feeds.DEVICES)
 
 
 def test_nodesets_unpowered_are_all_zero():

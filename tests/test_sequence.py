@@ -172,6 +172,7 @@ def test_never_settling_fails(tmp_path):
 
 def test_missing_reference_fails_from_the_command_line(tmp_path, capsys):
     synthesise(schedule(*NORMAL), tmp_path)
+    sound_logs(tmp_path)
     (tmp_path / "sequence_ref_transmit.txt").unlink()
     assert sequence.main([str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
@@ -184,9 +185,31 @@ def test_garbled_table_fails_from_the_command_line(tmp_path):
     assert sequence.main([str(tmp_path)]) == 1
 
 
+def sound_logs(folder):
+    for name in ("run.log", "reference_receive.log", "reference_transmit.log"):
+        (folder / name).write_text("Note: Simulation executed from .control section\n")
+
+
 def test_command_line_prints_the_figures(tmp_path, capsys):
     synthesise(schedule(*NORMAL), tmp_path)
+    sound_logs(tmp_path)
     assert sequence.main([str(tmp_path)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["modes_correct", "settle_to_receive_ns", "settle_to_transmit_ns",
                      "settle_from_loopback_error_db"]
+
+
+def test_failed_operating_point_of_a_reference_fails(tmp_path, capsys):
+    synthesise(schedule(*NORMAL), tmp_path)
+    sound_logs(tmp_path)
+    (tmp_path / "reference_transmit.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    assert sequence.main([str(tmp_path)]) == 1
+    assert "fell back to a transient one" in capsys.readouterr().err
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    synthesise(schedule(*NORMAL), tmp_path)
+    sound_logs(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert sequence.main([str(tmp_path)]) == 1
+    assert "no simulation log" in capsys.readouterr().err
