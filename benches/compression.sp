@@ -1,6 +1,9 @@
 compression: input 1 dB compression at TX in transmit, 10 GHz
 
 .include spice/tr_switch.spice
+* 1 pS from every node to ground: without it the operating point of the
+* extracted isolated core failed in some runs (design notes, Isolated core).
+.options rshunt=1e12
 .include benches/modes.spice
 
 * KLU solves this circuit about twice as fast as ngspice's default solver,

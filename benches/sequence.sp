@@ -1,6 +1,9 @@
 sequence: whole switch with the synthesised sequencer, mode steps and switching tones
 
 .include spice/tr_switch.spice
+* 1 pS from every node to ground: without it the operating point of the
+* extracted isolated core failed in some runs (design notes, Isolated core).
+.options rshunt=1e12
 
 * Mode steps every 64 ns from the release of reset at 20 ns:
 * isolate, transmit, receive, transmit, loopback, transmit. The run ends

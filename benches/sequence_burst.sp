@@ -1,6 +1,9 @@
 sequence_burst: receive settling after a 20 dBm transmit burst that ends at the mode-pin change
 
 .include spice/tr_switch.spice
+* 1 pS from every node to ground: without it the operating point of the
+* extracted isolated core failed in some runs (design notes, Isolated core).
+.options rshunt=1e12
 
 * Transmit from the release of reset at 20 ns; a burst at TX from 50 ns that
 * ramps off by the mode-pin change to receive at 110 ns; the ANT tone from

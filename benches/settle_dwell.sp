@@ -1,6 +1,9 @@
 settle_dwell: receive loss for microseconds after one switch from transmit, with the bias levels
 
 .include spice/tr_switch.spice
+* 1 pS from every node to ground: without it the operating point of the
+* extracted isolated core failed in some runs (design notes, Isolated core).
+.options rshunt=1e12
 
 * The sequence bench's first three modes (isolate from the release of reset at
 * 20 ns, transmit at 84 ns, receive at 148 ns), then receive held for 5 us.

@@ -1,6 +1,9 @@
 sparams_loopback: loopback gain at 10 GHz, ANT terminated in r_ant
 
 .include spice/tr_switch.spice
+* 1 pS from every node to ground: without it the operating point of the
+* extracted isolated core failed in some runs (design notes, Isolated core).
+.options rshunt=1e12
 .include benches/modes.spice
 
 * SUPPLIES

@@ -1,6 +1,9 @@
 sparams_transmit: S-parameters in transmit, 9 to 11 GHz
 
 .include spice/tr_switch.spice
+* 1 pS from every node to ground: without it the operating point of the
+* extracted isolated core failed in some runs (design notes, Isolated core).
+.options rshunt=1e12
 .include benches/modes.spice
 
 * SUPPLIES

@@ -1207,8 +1207,182 @@ Failures met
   5.2 mV in 10 ns at 20 dBm, because the pumped body draws its tap down (1.510 V at 100 ns, 1.406 V at 500
   ns, 1.387 V at 1 us at tt). The runs last 2 us and count as settled under 1 mV of drift per 100 ns.
 
-Core redrawn to the re-sized schematic
---------------------------------------
+Isolated core
+-------------
+
+The core of the switch is now built on the isolated device and its body drive. Every switch device
+(TX and RX series, TX and RX shunts, ANT shunt) is ``sg13_hv_nmos w=4u l=0.45u ng=1 m=<fingers>`` in
+a kit isolated p-well of its own, its body on a pin of the drawn core (body_<device>) and its deep n-well
+on another (dnw_<device>). Each has a body drive beside it (xschem/body_drive.sch), driven by its level
+shifter's out and out_b: the body sits at the body tap's level while the device is on and at vss while it
+is off, and the deep n-well is fed from vdd, both through rhigh. Magic extracts no isolbox, so the five
+wells' junctions are kit isolbox instances in spice/rf_core_wells.spice, the level above the drawn core,
+with the drawn areas, which ``make well-areas`` (layout/well_areas.py) holds to the GDS within 1%.
+
+* **Loop switches on the substrate.** The two loop switches stay on the substrate with their body at vss.
+  They are off in transmit and receive, where their junctions sit 1.65 V reverse-biased (RF nodes at
+  mid-rail, body at vss) and add only their off capacitance to tx_node and rx_node; in loopback they are
+  in series with the 420 ohm through arm of the attenuator, so the body effect on their on-resistance
+  moves the loopback gain by a fraction of a dB, which the arm absorbs. An isolated well and a drive each
+  would add two more floating nets that could land on a false point, two more drives' charge on the tap
+  and two more wells of area, for the little off capacitance that a switched body saves on a 48 um
+  device. What they take is their size: 48 um as 12 fingers of 4 um, whose off junctions cost 0.07 dB
+  less at slow_hot than the 72 um of 1 um fingers before.
+* **A ground of the shunt returns' own.** The nine return MIMs of the three shunts go to a new pin,
+  vss_rf, joined to the chip ground apart from vss. Every bench gives vss_rf its own return as it gives
+  vss ({l_return} in the S-parameter decks, 50 pH and 100 ohm in the transient decks). On the schematic
+  of the chosen point with the estimated core wiring (the search below), slow_hot, 50 pH: with vss_rf
+  merged into vss, loss 2.985 / 2.997 dB (ANT-TX / ANT-RX) and isolation 24.3 dB, which misses the 25 dB
+  row; with its own return, 2.818 / 2.828 dB and 27.7 dB. At 1 pH the two do not differ.
+* **Nodesets and offsets.** measure/feeds.py (``make feeds``, run by ``make netlists``) writes once, for
+  every mode and for each copy of the switch in a bench, the nodesets of each body (the tap's level if its
+  device is on, else 0), each deep n-well (vdd), the tap (its divider's share of vdd, read from the tap's
+  netlist) and the RF bias (vdd/2). Every bench that starts from an operating point includes its mode's
+  file and prints the worst body and deep n-well offset from its feed (measure/bodies.py); project rows in
+  signoff/tr_switch.toml hold them within 10 mV.
+
+Sizing search
+~~~~~~~~~~~~~
+
+A private parametrised copy of the whole switch on the schematic, finger form, every well and drive as
+above, with the wiring that the planned drawing gives each RF node as capacitors to the named nets (the
+design review's probe of a tight ANT node: ant_node 65 fF, of which 5 fF to vss, 5 fF to each of its
+three bodies and three gates and 11 / 11 / 12 fF to tx_node, rx_node and return_ant; tx_node and
+rx_node 31 fF each; each return 12 fF), the routes outside the core of spice/rf_core_wires.spice, the
+four corners, both returns and both ANT loads, with ngspice run on edited copies of signoff's run decks
+(tool traps, "A fast sizing search") and the result confirmed with ``signoff sim``. It started at the
+review's probe point (series 200 um, shunts 188 um, ANT shunt 152 um, 4 um fingers) and kept those widths.
+The chosen point, with the reason for each value beside it in the schematics:
+
+=============================  ===========================================================
+Element                        Chosen
+=============================  ===========================================================
+TX / RX series                 200 um, 50 fingers of 4 um
+TX / RX shunts                 188 um, 47 fingers
+ANT shunt                      152 um, 38 fingers
+Gate resistors                 5.56 kohm series, 5.95 kohm shunts (about 2.6 ns)
+Drive feeds                    3.4 kohm rhigh to body and deep n-well
+Body tap                       235 / 135 kohm, 5 x 7.4 pF: 0.365 of vdd, 8.9 uA at tt
+Chokes                         7.8 kohm on tx_node, ant_node, rx_node; 3.9 kohm on returns
+Port matches (TX, RX, ANT)     kit's minimum port MIM, 0.520 nH (Q = 10), one 6.9 pF block
+Loop switches, through arm     48 um in 12 fingers of 4 um, 420 ohm
+=============================  ===========================================================
+
+Figures of that search on the schematic with the estimated wiring (``signoff sim`` of the private
+configuration), worst from 9 to 11 GHz, 1 / 50 pH: loss ANT-TX 2.10 / 2.21 dB at tt, 2.16 / 2.28 at
+slow_cold, 2.71 / 2.82 at slow_hot, 2.16 / 2.26 at fast_hot (ANT-RX within 0.01 dB); isolation 26.6 dB or
+more; return loss 15.0 dB or more; loopback -17.3 to -22.4 dB over corners, returns and ANT loads, and
+-22.93 to -17.14 dB over 10 mismatch samples. These are not sign-off figures; the extracted ones follow.
+
+Attempts that missed on the way, each at slow_hot unless named:
+
+* **The review's probe point as it stood** (1.4 to 1.5 kohm gates, 2.4 kohm feeds, mid-rail tap, two
+  DC-block plates): 3.06 / 3.24 dB. The gate resistors were too low for the smaller gates (0.14 dB), the
+  second DC-block plate's substrate loss took 0.10 dB, the 3.9 kohm chokes across each through node
+  0.08 dB and the loop switches' 1 um fingers 0.07 dB.
+* **Tap at mid-rail.** 15 dBm at TX forward-biased the on TX series device's junction on tx_node by
+  0.67 V at tt; at 0.40 of vdd it was still 0.52 V at slow_hot, where rectification lifts the RF node by
+  about 50 mV. At 0.365 of vdd: 0.45 V at slow_hot.
+* **Feeds of 4.8 kohm**: 0.07 dB less loss than 2.4 kohm, but the bodies took 20 ns to come within
+  50 mV at slow_cold; 3.4 kohm takes 15 ns.
+* **Series devices of 240 um**: 0.1 dB less loss and 1.3 dB less isolation (25.4 dB at 1 pH); kept at
+  200 um.
+* **Wider loop switches (100 um)** to narrow the loopback spread: it stayed at 4.8 dB and loss rose
+  0.08 dB. The spread comes from the leak through the off series devices, which opposes the loop path.
+* **False operating points.** KLU's operating point failed in the transients and ngspice went on from a
+  transient one with the tap at 0.82 V in place of 1.19 V; the S-parameter benches' operating point failed
+  at slow_hot in transmit (35 mV of body offset) until the bias also had a nodeset. Fixes: the nodeset on
+  bias and the tap (measure/feeds.py), and the transient benches off KLU (section "On the extraction").
+
+At 15 dBm available at TX (50 ns runs, last ns, each junction against its own body, the probe's deck):
+
+==========  ==================================  =============================  ==============
+Corner      Worst forward bias (TX series,      Closest off junction           Worst oxide
+            tx_node side)                       (TX shunt)                     (TX shunt)
+==========  ==================================  =============================  ==============
+tt          +0.321 V                            -0.237 V                       3.00 V
+slow_cold   +0.378 V                            -0.070 V                       2.94 V
+slow_hot    +0.446 V                            -0.038 V                       3.01 V
+fast_hot    +0.264 V                            -0.415 V                       3.13 V
+==========  ==================================  =============================  ==============
+
+Loss budget at slow_hot, 1 pH, on that schematic (2.705 / 2.713 dB), each element made ideal in turn
+with the matches left as they are, so the rows do not add:
+
+=====================================================  ==================
+Made ideal                                             Saved (dB)
+=====================================================  ==================
+Series channel shorted                                 1.43
+Q = 10 inductors lossless                              0.61
+DC blocks ideal                                        0.25
+Core wiring removed (ant_node alone 0.16, tx_node      0.16 / 0.17
+0.03, returns 0.01)
+Wells (isolbox) removed                                0.14 / 0.15
+Off devices removed                                    0.14 / 0.15
+Routes outside the core removed                        0.08
+Loop switches removed                                  0.06
+Body drive replaced by ideal sources behind 3.4 kohm   -0.02
+Body tied hard to its level, not floated               -1.46
+=====================================================  ==================
+
+Removing the wells costs isolation (25.0 dB). 100 fF more to vss on ant_node costs 0.77 dB with the
+matches as they are (0.67 dB with them re-tuned), and on tx_node 0.64 dB in transmit.
+
+Drawn tight
+~~~~~~~~~~~
+
+The first drawing of the isolated core (commit 4bb967d, on the sizes of the interface commit 9b8a963, before
+the search above had landed): layout/rf_core.tcl draws the isolated core from the schematic's sizes, which are variables at its top;
+the procedures it shares with layout/iso_switch.tcl (the isolated device with its rings, resistors, MIMs
+and the body drive) are in layout/draw.tcl, and the bias divider with its regulator, the body tap and the
+bias and tap MIMs are a subcell drawn by layout/bias_cell.tcl. The switch cluster sits at the top edge:
+the TX and RX series devices meet at the ANT node, the ANT shunt hangs under that meeting with its
+ant_node bus on top, each shunt sits outside its series device and each loop switch beyond its shunt, on
+the same Metal2 line. Every RF bus is 1 um Metal2 on the side away from the poly bar (the series
+devices' tx and rx buses excepted: the bar can face away from one node only, and it faces away from
+ant_node), with no TopMetal over the devices and the generator's full-length contacts. Each device has
+its gate resistor and body drive below it and its chokes at its node; the shunt returns drop on 6 um
+TopMetal1 to a row of nine return MIMs on a vss_rf Metal5 sheet, beside the RF buses and not under them.
+
+Wiring on the RF nodes of the extraction (``make node-wiring``, layout/node_wiring.py on
+build/layout/rf_core_extracted.spice; fF):
+
+=========  ======  ======  ======  =========  =====  =======  ========  =======  =====  =====
+Node       vss     vss_rf  bodies  deep n-w.  gates  tx_node  ant_node  rx_node  other  total
+=========  ======  ======  ======  =========  =====  =======  ========  =======  =====  =====
+tx_node    9.3     0.0     7.5     1.1        12.5   \-       12.2      0.0      17.0   59.6
+ant_node   4.3     0.0     10.6    1.6        13.5   12.2     \-        12.2     9.3    63.7
+rx_node    9.3     0.0     7.5     1.1        12.5   0.0      12.2      \-       17.0   59.6
+=========  ======  ======  ======  =========  =====  =======  ========  =======  =====  =====
+
+"other" is the shunt return (11.5 fF on tx_node, 9.3 on ant_node) and the loop inner node (5.5 fF). The
+drawn core before this one carried 236, 319 and 236 fF. Most of what is left is the devices' own
+full-length contact columns (tx to ant 12.2 fF is the drawn device's own drain-to-source coupling
+scaled to 50 fingers), the gate fingers and the shunt returns; most of the 9.3 fF to vss on tx_node and
+rx_node is the 60 um bus of the 72-finger loop switch on the substrate. Shorter contacts would cut it
+further, but only with their diffusion resistance simulated, which a capacitance-only extraction does not
+give. Bus resistance (about 4 ohm end to end on a 42 um bus of 1 um Metal2, 1.4 ohm effective fed from
+one end) and the inductance of the TX and RX return straps (35 to 50 um jogs) are not extracted.
+Electromigration on the 1 um RF buses was not checked. The drawn area is 240,008 um2 (789.5 x 304.0 um),
+against 180,687 um2 before: 21 large MIMs against 18.
+
+Failures met while drawing:
+
+* **Cnt.b at a ring tee.** The ANT shunt's substrate ring met the series devices' shared ring line in a
+  tee, and the two rings' contacts clashed (4 errors). A 1 um gap between the rings, bridged on Metal1.
+* **Slt.c.M5.** The return row's Metal5 sheet, carried to the cell edges as a wide plate without a MIM,
+  needs slots. The sheet stops 4 um past the caps, and a 4 um strip takes vss_rf to the edge.
+* **Body drives on the substrate only.** signoff's LVS reported that the five drives' pull-down sources
+  reached vss only through the substrate. Metal1 now joins each drive's ring to its device's substrate
+  ring, and each loop switch's ring to its shunt's.
+* **Swapped labels.** A sign error swapped the tx_node and rx_node labels; LVS found it.
+* **A loop variable over a setting.** The reused regulator code loops over a variable named edge, which
+  overwrote the script's own edge margin and drew the RF ports 280 um tall. The setting was renamed.
+* **A sourced file after cd.** Taken after the script changed into the build folder, ``info script``
+  resolved against the new folder; the script folder is now taken first.
+
+Redrawn to the re-sized schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 layout/rf_core.tcl, layout/bias_cell.tcl and layout/iso_switch.tcl take the sizes of 31d2bbb: gate
 meanders of three pieces (21.35 um series, 22.88 um shunts and ANT shunt, each piece under 8 um),

@@ -184,16 +184,19 @@ limit was eased.
      - serious
      - re-size and redraw on the isolated p-well with 2 to 4 um fingers and floating bodies and deep
        n-wells, three recorded attempts, and the floor analysis if the row is still missed
-     - rows il_transmit, il_receive and il_transmit_extracted; the redesign of the core is the next
-       step, and one isolated device is drawn and checked now (design notes, Isolated device)
+     - rows il_transmit, il_receive and il_transmit_extracted on the finger-form extraction of the
+       isolated core: met at every corner and both returns, worst 2.81 dB ANT-TX and 2.90 dB ANT-RX at
+       slow_hot with 50 pH; the loss budget at the chosen point (design notes, Isolated core)
    * - 18
      - Loopback gain at slow_cold and slow_hot with 1 pH was -25.3 and -31.4 dB, because the leak through
        the off series devices nearly cancelled the loop path.
      - serious
      - loopback re-centred on the redesigned core, with an ANT shunt that the loss search may not shrink
        below what loopback needs
-     - rows loopback_gain and loopback_gain_mismatch at both returns and ANT loads; pending until the
-       redesign
+     - rows loopback_gain and loopback_gain_mismatch at both returns and ANT loads: met on the isolated
+       core (-17.4 to -21.7 dB over corners, returns and ANT loads); the leak through the off series
+       devices stays only 6.6 to 14.4 dB under the loop path at the slow corners with 1 pH (design notes,
+       Isolated core)
 
 Review of the body-floated plan
 -------------------------------
@@ -244,8 +247,8 @@ clone. No limit was eased.
        mV after an off edge, at tt and slow_hot); a sequence case in which a 20 dBm burst ends at the
        mode-pin change
      - rows body_drive_settled_on and body_drive_settled_off; bench sequence_burst and its row
-       burst_settle_to_receive at every corner (12.2 ns at slow_cold on today's core); the isolated core
-       is the next step of the redesign
+       burst_settle_to_receive at every corner; on the isolated core the drive's feeds are 3.4 kohm
+       (bodies within 50 mV 15 ns after an edge at slow_cold) and the tap sits at 0.365 of vdd
    * - 22
      - The settle rows had no value at slow_hot: the receive loss sat 0.10 dB above its reference for
        the whole window, a flat offset rather than a tail.

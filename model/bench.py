@@ -268,7 +268,9 @@ def worst_error(cascaded, transistors):
 
 COMPLEX_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*$")
 REAL_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
-ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted)", re.I)
+# A failed operating point from which ngspice goes on with a transient one is
+# an error too: the run would start from levels the circuit does not hold.
+ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*transient op started)", re.I)
 
 
 def check_log(text, name):
@@ -423,7 +425,10 @@ def levels_above(path=TOP_LEVEL):
 
 def deck_start(title):
     return [title, "", ".include " + os.environ["SIGNOFF_HEADER"], ".include " + os.environ["SIGNOFF_NETLIST"],
-            *(".include " + level for level in levels_above()), "", "vdd vdd 0 {vdd}",
+            *(".include " + level for level in levels_above()), "",
+            # 1 pS from every node to ground, as in the benches: the extracted core's
+            # operating point converges with it where it failed without.
+            ".options rshunt=1e12", "", "vdd vdd 0 {vdd}",
             "vdd_logic vdd_logic 0 {vdd_logic}"]
 
 

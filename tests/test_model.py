@@ -220,7 +220,8 @@ def test_read_real_and_its_failures():
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector s_9_9", "doAnalyses: TRAN:  Timestep too small",
-                                  "Error on line 12 : vp3 p3 0", "ngspice.c: simulation(s) aborted"])
+                                  "Error on line 12 : vp3 p3 0", "ngspice.c: simulation(s) aborted",
+                                  "Note: Transient op started"])
 def test_check_log_finds_errors(line):
     with pytest.raises(bench.BenchError):
         bench.check_log("Note: fine\n" + line + "\n", "deck")
