@@ -49,15 +49,15 @@ option method=gear
 save v(tx_src) v(ant) v(vss)
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
-* The core (xcore.xcore) sits in its wells' level (xcore), which holds the
-* body nets of the switch devices.
-set inner = ( xcore.xcore.xswitch.g_tx_series xcore.xcore.xswitch.g_rx_series
-+ xcore.xcore.xswitch.g_tx_shunt xcore.xcore.xswitch.g_rx_shunt xcore.xcore.xswitch.g_ant_shunt
-+ xcore.xcore.xloop.g_loop_tx xcore.xcore.xloop.g_loop_rx xcore.xcore.xswitch.return_tx
-+ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
-+ xcore.xcore.xloop.inner_rx )
-set bodies = ( xcore.body_tx_series xcore.body_rx_series xcore.body_tx_shunt xcore.body_rx_shunt
-+ xcore.body_ant_shunt )
+* The body nets of the switch devices are tr_switch's own, where the core
+* (xcore) meets its wells' level (xwells).
+set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series
++ xcore.xswitch.g_tx_shunt xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt
++ xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx xcore.xswitch.return_tx
++ xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
+set bodies = ( body_tx_series body_rx_series body_tx_shunt body_rx_shunt
++ body_ant_shunt )
 save v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
 foreach node $inner
   save v(xdut.{$node})

@@ -83,17 +83,17 @@ set num_threads=1
 
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
-* The core (xcore.xcore) sits in its wells' level (xcore).
-set inner = ( xcore.xcore.xswitch.g_tx_series xcore.xcore.xswitch.g_rx_series
-+ xcore.xcore.xswitch.g_tx_shunt xcore.xcore.xswitch.g_rx_shunt xcore.xcore.xswitch.g_ant_shunt
-+ xcore.xcore.xloop.g_loop_tx xcore.xcore.xloop.g_loop_rx xcore.xcore.xswitch.return_tx
-+ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
-+ xcore.xcore.xloop.inner_rx )
+* The core is xcore, its wells' level xwells beside it.
+set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series
++ xcore.xswitch.g_tx_shunt xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt
++ xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx xcore.xswitch.return_tx
++ xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
 * Bias comes first in the list of levels, then the RF nodes and the shunt
 * and loop returns.
-set levels = ( xcore.xcore.bias tx_node ant_node rx_node xcore.xcore.xswitch.return_tx
-+ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
-+ xcore.xcore.xloop.inner_rx )
+set levels = ( xcore.bias tx_node ant_node rx_node xcore.xswitch.return_tx
++ xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
 foreach copy a b
   save v(vdd_{$copy}) v(vss_{$copy})
   foreach node $levels

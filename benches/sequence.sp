@@ -158,12 +158,12 @@ save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_s
 * gate, drain and source of every switch, and each shifter's output stage
 * Inner nets are named whole, so that the names of the extracted core can
 * stand in for them.
-* The core (xcore.xcore) sits in its wells' level (xcore).
-set inner = ( xcore.xcore.xswitch.g_tx_series xcore.xcore.xswitch.g_rx_series
-+ xcore.xcore.xswitch.g_tx_shunt xcore.xcore.xswitch.g_rx_shunt xcore.xcore.xswitch.g_ant_shunt
-+ xcore.xcore.xloop.g_loop_tx xcore.xcore.xloop.g_loop_rx xcore.xcore.xswitch.return_tx
-+ xcore.xcore.xswitch.return_rx xcore.xcore.xswitch.return_ant xcore.xcore.xloop.inner_tx
-+ xcore.xcore.xloop.inner_rx )
+* The core is xcore, its wells' level xwells beside it.
+set inner = ( xcore.xswitch.g_tx_series xcore.xswitch.g_rx_series
++ xcore.xswitch.g_tx_shunt xcore.xswitch.g_rx_shunt xcore.xswitch.g_ant_shunt
++ xcore.xloop.g_loop_tx xcore.xloop.g_loop_rx xcore.xswitch.return_tx
++ xcore.xswitch.return_rx xcore.xswitch.return_ant xcore.xloop.inner_tx
++ xcore.xloop.inner_rx )
 foreach node $inner
   save v(xdut.{$node})
 end

@@ -141,7 +141,7 @@ set num_threads=1
 
 save v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series) v(en_tx_shunt)
 + v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
-save v(xdut.xcore.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+save v(xdut.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
 * every body and deep n-well beside its feed at the transient's first point,
 * its operating point: reset in the main run, receive in the reference
 if reference eq 0
@@ -157,7 +157,7 @@ if reference eq 0
   source feed_levels.sp
   wrdata settle_dwell_main.txt v(tx_src) v(ant_src) v(ant) v(rx) v(en_tx_series) v(en_rx_series)
   + v(en_tx_shunt) v(en_rx_shunt) v(en_ant_shunt) v(en_loop_tx) v(en_loop_rx)
-  + v(xdut.xcore.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+  + v(xdut.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
 
   * REFERENCE RUN
   * A child ngspice, as in the sequence bench, since the cosimulation runs once
@@ -175,7 +175,7 @@ end
 if reference eq 1
   tran 1p 6n 0 $&tmax
   wrdata settle_dwell_reference.txt v(tx_src) v(ant_src) v(ant) v(rx)
-  + v(xdut.xcore.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
+  + v(xdut.xcore.bias) v(xdut.tx_node) v(xdut.ant_node) v(xdut.rx_node)
   source feed_levels_receive.sp
 end
 .endc

@@ -45,12 +45,12 @@ ON = {
 COPIES = {"": ("xdut", "vdd"), "a": ("xdut_a", "vdd_a"), "b": ("xdut_b", "vdd_b")}
 
 # Where the wells and the tap sit below a tr_switch instance: the body and
-# deep n-well nets in the isolbox level (rf_core_wells), the tap in the core.
-WELLS = "xcore"
-TAP = "xcore.xcore.level"
+# deep n-well nets in tr_switch itself, where the drawn core and its wells'
+# isolbox level (rf_core_wells) meet, the tap in the core.
+TAP = "xcore.level"
 # The RF bias, which the divider and its regulator hold at mid-rail. Its
 # operating point failed on KLU without a start there (design notes, Isolated core).
-BIAS = "xcore.xcore.bias"
+BIAS = "xcore.bias"
 
 # The tap's netlist, whose divider ratio sets its own feed level.
 TAP_NETLIST = Path(__file__).resolve().parent.parent / "build" / "xschem" / "body_tap.spice"
@@ -60,11 +60,11 @@ VALUE = re.compile(r"(\w+)=(\S+)")
 
 
 def body_net(dut, device):
-    return f"{dut}.{WELLS}.body_{device}"
+    return f"{dut}.body_{device}"
 
 
 def deep_nwell_net(dut, device):
-    return f"{dut}.{WELLS}.dnw_{device}"
+    return f"{dut}.dnw_{device}"
 
 
 def tap_net(dut):

@@ -1,17 +1,9 @@
-.subckt rf_core_wells tx_node ant_node rx_node gate_tx_series gate_tx_series_b gate_rx_series
-+ gate_rx_series_b gate_tx_shunt gate_tx_shunt_b gate_rx_shunt gate_rx_shunt_b gate_ant_shunt
-+ gate_ant_shunt_b gate_loop_tx gate_loop_rx vdd vss vss_rf
-
-* DRAWN CORE
-xcore tx_node ant_node rx_node gate_tx_series gate_tx_series_b gate_rx_series
-+ gate_rx_series_b gate_tx_shunt gate_tx_shunt_b gate_rx_shunt gate_rx_shunt_b gate_ant_shunt
-+ gate_ant_shunt_b gate_loop_tx gate_loop_rx body_tx_series dnw_tx_series body_rx_series
-+ dnw_rx_series body_tx_shunt dnw_tx_shunt body_rx_shunt dnw_rx_shunt body_ant_shunt
-+ dnw_ant_shunt vdd vss vss_rf rf_core
+.subckt rf_core_wells body_tx_series dnw_tx_series body_rx_series dnw_rx_series body_tx_shunt
++ dnw_tx_shunt body_rx_shunt dnw_rx_shunt body_ant_shunt dnw_ant_shunt vss
 
 * WELL JUNCTIONS
 * Magic extracts no isolbox, so each switch device's two well junctions stand
-* here, one isolbox a drawn well, with the drawn footprint (deep n-well with its
+* here, beside the drawn core in tr_switch, one isolbox a drawn well, with the drawn footprint (deep n-well with its
 * n-well ring), isolated p-well area and perimeter, which layout/well_areas.py
 * compares with build/layout/rf_core.gds. The n-well ring is 1.58 um wide, not
 * the 1.05 um of the model's inner area, so the p-well is given as drawn.

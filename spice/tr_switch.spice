@@ -6,11 +6,16 @@
 + en_ant_shunt en_loop_tx en_loop_rx vdd vdd_logic vss vss_rf
 
 * CORE
-* The drawn core with its wells' junctions. vss_rf is the shunt returns' own
-* ground, joined to the chip ground apart from vss.
+* The drawn core and, beside it, its wells' junctions, which Magic does not
+* extract. vss_rf is the shunt returns' own ground, joined to the chip ground
+* apart from vss.
 xcore tx_node ant_node rx_node gate_tx_series gate_tx_series_b gate_rx_series
 + gate_rx_series_b gate_tx_shunt gate_tx_shunt_b gate_rx_shunt gate_rx_shunt_b gate_ant_shunt
-+ gate_ant_shunt_b gate_loop_tx gate_loop_rx vdd vss vss_rf rf_core_wells
++ gate_ant_shunt_b gate_loop_tx gate_loop_rx body_tx_series dnw_tx_series body_rx_series
++ dnw_rx_series body_tx_shunt dnw_tx_shunt body_rx_shunt dnw_rx_shunt body_ant_shunt
++ dnw_ant_shunt vdd vss vss_rf rf_core
+xwells body_tx_series dnw_tx_series body_rx_series dnw_rx_series body_tx_shunt
++ dnw_tx_shunt body_rx_shunt dnw_rx_shunt body_ant_shunt dnw_ant_shunt vss rf_core_wells
 xwires tx_node ant_node rx_node gate_tx_series gate_rx_series gate_tx_shunt
 + gate_rx_shunt gate_ant_shunt gate_loop_tx gate_loop_rx gate_tx_series_b gate_rx_series_b
 + gate_tx_shunt_b gate_rx_shunt_b gate_ant_shunt_b vdd vss rf_core_wires

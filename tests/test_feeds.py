@@ -52,12 +52,12 @@ def nodeset_values(lines):
 def test_nodesets_of_transmit():
     values = nodeset_values(feeds.nodesets("transmit", "xdut", 0.45))
     level = "{0.450000*vdd}"
-    assert values["xdut.xcore.xcore.level"] == level
-    assert values["xdut.xcore.body_tx_series"] == level and values["xdut.xcore.body_rx_shunt"] == level
+    assert values["xdut.xcore.level"] == level
+    assert values["xdut.body_tx_series"] == level and values["xdut.body_rx_shunt"] == level
     for device in ("rx_series", "tx_shunt", "ant_shunt"):
-        assert values[f"xdut.xcore.body_{device}"] == "0"
-    assert all(values[f"xdut.xcore.dnw_{device}"] == "{vdd}" for device in feeds.DEVICES)
-    assert values["xdut.xcore.xcore.bias"] == "{vdd/2}"
+        assert values[f"xdut.body_{device}"] == "0"
+    assert all(values[f"xdut.dnw_{device}"] == "{vdd}" for device in feeds.DEVICES)
+    assert values["xdut.xcore.bias"] == "{vdd/2}"
     assert len(values) == 2 + 2 * len(feeds.DEVICES)
 
 
@@ -76,7 +76,7 @@ def test_nodeset_files_of_every_mode_and_copy(tmp_path):
     assert sorted(path.name for path in written) == sorted(
         f"{mode}{suffix}.spice" for mode in feeds.ON for suffix in ("", "_a", "_b"))
     text = (tmp_path / "receive_b.spice").read_text()
-    assert ".nodeset v(xdut_b.xcore.body_rx_series)={0.500000*vdd}" in text
+    assert ".nodeset v(xdut_b.body_rx_series)={0.500000*vdd}" in text
     assert "xdut.xcore" not in text and "xdut_a" not in text
 
 
@@ -87,7 +87,7 @@ def test_level_script_reads_the_tap_for_on_bodies(tmp_path):
     assert lines[:2] == ["*ng_script", ".control"] and lines[-1] == ".endc"
     text = "\n".join(lines)
     # on: fed from the tap node of the same run; off: from 0; deep n-well: from vdd
-    assert "let feed_level = v(xdut.xcore.xcore.level)\nlet rx_series_body_feed = feed_level\n" in text
+    assert "let feed_level = v(xdut.xcore.level)\nlet rx_series_body_feed = feed_level\n" in text
     assert "let tx_series_body_feed = 0\n" in text
     assert "let feed_level = v(vdd)\nlet ant_shunt_deep_nwell_feed = feed_level\n" in text
     assert text.count("print ") == 2 * len(feeds.DEVICES)
@@ -99,7 +99,7 @@ def test_level_script_holds_the_tap_to_its_divider(tmp_path):
     feeds.write_level_script(script, [("transmit", "a")], "well_levels.txt", "op", "", 0.45)
     text = script.read_text()
     assert ("let feed_level = 0.450000*v(vdd_a)\nlet a_body_tap_feed = feed_level\n"
-            "let well_level = v(xdut_a.xcore.xcore.level)\nlet a_body_tap = well_level\n") in text
+            "let well_level = v(xdut_a.xcore.level)\nlet a_body_tap = well_level\n") in text
 
 
 def test_tap_dragged_off_its_divider_shows_apart_from_the_bodies(tmp_path, capsys):
@@ -120,7 +120,7 @@ def test_level_script_of_two_copies_at_a_transient_start(tmp_path):
     script = tmp_path / "levels.sp"
     feeds.write_level_script(script, [("reset", "a"), ("reset", "b")], "well_levels.txt", "first", "main")
     text = script.read_text()
-    assert "let well_level = v(xdut_b.xcore.dnw_rx_shunt)\nlet main_b_rx_shunt_deep_nwell = well_level[0]" in text
+    assert "let well_level = v(xdut_b.dnw_rx_shunt)\nlet main_b_rx_shunt_deep_nwell = well_level[0]" in text
     assert "v(vdd_a)" in text and "v(vdd_b)" in text
 
 
@@ -150,7 +150,7 @@ def test_command_line_leaves_no_stale_levels(tmp_path, monkeypatch):
     assert not (tmp_path / "well_levels.txt").exists()
     assert "[length(well_level)-1]" in (tmp_path / "levels.sp").read_text()
     saves = (tmp_path / "saves.sp").read_text()
-    assert "save v(xdut.xcore.body_ant_shunt)" in saves and "save v(xdut.xcore.xcore.level)" in saves
+    assert "save v(xdut.body_ant_shunt)" in saves and "save v(xdut.xcore.level)" in saves
 
 
 @pytest.mark.parametrize("words", [["levels", "transmit:c", "--script", "x.sp"],

@@ -269,8 +269,8 @@ def test_block_decks_cover_every_mode_and_path(monkeypatch):
     # their feeds in its mode and read beside them at its operating point
     deck = found["transmit_tx_ant"]
     assert "lgnd vss 0 1p" in deck and "lgnd_rf vss_rf 0 1p" in deck
-    assert ".nodeset v(xcore.xcore.body_tx_series)={0.500000*vdd}" in deck
-    assert ".nodeset v(xcore.xcore.body_tx_shunt)=0" in deck
+    assert ".nodeset v(xcore.body_tx_series)={0.500000*vdd}" in deck
+    assert ".nodeset v(xcore.body_tx_shunt)=0" in deck
     control = deck.split(".control")[1]
     assert control.index("op\n") < control.index(">> levels_block_transmit_tx_ant.txt") < control.index("sp lin")
 
@@ -287,13 +287,13 @@ def test_whole_and_transient_decks_follow_the_pins(monkeypatch):
     monkeypatch.setattr(bench, "TAP", CASES / "body_tap.spice")
     whole, _, _ = bench.whole_deck("loopback")
     assert "vdd vdd_logic vss vss_rf tr_switch" in whole and "lgnd_rf vss_rf 0 1p" in whole
-    assert ".nodeset v(xdut.xcore.body_ant_shunt)={0.500000*vdd}" in whole
+    assert ".nodeset v(xdut.body_ant_shunt)={0.500000*vdd}" in whole
     switching = bench.switching_deck()
     assert "lgnd_rf vss_rf 0 50p" in switching and "rgnd_rf vss_rf 0 100" in switching
     # the switching run starts in receive and is read at its first point
-    assert ".nodeset v(xdut.xcore.body_rx_series)={0.500000*vdd}" in switching
+    assert ".nodeset v(xdut.body_rx_series)={0.500000*vdd}" in switching
     assert "let switching_rx_series_body = well_level[0]" in switching
-    assert "save v(tx_src) v(ant) v(xdut.xcore.xcore.level)" in switching
+    assert "save v(tx_src) v(ant) v(xdut.xcore.level)" in switching
 
 
 def test_bench_without_its_environment_fails(monkeypatch):
