@@ -244,3 +244,12 @@ C {lab_pin.sym} 3420 330 0 0 {name=l62 lab=out_b}
 C {lab_pin.sym} 3380 300 0 0 {name=l63 lab=stage_1}
 C {lab_pin.sym} 3420 300 0 0 {name=l64 lab=vdd}
 T {1.25u: as M9 to M8} 3340 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 100 0 0 {name=C2
+model=cap_cmim
+w=18.3e-6
+l=18.3e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4200 70 0 0 {name=l90 lab=out}
+C {lab_pin.sym} 4200 130 0 0 {name=l91 lab=vss}
+T {0.5 pF: holds out near vss while vdd ramps before vdd_logic; the re-sized switch gate behind 5.6 kohm no longer loads it (powerup gate error 352 mV at tt without, 150 mV with), 50 ps on the output stage's 100 ohm} 4140 145 0 0 0.2 0.2 {}
