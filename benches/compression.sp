@@ -114,11 +114,13 @@ foreach pass 1 2 3 4 5
   foreach pin $sweep
     alterparam pin_dbm=$pin
     reset
-    * A 2 ps step, 50 points a period, gave the figures of a 1 ps step within 0.02 dB.
+    * A 4 ps step, 25 points a period, gave the figures of a 2 ps step within
+    * 0.02 dB at tt and slow_hot on the extracted isolated core, in about 60%
+    * of the time; 2 ps had given those of 1 ps within 0.02 dB.
     * 20 ns: a body pumped through its drive's feed settles within 20 mV in 20 ns
     * at slow_hot; measure.compression fails a shorter run and prints the drift
     * of the runs that set the figures over their last 5 ns.
-    tran 1p 20n 0 2p
+    tran 1p 20n 0 4p
     wrdata compression_{$pin}.txt v(ant)
     if $offsets_read eq 0
       source feed_levels.sp
