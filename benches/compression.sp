@@ -115,8 +115,8 @@ foreach pass 1 2 3 4 5
     alterparam pin_dbm=$pin
     reset
     * A 4 ps step, 25 points a period, gave the figures of a 2 ps step within
-    * 0.02 dB at tt and slow_hot on the extracted isolated core, in about 60%
-    * of the time; 2 ps had given those of 1 ps within 0.02 dB.
+    * 0.02 dB at tt and slow_hot on the extracted isolated core, where 2 ps ran
+    * near a third of the limit; 2 ps had given those of 1 ps within 0.02 dB.
     * 20 ns: a body pumped through its drive's feed settles within 20 mV in 20 ns
     * at slow_hot; measure.compression fails a shorter run and prints the drift
     * of the runs that set the figures over their last 5 ns.
