@@ -137,7 +137,7 @@ typical: all
 	    test -s $(TYPICAL)/$$bench/spec/table.md || { cat $(TYPICAL)/$$bench.log; echo "typical: $$bench wrote no table"; exit 1; }; \
 	done
 	@echo
-	@python3 scripts/typical_table.py $(TYPICAL) $(BENCHES) || { \
+	@python3 scripts/typical_table.py $(TYPICAL) $(BENCHES) --pending signoff/pending || { \
 	    grep -h 'runs* failed\|=none' $(TYPICAL)/*.log; echo "typical: a bench gave no value or no readable table, see its log in $(TYPICAL)"; exit 1; }
 
 typical-benches: $(TYPICAL_ORDER:%=typical-%)

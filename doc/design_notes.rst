@@ -1306,6 +1306,11 @@ slow_hot    +0.446 V                            -0.038 V                       3
 fast_hot    +0.264 V                            -0.415 V                       3.13 V
 ==========  ==================================  =============================  ==============
 
+These come from the search's own deck on the schematic. The compression bench on the extraction puts the
+first 3.3 V across an oxide at 13.3 to 14.2 dBm and the first 0.5 V of forward bias at 14.1 to 15.9 dBm
+(section Rated input power); the difference between the two decks (run length, source definition,
+extracted wiring) was not traced.
+
 Loss budget at slow_hot, 1 pH, on that schematic (2.705 / 2.713 dB), each element made ideal in turn
 with the matches left as they are, so the rows do not add:
 
@@ -1419,3 +1424,207 @@ not move, so spice/rf_core_wells.spice keeps its areas.
 * **A settled body read as a unit error.** With 3.4 kohm feeds the body of the iso_switch bench is 16 uV
   above vss 20 ns after the off edge at slow_cold (0.3 uV with 2.4 kohm), and signoff took the figure for
   one printed in V. The bench lists body_after_off_20ns_mv in as_printed (signoff/iso_switch.toml).
+
+On the extraction
+~~~~~~~~~~~~~~~~~
+
+The sign-off run of .ci/run on a clean clone of commit 77f023c (empty HOME, the system's python3 first in
+PATH, nothing else running; exit 0 in 1798 s), extracted core, worst from 9 to 11 GHz, 1 / 50 pH:
+
+==========================================  ===============  ===============  ===============  ===============
+Figure                                      tt               slow_cold        slow_hot         fast_hot
+==========================================  ===============  ===============  ===============  ===============
+Loss ANT-TX (dB, limit 3.0)                 2.04 / 2.27      2.09 / 2.31      2.61 / 2.84      2.10 / 2.32
+Loss ANT-RX (dB, limit 3.0)                 2.07 / 2.31      2.13 / 2.37      2.65 / 2.90      2.12 / 2.36
+Isolation (dB, 25)                          33.5 / 38.2      32.8 / 37.2      30.5 / 34.8      33.8 / 38.4
+Return loss, worst port (dB, 10)            20.1 / 18.5      18.8 / 17.2      16.4 / 15.6      20.5 / 19.8
+Loopback, ANT 50 ohm (dB, -24 to -16)       -18.0 / -18.1    -19.1 / -18.9    -21.3 / -20.4    -17.4 / -17.7
+P1dB / rated input (dBm)                    17.9 / 14.0      16.9 / 14.2      16.1 / 13.8      18.6 / 13.3
+Settling to receive / transmit (ns, 20)     9.5 / 9.5        12.2 / 12.1      14.6 / 14.7      8.2 / 8.2
+Modes (of 4) / gates at power-up (of 7)     4 / 7            4 / 7            4 / 7            4 / 7
+==========================================  ===============  ===============  ===============  ===============
+
+Every limit of the specification is met; quiescent current 41.2 uA at tt; loopback over 10 mismatch
+samples -18.29 to -17.80 dB; model against transistors 0.0001 dB or less. The loss row, missed by 1.5 to
+2.7 dB on the core before this one and pending with four recorded attempts there (sections Re-sizing on
+the schematic, Device form), is met here at the first extraction of the chosen point of the search, with
+0.16 dB of margin in transmit and 0.10 dB in receive at slow_hot, 50 pH. Against the schematic of the same
+sizes without core wiring (``signoff sim --schematic``, slow_hot, transmit: 2.54 / 2.58 dB in a work-tree
+run before the level shifters' 0.5 pF, so the two runs differ by that too) the drawn core costs about
+0.07 dB at 1 pH and 0.26 dB at 50 pH. Return loss is the worse of ANT in transmit and in receive, TX in
+transmit and RX in receive.
+
+Benches on the isolated core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Every bench joins vss_rf to ground with its own return, as it joins vss, and nothing else sits on it.
+  The powerup bench gives each of its two copies its own pair.
+* The compression bench measures the drain and source of each switch device against its own body net and
+  the loop switches against vss, and the oxide check includes gate to body. Its runs last 20 ns, since a
+  pumped body settles with a time constant of about 22 ns above 20 dBm (at 24 dBm on the sizes of commit
+  9b8a963, tx_node's DC level rose from 1.65 to 2.8 V and the series body fell to 1.03 V over 40 ns);
+  measure/compression.py fails a shorter run, and two project rows hold the last 5 ns drift of the runs
+  that set the figures (body at most 10 mV, gain at most 0.05 dB).
+* measure/bodies.py prints, beside the body and deep n-well offsets, the tap against its divider's share
+  of vdd (tap_offset_mv). No row holds it: the divider's mismatch alone moves it by up to 25 mV.
+
+Failures met on the benches:
+
+* **Operating points of the isolated core on KLU.** With the re-sized core the operating point of the
+  sequence and burst benches failed on KLU (gmin and source stepping failed, "singular matrix" at
+  return_tx), and ngspice went on from a transient operating point without an error, with the tap far
+  from its level (0.82 V in place of 1.19 V in the sizing search). The sequence bench then printed "loss
+  never settles within 0.1 dB" and the burst bench stopped with a timestep too small at 13 ps. The
+  sequence, burst and dwell decks now run on ngspice's own solver: a copy of the sequence deck at tt on
+  the schematic converged and took 244 s, as long as the KLU run had taken before. measure/tonefit.py's
+  operating_points_held fails the sequence, burst and compression measurements when a log of their runs
+  says "Transient op started", and the model bench fails any deck whose log says it (tests with a log of
+  each kind).
+* **Operating points of the extraction.** On the extracted core the same fallback came back on ngspice's
+  own solver too: the sequence bench at tt and the loopback bench at slow_cold, 50 pH, ANT open, whose
+  transient operating point then ran for over ten minutes (its operating point is the same circuit as
+  with ANT at 50 ohm, which converged). With ``.options rshunt=1e12``, 1 pS from every node to ground,
+  both converged at once (loopback -18.97 dB); the S-parameter, compression, sequence, burst and dwell
+  decks and the model's decks carry it, and the bias nodeset (vdd/2) joined the tap's in
+  measure/feeds.py. 1 pS against the 3.4 kohm body feeds and the kohm chokes moves no level by more than
+  nanovolts.
+* **Inner paths of the extraction.** The isolbox level first held the drawn core inside it
+  (xdut.xcore.xcore). On the extraction the compression bench then stopped on "vector
+  xdut.xcore.xcore_xswitch_g_tx_series is not available": signoff gives an inner net of the extracted core
+  its extracted name (xswitch.g_tx_series becomes xswitch_g_tx_series) only in a path that starts at the
+  core's instance, and it took the outer xcore for it. The isolbox level is now an instance of its own
+  beside the core in tr_switch (xwells, holding only the five isolbox), so the core is xdut.xcore again
+  and the body and deep n-well nets are tr_switch's own (xdut.body_tx_series).
+* **Level scripts on operating-point vectors.** ``let x = feed[...]`` failed with "indexing a scalar" on
+  an operating point; the level script indexes transient vectors only.
+* **Saves that hide the wells.** The powerup bench's save list hid the well nets from its operating
+  point; a generated save script lists them.
+* **The model's deck** stopped on "unknown subckt rf_core_wells"; it now includes the levels above the
+  core that the top level includes.
+* **The ANT-match fault** entered the old 18.5 um port shunt as 81.5 um and no longer applied once the
+  port shunt went to the kit's minimum; it now enters the shunt's side as 11.4 um for 1.14 um, and at tt and
+  slow_hot on the schematic the ANT return loss fell to 6.6 to 8.3 dB (limit 10).
+
+Grounds on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transmit deck of a work-tree sign-off run of commit 3295c6d at slow_hot with 50 pH, run again by hand with vss_rf joined to vss
+(``vmerge vss_rf vss 0`` in place of its own return), extracted core: loss 2.89 dB and isolation 25.5 dB
+merged, against 2.81 dB and 34.2 dB with the two grounds apart. Merged, the isolation row holds by 0.5 dB
+at this corner only; the datasheet asks for both grounds' own connection of at most 50 pH.
+
+Rated input power
+~~~~~~~~~~~~~~~~~
+
+The rated maximum input, the lowest of P1dB, the first 0.5 V of forward bias of any junction against its
+own body and the first 3.3 V across an oxide, is 14.0, 14.2, 13.8 and 13.3 dBm at tt, slow_cold,
+slow_hot and fast_hot (compression bench, extracted, CI run of 77f023c): under the 15 dBm that the work aimed at, at every
+corner. The oxide sets it everywhere; the junction limit is 14.1 to 15.9 dBm and P1dB 16.1 to 18.6 dBm.
+A hand run of the fast_hot compression deck (work-tree sign-off of 3295c6d) at 14 dBm, each oxide of the three devices of the through
+path read over the last 5 ns: 3.11 V from gate to drain of the off TX shunt, 2.94 V from gate to body of
+the on TX series device, 2.83 and 2.84 V from gate to ant_node of the off RX series device and the off
+ANT shunt. The cause is the bias scheme itself: with the RF nodes at half the supply and an off gate at
+vss, every off oxide carries 1.82 V at rest at 3.63 V, and the off shunt's gate, behind 5.95 kohm, follows
+tx_node by only about +-0.6 V while tx_node swings from 0.04 to 3.71 V, so 3.3 V comes at about 1.5 V of
+node peak, near 13.4 dBm at a 50 ohm node. The core on the substrate before this one rated 17.8 dBm by the
+oxide, measured as gate against drain and source only, on devices three times as wide behind 1.5 kohm;
+the bench now also reads gate against body. Not tried: a larger gate resistor on the shunts, so that their
+gates follow the node further, and a stack of two shunt devices, which halves the swing on each oxide.
+This is the first recorded attempt at the rating; no row of the specification holds it, and it stands in
+the datasheet's first table.
+
+Burst before receive
+~~~~~~~~~~~~~~~~~~~~
+
+burst_settle_to_receive, the project's row for a 20 dBm burst at TX that ends at the mode-pin change, has
+no value at tt, slow_cold and slow_hot (the receive loss stays more than 0.1 dB from its reference over
+the 35 ns window) and gives 32.6 ns at fast_hot (limit 20 ns); on the core before this one it was 7.5 to
+14.2 ns. 20 dBm is 6 dB over the rated input above. Candidates, not yet traced: the body tap, whose 235 /
+135 kohm and 37 pF recover in about 3 us, which the search saw pushed by 0.09 V by such a burst, and the
+bodies that the burst pumps through their 3.4 kohm feeds, and the charge that the burst rectifies onto the
+DC blocks, which leaves through the 7.8 kohm chokes with a 54 ns time constant. One diagnostic run so far:
+the CI run's tt deck with the tap's level held by an ideal source inside the extracted core (a voltage
+source on the net level) still gave "loss never settles within 0.1 dB" over the window, so the tap's
+recovery alone is not the cause. The row and the two body-offset rows of that bench stand in
+signoff/pending; no change to the circuit has been tried for it yet.
+
+Level shifter at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* **Gates off their reset level.** In the first sign-off run of the isolated core the powerup bench held
+  only 3, 2, 5 and 7 gates of 7 within 0.3 V of vss at tt, slow_cold, slow_hot and fast_hot (worst 352 mV
+  at tt, 430 mV at slow_cold). The level shifter's output had been held down by the old 535 to 577 um
+  gates behind 1.4 to 1.5 kohm; the re-sized gates behind 5.6 kohm no longer load it while vdd ramps
+  before vdd_logic. A 0.5 pF MIM on each shifter's output (18.3 um square, outside the drawn core) gave
+  150 and 169 mV at tt and slow_cold (``signoff sim`` of powerup in a copy; 1 pF gave 97 and 108 mV), and
+  costs about 50 ps on the output stage's 100 ohm.
+
+Loopback leak
+~~~~~~~~~~~~~
+
+The loopback gain is -17.4 to -21.6 dB over the corners, returns and ANT loads on the extraction (CI run
+of 77f023c), inside the -24 to -16 dB window with 1.4 dB of margin at fast_hot and 2.4 dB at slow_hot. On the schematic of the
+search, the leak through the two off series devices stays 14.4 / 12.3 dB (ANT at 50 ohm / open) under the
+loop path at slow_cold and 9.4 / 6.6 dB at slow_hot, with 1 pH. That is not far under it at slow_hot: a
+184 um ANT shunt would give 1.3 dB less leak for 0.06 dB more loss, 216 um 2.5 dB less for 0.12 dB (on an
+earlier point of the search); with 0.10 dB of loss margin left in receive at slow_hot the ANT shunt stays
+at 152 um.
+
+Return sweep on the isolated core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make return-sweep`` on the extracted isolated core (the sources of commit 9bda290, before the level
+shifters' 0.5 pF, whose sign-off figures differ from these by up to 0.03 dB), vss and vss_rf each given the same return inductance, ANT at 50 ohm for loopback, worst loss
+from 9 to 11 GHz, tt / slow_hot:
+
+===========  ==============  ==============  ==============  ================
+Return       Loss TX (dB)    Loss RX (dB)    Isolation (dB)  Loopback (dB)
+===========  ==============  ==============  ==============  ================
+1 pH         2.05 / 2.62     2.11 / 2.69     33.5 / 30.4     -18.0 / -21.3
+25 pH        2.10 / 2.68     2.16 / 2.75     34.7 / 31.7     -17.9 / -20.9
+50 pH        2.24 / 2.81     2.30 / 2.90     37.5 / 34.2     -18.0 / -20.4
+100 pH       3.18 / 4.14     3.28 / 4.27     26.5 / 28.1     -21.4 / -20.7
+200 pH       2.39 / 3.04     2.45 / 3.09     15.9 / 16.1     -19.4 / -22.6
+===========  ==============  ==============  ==============  ================
+
+Up to 50 pH on each ground every row holds. At 100 pH the returns resonate with the shunt return MIMs
+and the matches near the band, and loss misses its row at both corners; at 200 pH the resonance has moved
+below the band, loss comes back near 3 dB but isolation falls to 16 dB. The IP therefore needs a
+connection of at most 50 pH from each of vss and vss_rf to the chip ground, as the datasheet states. The
+sweep before this one (section Return sweep) was made on the merged-finger form of the earlier core.
+
+CI time on the isolated core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.ci/run on a clean clone of 77f023c with nothing else running took 1798 s (exit 0), against the 20
+minutes aimed at. Longest runs of each bench from the sign-off log's run folders: sequence 425 to 480 s
+(limit 30 minutes), sequence_burst 395 to 424 s (30), compression 330 to 366 s (30), idle_current 296 s
+(30), powerup 179 to 258 s (30), model 117 to 137 s (10). Every bench is under a third of its limit. The
+run grew from 1039 s with the 20 ns compression runs (3 ns before), and the sequence and burst benches on
+ngspice's own solver in place of KLU. In the first work-tree sign-off of the isolated core, with other
+runs beside it, compression at a 2 ps step took 571 to 608 s, at the edge of its third; the 4 ps step took
+330 to 366 s in CI. The row ci_time stands in signoff/pending.
+
+Crossings on the isolated core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` on the extracted isolated core in the work tree of commit 77f023c (the sources of the
+CI run), once, outside CI, with ``make typical`` of a clean clone beside it. Crossings as in section
+Crossings; loss is the worst of transmit and receive, each cell 1 pH / 50 pH:
+
+========================  ==============  ==============  ==============  ==============  ==============
+Figure                    slow_cold_high  fast_hot_low    slow_bcs        fast_wcs        split_supply
+========================  ==============  ==============  ==============  ==============  ==============
+Loss (dB)                 1.85 / 2.09     2.40 / 2.64     2.74 / 2.97     2.04 / 2.29     1.84 / 2.08
+Isolation (dB)            35.0 / 39.9     32.0 / 36.3     30.6 / 34.7     33.7 / 38.6     35.4 / 40.3
+Worst return loss (dB)    20.9 / 18.7     18.6 / 18.0     16.8 / 16.3     19.9 / 18.9     21.8 / 19.6
+Loopback, ANT 50 ohm      -17.7 / -17.9   -18.7 / -18.7   -20.5 / -20.0   -18.2 / -18.5   -17.0 / -17.4
+Loopback, ANT open        -17.7 / -18.0   -18.8 / -18.8   -20.8 / -20.3   -18.3 / -18.5   -17.1 / -17.5
+Gates defined (of 7)      7               7               7               7               7
+Bias at release (%)       100             100             100             100             100
+========================  ==============  ==============  ==============  ==============  ==============
+
+Every crossing meets every row that these benches hold. slow_bcs (slow devices, 85 C, low supply, the
+passives' best case) is the worst loss of all, 2.97 dB in receive at 50 pH, 0.03 dB under the limit and
+worse than any corner of CI; its loopback is the lowest (-20.8 dB). Every body and deep n-well sits within
+0.0002 mV of its feed in the powerup runs.

@@ -185,7 +185,7 @@ limit was eased.
      - re-size and redraw on the isolated p-well with 2 to 4 um fingers and floating bodies and deep
        n-wells, three recorded attempts, and the floor analysis if the row is still missed
      - rows il_transmit, il_receive and il_transmit_extracted on the finger-form extraction of the
-       isolated core: met at every corner and both returns, worst 2.81 dB ANT-TX and 2.90 dB ANT-RX at
+       isolated core: met at every corner and both returns, worst 2.84 dB ANT-TX and 2.90 dB ANT-RX at
        slow_hot with 50 pH; the loss budget at the chosen point (design notes, Isolated core)
    * - 18
      - Loopback gain at slow_cold and slow_hot with 1 pH was -25.3 and -31.4 dB, because the leak through
@@ -194,7 +194,7 @@ limit was eased.
      - loopback re-centred on the redesigned core, with an ANT shunt that the loss search may not shrink
        below what loopback needs
      - rows loopback_gain and loopback_gain_mismatch at both returns and ANT loads: met on the isolated
-       core (-17.4 to -21.7 dB over corners, returns and ANT loads); the leak through the off series
+       core (-17.4 to -21.6 dB over corners, returns and ANT loads); the leak through the off series
        devices stays only 6.6 to 14.4 dB under the loop path at the slow corners with 1 pH (design notes,
        Isolated core)
 

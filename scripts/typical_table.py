@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the schematic)?( \(stretch\))?$")
@@ -106,14 +107,68 @@ def join(folder, benches):
     return head + joined, [values_head] + values, counts, levels
 
 
+def pending_keys(path):
+    """The keys of a pending list: the first word of each line that is not blank."""
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words:
+            keys.add(words[0])
+    return keys
+
+
+def spec_names(config):
+    """Name of each [[spec]] row of a configuration and the files it includes, keyed by its about text."""
+    names, files, seen = {}, [Path(config)], set()
+    while files:
+        path = files.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        files += [Path(item) for item in ([include] if isinstance(include, str) else include)]
+        for spec in data.get("spec", []):
+            if "about" in spec:
+                names[spec["about"]] = spec["name"]
+    return names
+
+
+def unmeasured(rows, names, pending, prefix):
+    """Rows of the joined table with no value, by name, split into those pending and the others.
+
+    rows are (state, cells) with the about text of the row first. A row whose
+    text names no [[spec]] of the configuration fails.
+    """
+    listed, others = [], []
+    for state, cells in rows:
+        if state != "not measured":
+            continue
+        if cells[0] not in names:
+            raise TableError(f"no [[spec]] row reads '{cells[0]}'")
+        name = names[cells[0]]
+        target = listed if prefix + name in pending else others
+        if name not in target:
+            target.append(name)
+    return listed, others
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
     parser.add_argument("benches", nargs="+")
+    parser.add_argument("--pending", metavar="FILE",
+                        help="the pending list: a row with no value that stands in it does not fail the command")
+    parser.add_argument("--config", default="signoff/tr_switch.toml",
+                        help="the configuration of the benches, whose [[spec]] rows name the table's rows")
     args = parser.parse_args(argv)
     try:
         lines, values, counts, levels = join(args.folder, args.benches)
-    except (TableError, OSError) as error:
+        pending = pending_keys(args.pending) if args.pending else set()
+        rows = [(state, cells) for bench in args.benches for state, cells in bench_rows(Path(args.folder) / bench)[1]]
+        listed, others = unmeasured(rows, spec_names(args.config) if counts["not measured"] else {}, pending,
+                                    f"{Path(args.config).name.removesuffix('.toml')}:spec:")
+    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"typical: {error}", file=sys.stderr)
         return 1
     (Path(args.folder) / "table.md").write_text("\n".join(lines) + "\n")
@@ -125,7 +180,11 @@ def main(argv=None):
               f"{', '.join(schematic) or 'no cell'} from the schematic")
     print(f"typical: {counts['met']} rows met, {counts['missed']} missed (signoff/pending lists the open ones), "
           f"{counts['not measured']} with no value")
-    return 1 if counts["not measured"] else 0
+    if listed:
+        print(f"typical: no value, and pending: {', '.join(listed)}")
+    if others:
+        print(f"typical: no value, and not pending: {', '.join(others)}")
+    return 1 if others else 0
 
 
 if __name__ == "__main__":

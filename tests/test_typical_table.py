@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from scripts.typical_table import TableError, bench_rows, join, main, netlist_levels
+from scripts.typical_table import TableError, bench_rows, join, main, netlist_levels, spec_names
 
 CASES = Path(__file__).parent / "cases" / "typical"
 
@@ -70,3 +70,41 @@ def test_short_row_fails(runs):
     table.write_text(table.read_text() + "| Isolation | at least 25 | 30.2 |\n")
     with pytest.raises(TableError, match="row with 3 cells"):
         bench_rows(runs / "transmit")
+
+
+CONFIG = Path(__file__).parent / "cases" / "typical_config" / "tr_switch.toml"
+
+
+def test_spec_names_follow_the_include(monkeypatch):
+    monkeypatch.chdir(Path(__file__).parent.parent)
+    names = spec_names(CONFIG)
+    assert names["Gate drives at their reset state after power-up with reset held"] == "startup"
+    assert names["Insertion loss ANT-TX in transmit, worst from 9 to 11 GHz"] == "il_transmit"
+
+
+def test_row_with_no_value_that_is_pending_does_not_fail(runs, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(Path(__file__).parent.parent)
+    pending = tmp_path / "pending"
+    pending.write_text("tr_switch:spec:il_transmit   missed\ntr_switch:spec:startup   no value yet, cause noted\n\n")
+    arguments = [str(runs), "transmit", "powerup", "--pending", str(pending), "--config", str(CONFIG)]
+    assert main(arguments) == 0
+    assert "no value, and pending: startup" in capsys.readouterr().out
+    # the same row under another configuration's key is not pending here
+    pending.write_text("rf_core:spec:startup   no value\n")
+    assert main(arguments) == 1
+    assert "no value, and not pending: startup" in capsys.readouterr().out
+
+
+def test_row_with_no_value_that_no_spec_names_fails(runs, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(Path(__file__).parent.parent)
+    config = tmp_path / "tr_switch.toml"
+    config.write_text('[[spec]]\nname = "other"\nfigure = "x.y"\nmax = 1\nabout = "Another row"\n')
+    pending = tmp_path / "pending"
+    pending.write_text("tr_switch:spec:startup   no value yet\n")
+    assert main([str(runs), "powerup", "--pending", str(pending), "--config", str(config)]) == 1
+    assert "no [[spec]] row reads" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(runs, tmp_path, capsys):
+    assert main([str(runs), "transmit", "--pending", str(tmp_path / "absent")]) == 1
+    assert "absent" in capsys.readouterr().err
