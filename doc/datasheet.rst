@@ -94,8 +94,8 @@ shunt's gate sits at vss and follows tx_node by only about +-0.6 V, while tx_nod
 supply, so its gate-to-drain oxide reaches 3.3 V at about 1.5 V of node peak (design notes, Rated input
 power). The row of the burst is the project's own: a 20 dBm burst at TX, 6 dB over that rating, ends at
 the mode-pin change to receive, and the receive loss is timed from the make edge as in the settling rows;
-it does not settle within 0.1 dB in the 35 ns window at three corners, for a cause not yet traced (design
-notes, Burst before receive). Both stand in signoff/pending or the design notes with their figures.
+it does not settle within 0.1 dB in the 35 ns window at three corners; diagnostic runs point to the charge
+rectified onto the DC blocks, which leaves through the 7.8 kohm chokes (design notes, Burst before receive). Both stand in signoff/pending or the design notes with their figures.
 
 Every limit of the specification is met at every corner, both returns and both ANT loads. The stretch
 rows of 2.2 dB of loss and 17 dBm of P1dB are missed at slow_hot (P1dB also at slow_cold).
@@ -205,7 +205,7 @@ Not met, not run
 * The rated maximum input power (13.3 to 14.2 dBm) is under the 15 dBm aimed at, set by the oxide of the
   off TX shunt; no row of the specification holds it (design notes, Rated input power).
 * After a 20 dBm burst the receive loss does not settle within 20 ns (the project's row); it stands in
-  signoff/pending with its two body-offset rows, cause not yet traced.
+  signoff/pending with its two body-offset rows and three diagnostic runs.
 * The model's loss agrees with the transistors to 0.0001 dB because both come from the same block
   two-ports at 10 GHz; its settling and its isolation in the break were not compared again.
 * At the crossing slow_bcs (slow devices, 85 C, 2.97 V, the passives' best case), outside CI, the loss in

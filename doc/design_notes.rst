@@ -1545,8 +1545,18 @@ bodies that the burst pumps through their 3.4 kohm feeds, and the charge that th
 DC blocks, which leaves through the 7.8 kohm chokes with a 54 ns time constant. One diagnostic run so far:
 the CI run's tt deck with the tap's level held by an ideal source inside the extracted core (a voltage
 source on the net level) still gave "loss never settles within 0.1 dB" over the window, so the tap's
-recovery alone is not the cause. The row and the two body-offset rows of that bench stand in
-signoff/pending; no change to the circuit has been tried for it yet.
+recovery alone is not the cause. Two more diagnostic runs of the same deck at tt, each with one change in
+the extracted netlist (cells.spice) only, after the final CI run:
+
+* the three node chokes at 3.9 kohm (rhigh l = 1.11 um) in place of 7.8 kohm: the receive loss settles in
+  28.1 ns (0.14 dB off at 20 ns), against no settling in the window with 7.8 kohm. The charge that the
+  burst rectifies onto the DC blocks and leaves through the chokes is a main part of the miss;
+* the ten drive feeds at 0.5 um of rhigh (about 0.9 kohm) in place of 2.2 um: the run stopped with a
+  timestep too small at 87.7 ns, so it says nothing of the pumped bodies.
+
+The 7.8 kohm chokes were chosen for 0.08 dB of loss (section Sizing search); 3.9 kohm alone does not meet
+the 20 ns either. The row and the two body-offset rows of that bench stand in signoff/pending; no change
+to the circuit has been made for it yet.
 
 Level shifter at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1603,7 +1613,9 @@ minutes aimed at. Longest runs of each bench from the sign-off log's run folders
 run grew from 1039 s with the 20 ns compression runs (3 ns before), and the sequence and burst benches on
 ngspice's own solver in place of KLU. In the first work-tree sign-off of the isolated core, with other
 runs beside it, compression at a 2 ps step took 571 to 608 s, at the edge of its third; the 4 ps step took
-330 to 366 s in CI. The row ci_time stands in signoff/pending.
+330 to 366 s in CI. The final .ci/run of this work, on a clean clone of 950c44b (documents and the table
+script after 77f023c), took 1617 s, exit 0, longest runs sequence 415 s, sequence_burst 346 s,
+compression 338 s, model 125 s. The row ci_time stands in signoff/pending.
 
 Crossings on the isolated core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

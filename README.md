@@ -101,8 +101,9 @@ Two figures miss what the work aimed at, and both stand in the table above in bo
   (design notes, Rated input power). P1dB itself is 17.9, 16.9, 16.1 and 18.6 dBm.
 - After a 20 dBm transmit burst, 6 dB over that rating, the receive loss does not settle within 0.1 dB in
   the 35 ns window at tt, slow_cold and slow_hot, and takes 32.6 ns at fast_hot (the project's own row,
-  20 ns; 7.5 to 14.2 ns on the core before this one). Its cause is not traced yet; the body tap's
-  microsecond recovery and the pumped bodies are the candidates (design notes, Burst before receive). The
+  20 ns; 7.5 to 14.2 ns on the core before this one). Diagnostic runs point to the charge that the burst
+  rectifies onto the DC blocks, which leaves through the 7.8 kohm chokes (28.1 ns with 3.9 kohm), not to
+  the body tap (design notes, Burst before receive). The
   row and its bench's two offset rows stand in `signoff/pending`.
 
 Every row of the specification is met at every corner, both returns and both ANT loads, on the
