@@ -32,11 +32,22 @@ TOP_DBM = 30
 FINE_STEP = 1  # dB, the widest sweep interval that may hold a figure
 
 
-def output_dbm(path, before=0.0):
-    """Power of the fundamental into the ANT load over the last window of one run, or one ending before it."""
+def output_dbm(path):
+    """Power of the fundamental into the ANT load over the last window of one run."""
+    time, output = read_output(path)
+    return window_dbm(path, time, output, time[-1])
+
+
+def read_output(path):
+    """Time and ANT output of one run, which must be long enough for its bodies to settle."""
     time, vectors = read_wrdata(path, 1)
     long_enough(path, time)
-    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - before - WINDOW, [TONE], WINDOW)[0]
+    return time, vectors[:, 0]
+
+
+def window_dbm(path, time, output, end):
+    """Power of the fundamental into the ANT load over the window that ends at end."""
+    amplitude = tone_amplitudes(time, output, end - WINDOW, [TONE], WINDOW)[0]
     if not amplitude > 0:
         raise MeasureError(f"{path}: no output tone")
     return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
@@ -51,7 +62,8 @@ def long_enough(path, time):
 
 def output_drift_db(path):
     """Change of the output power over the last DRIFT_SPAN of one run."""
-    return output_dbm(path) - output_dbm(path, DRIFT_SPAN)
+    time, output = read_output(path)
+    return window_dbm(path, time, output, time[-1]) - window_dbm(path, time, output, time[-1] - DRIFT_SPAN)
 
 
 def measure(folder):

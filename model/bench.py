@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import bodies, feeds
-from measure.compression import WINDOW as FIT_WINDOW
+from measure.compression import window_dbm
 from measure.tonefit import MeasureError, read_wrdata, settle_time, tone_amplitudes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -673,12 +673,13 @@ def output_dbm(folder, power_dbm):
 
 
 def fitted_output_dbm(path):
-    """Power of the fundamental into the ANT load over the last window of one run, as the compression bench fits it."""
+    """Power of the fundamental into the ANT load over the last window of one run, as the compression bench fits it.
+
+    The model's runs are shorter than the bench's, which measure.compression.output_dbm
+    refuses, so the run is read here and fitted by the bench's own window.
+    """
     time, vectors = read_wrdata(path, 1)
-    amplitude = tone_amplitudes(time, vectors[:, 0], time[-1] - FIT_WINDOW, [FREQUENCY], FIT_WINDOW)[0]
-    if not amplitude > 0:
-        raise MeasureError(f"{path}: no output tone")
-    return 10 * math.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
+    return window_dbm(path, time, vectors[:, 0], time[-1])
 
 
 def compression_point(folder):

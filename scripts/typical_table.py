@@ -86,8 +86,8 @@ def bench_values(run, level):
 
 
 def join(folder, benches):
-    """The joined table's lines, the count of rows in each state, and the levels met."""
-    head, joined, counts, levels = None, [], {state: 0 for state in SHOWN}, set()
+    """The joined table's lines, the count of rows in each state, the levels met and the rows with no value."""
+    head, joined, counts, levels, missing = None, [], {state: 0 for state in SHOWN}, set(), []
     values_head, values = None, []
     for bench in benches:
         run = Path(folder) / bench
@@ -100,11 +100,13 @@ def join(folder, benches):
         levels.add((tuple(extracted), tuple(schematic)))
         for state, cells in rows:
             counts[state] += 1
+            if state == "not measured":
+                missing.append(cells[0])
             joined.append("| " + " | ".join(cells) + " |")
         values += csv_rows
     if head is None:
         raise TableError("no benches")
-    return head + joined, [values_head] + values, counts, levels
+    return head + joined, [values_head] + values, counts, levels, missing
 
 
 def pending_keys(path):
@@ -134,19 +136,17 @@ def spec_names(config):
     return names
 
 
-def unmeasured(rows, names, pending, prefix):
-    """Rows of the joined table with no value, by name, split into those pending and the others.
+def unmeasured(missing, names, pending, prefix):
+    """Rows with no value, by name, split into those pending and the others.
 
-    rows are (state, cells) with the about text of the row first. A row whose
-    text names no [[spec]] of the configuration fails.
+    missing holds the about text of each such row of the joined table. A row
+    whose text names no [[spec]] of the configuration fails.
     """
     listed, others = [], []
-    for state, cells in rows:
-        if state != "not measured":
-            continue
-        if cells[0] not in names:
-            raise TableError(f"no [[spec]] row reads '{cells[0]}'")
-        name = names[cells[0]]
+    for about in missing:
+        if about not in names:
+            raise TableError(f"no [[spec]] row reads '{about}'")
+        name = names[about]
         target = listed if prefix + name in pending else others
         if name not in target:
             target.append(name)
@@ -163,10 +163,9 @@ def main(argv=None):
                         help="the configuration of the benches, whose [[spec]] rows name the table's rows")
     args = parser.parse_args(argv)
     try:
-        lines, values, counts, levels = join(args.folder, args.benches)
+        lines, values, counts, levels, missing = join(args.folder, args.benches)
         pending = pending_keys(args.pending) if args.pending else set()
-        rows = [(state, cells) for bench in args.benches for state, cells in bench_rows(Path(args.folder) / bench)[1]]
-        listed, others = unmeasured(rows, spec_names(args.config) if counts["not measured"] else {}, pending,
+        listed, others = unmeasured(missing, spec_names(args.config) if missing else {}, pending,
                                     f"{Path(args.config).name.removesuffix('.toml')}:spec:")
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"typical: {error}", file=sys.stderr)

@@ -199,17 +199,17 @@ def test_command_line_prints_the_figures(tmp_path, capsys):
                      "settle_from_loopback_error_db"]
 
 
-def test_failed_operating_point_of_a_reference_fails(tmp_path, capsys):
+@pytest.mark.parametrize("log, text, message", [
+    ("reference_transmit.log", "Warning: source stepping failed\nNote: Transient op started\n",
+     "fell back to a transient one"),
+    ("run.log", None, "no simulation log"),
+])
+def test_failed_or_missing_log_fails(tmp_path, capsys, log, text, message):
     synthesise(schedule(*NORMAL), tmp_path)
     sound_logs(tmp_path)
-    (tmp_path / "reference_transmit.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    if text is None:
+        (tmp_path / log).unlink()
+    else:
+        (tmp_path / log).write_text(text)
     assert sequence.main([str(tmp_path)]) == 1
-    assert "fell back to a transient one" in capsys.readouterr().err
-
-
-def test_missing_log_fails(tmp_path, capsys):
-    synthesise(schedule(*NORMAL), tmp_path)
-    sound_logs(tmp_path)
-    (tmp_path / "run.log").unlink()
-    assert sequence.main([str(tmp_path)]) == 1
-    assert "no simulation log" in capsys.readouterr().err
+    assert message in capsys.readouterr().err

@@ -32,13 +32,14 @@ def test_schematic_only_run_says_schematic(runs):
 
 def test_join_counts_and_values_in_both_orders(runs):
     for order in (["transmit", "powerup"], ["powerup", "transmit"]):
-        lines, values, counts, levels = join(runs, order)
+        lines, values, counts, levels, missing = join(runs, order)
         assert counts == {"met": 1, "missed": 2, "not measured": 1}
         assert len(lines) == 2 + 4
         assert values[0] == "row,where,value,unit,netlist"
         assert "il_transmit,tt l_return=1p,4.7070362804,dB,rf_core extracted" in values
         assert "startup,tt,,,schematic" in values
         assert levels == {(("rf_core",), ("level_shifter",)), ((), ("level_shifter",))}
+        assert missing == ["Gate drives at their reset state after power-up with reset held"]
 
 
 def test_main_fails_on_a_row_with_no_value(runs, capsys):
