@@ -76,6 +76,8 @@ FINE_BAND_DB = 0.1
 
 X_1DB = 0.6124647  # root of tanh(x) / x = 10^(-1/20)
 MODEL_AMPLITUDE = 0.01  # V peak at TX in the Icarus run, -30 dBm
+# The model ships with the parameters of this corner as its defaults.
+DEFAULTS_CORNER = "tt"
 
 
 class BenchError(RuntimeError):
@@ -736,13 +738,21 @@ def write_parameters(path, parameters, instance="dut"):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters):
-    """Loss ANT-TX of the model in transmit at MODEL_AMPLITUDE, from Icarus."""
-    write_parameters(folder / "model_parameters.svh", parameters)
-    binary = folder / "model_driver.vvp"
+def run_model(folder, parameters=None, model=MODEL):
+    """Loss ANT-TX of the model in transmit at MODEL_AMPLITUDE, from Icarus.
+
+    With parameters None the model is compiled as it ships, at its default
+    parameters, with no parameter file.
+    """
+    if parameters is None:
+        name, defines = "model_defaults", []
+    else:
+        write_parameters(folder / "model_parameters.svh", parameters)
+        name, defines = "model_driver", ["-DMODEL_PARAMETERS", f"-I{folder}"]
+    binary = folder / f"{name}.vvp"
+    binary.unlink(missing_ok=True)
     commands = [
-        ["iverilog", "-g2012", "-Wall", "-DMODEL_PARAMETERS", f"-I{folder}", "-o", str(binary),
-         str(MODEL), str(DRIVER)],
+        ["iverilog", "-g2012", "-Wall", *defines, "-o", str(binary), str(model), str(DRIVER)],
         ["vvp", "-n", str(binary), f"+vdd={os.environ.get('SIGNOFF_VDD', '3.3')}",
          f"+vdd_logic={os.environ.get('SIGNOFF_VDD_LOGIC', '1.2')}", f"+amplitude={MODEL_AMPLITUDE:g}"],
     ]
@@ -755,7 +765,7 @@ def run_model(folder, parameters):
         text = result.stdout + result.stderr
         if result.returncode != 0 or "warning" in text.lower() or "error" in text.lower():
             raise BenchError(f"{command[0]}: exit {result.returncode}: {text.strip()[:400]}")
-    (folder / "model_driver.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
     return read_real(text, ["il_transmit_model_db"])["il_transmit_model_db"]
 
 
@@ -814,6 +824,7 @@ def main(argv=None):
         delay, tau = switching_response(folder)
         parameters = model_parameters(cascaded, p1db_dbm, delay, tau)
         il_model = run_model(folder, parameters)
+        il_defaults = run_model(folder) if os.environ.get("SIGNOFF_CORNER") == DEFAULTS_CORNER else None
         offsets = well_offsets(folder)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -824,6 +835,9 @@ def main(argv=None):
     print(f"il_transmit_model_db = {il_model:.4f}")
     print(f"il_transmit_transistors_db = {il_transistors:.4f}")
     print(f"il_transmit_cascade_db = {-db(cascaded['transmit', 'tx_ant']):.4f}")
+    if il_defaults is not None:
+        print(f"il_defaults_error_db = {abs(il_defaults - il_transistors):.4f}")
+        print(f"il_transmit_defaults_db = {il_defaults:.4f}")
     worst, (mode, path) = worst_error(cascaded, transistors)
     print(f"model: largest cascade error {worst:.3f} dB on {path} in {mode}", file=sys.stderr)
     print(f"s21_worst_error_db = {worst:.4f}")

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -350,6 +351,38 @@ def test_model_run_fails_below_the_supply_range(tmp_path, monkeypatch):
     gains = {(mode, path): 0.5 for mode in bench.MODES for path in bench.PATHS}
     with pytest.raises((bench.BenchError, MeasureError)):
         bench.run_model(tmp_path, bench.model_parameters(gains, 25.0, 1e-9, 2e-9))
+
+
+def test_model_run_at_its_defaults_ignores_a_parameter_file(tmp_path):
+    model = tmp_path / "tr_switch_model.sv"
+    shutil.copy(bench.MODEL, model)
+    bench.write_parameters(tmp_path / "defaults.svh", {"S21_TX_ANT_TRANSMIT_DB": -2.6})
+    bench.write_defaults(tmp_path / "defaults.svh", "a test run", model)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert bench.run_model(folder, model=model) == pytest.approx(2.6, abs=1e-4)
+
+    gains = {(mode, path): 10 ** (-30 / 20) for mode in bench.MODES for path in bench.PATHS}
+    gains["transmit", "tx_ant"] = 10 ** (-5.2 / 20)
+    parameters = bench.model_parameters(gains, 25.0, 1e-9, 2e-9)
+    assert bench.run_model(folder, parameters, model=model) == pytest.approx(5.2, abs=1e-4)
+    assert bench.run_model(folder, model=model) == pytest.approx(2.6, abs=1e-4)
+
+
+def test_shipped_model_gives_its_generated_transmit_loss(tmp_path):
+    generated = re.search(r"parameter real S21_TX_ANT_TRANSMIT_DB\s*=\s*([-+0-9.]+),", bench.MODEL.read_text())
+    assert generated
+    assert bench.run_model(tmp_path) == pytest.approx(-float(generated.group(1)), abs=1e-4)
+
+
+def test_model_run_at_its_defaults_fails_on_a_garbled_or_missing_model(tmp_path):
+    model = tmp_path / "tr_switch_model.sv"
+    text = bench.MODEL.read_text()
+    model.write_text(re.sub(r"(S21_TX_ANT_TRANSMIT_DB\s*=\s*)[-+0-9.]+", r"\g<1>-3.5.2", text, count=1))
+    with pytest.raises(bench.BenchError):
+        bench.run_model(tmp_path, model=model)
+    with pytest.raises(bench.BenchError):
+        bench.run_model(tmp_path, model=tmp_path / "missing.sv")
 
 
 def test_defaults_are_rewritten_from_a_run(tmp_path):
