@@ -84,7 +84,12 @@ Loss error 20 ns after loopback to transmit (dB)    printed     0.05            
 Modes that do their job (of 4)                      >= 4        4                  4                  4                  4                extracted
 Gates at reset level after power-up (of 7)          >= 7        7                  7                  7                  7                extracted
 Model against transistors, loss ANT-TX (dB)         <= 0.3      0.000              0.000              0.000              0.000            model
+Model at shipped defaults, loss ANT-TX (dB)         <= 0.3      0.0005             -                  -                  -                model
 ==================================================  ==========  =================  =================  =================  ===============  =========
+
+The row of the model at its shipped defaults holds at tt alone. Its figure comes from ``signoff sim
+signoff/tr_switch.toml model --corner tt`` of 2026-12-24, on the extracted core of commit 555e973 and the
+model as it ships now.
 
 Two figures in bold miss what the work aimed at. The rated maximum input power, the lowest over the
 corners of P1dB, the input at which a junction is first forward-biased by 0.5 V against its own body and
@@ -164,8 +169,10 @@ model/tr_switch_model.sv is a real-number SystemVerilog model with the ports of 
 amplitudes as reals. Its parameters at each corner come from the model bench (``model`` in the sign-off):
 per-mode S21 at 10 GHz from the cascade of the block two-ports (port matches and the core block cut at
 tx_node, ant_node and rx_node), a tanh compression set by the simulated P1dB, and a delay and first-order
-time constant behind the make edge. Parameters at the four corners (model, sign-off run of .ci/run at
-commit 77f023c):
+time constant behind the make edge. Its default parameters are the tt parameters of the current core,
+and a simulation at another corner takes the model bench's parameter file of that corner, as ``make
+model-frame MODEL_RUN=build/signoff/tr_switch/spec/model/slow_hot`` does. Parameters at the four corners
+(model, sign-off run of .ci/run at commit 77f023c):
 
 =========  ===================  ==========  ============  ==========
 Corner     Loss ANT-TX (dB)     P1dB (dBm)  Delay (ns)    Tau (ns)
@@ -189,13 +196,15 @@ Sequencer
 =============================================  ==========  ===========  ======
 Figure                                         Limit       Value        Source
 =============================================  ==========  ===========  ======
-Failed checks of the bench around the model    0           0 of 51,102  model
+Failed checks of the bench around the model    0           0 of 51,839  model
 Unknown outputs after reset (Icarus)           0           0            RTL
 Setup slack, slow and fast corners, 5% derate  >= 0        1.088 ns     flow
 Hold slack, slow and fast corners, 5% derate   >= 0        0.143 ns     flow
 Router and antenna violations                  0           0            flow
 =============================================  ==========  ===========  ======
 
+The count of checks comes from ``signoff sim signoff/tr_switch.toml sequencer_tb`` of 2026-12-24, with
+the model's defaults of the current core, and the other figures from the sign-off run of commit 77f023c.
 The routed sequencer has 97 cells (1602 um2) in a 3320 um2 core. The kit's minimal DRC deck, run once
 on it outside the sign-off, reports only global density rules, which the chip's fill must meet.
 
@@ -208,6 +217,9 @@ Not met, not run
   signoff/pending with its two body-offset rows and three diagnostic runs.
 * The model's loss agrees with the transistors to 0.0001 dB because both come from the same block
   two-ports at 10 GHz; its settling and its isolation in the break were not compared again.
+* The model's tanh compresses more softly than the switch. At tt it understates compression above P1dB
+  (2.9 dB against 8.8 dB on transistors at 24 dBm), and its P1dB, from 3 ns runs, is 0.75 dB above the
+  compression bench's (design notes, Behavioural model).
 * At the crossing slow_bcs (slow devices, 85 C, 2.97 V, the passives' best case), outside CI, the loss in
   receive at 50 pH is 2.97 dB, 0.03 dB under the limit (design notes, Crossings on the isolated core).
 * The extraction has capacitance only; wire and poly resistance of the core are not simulated, nor the

@@ -904,29 +904,39 @@ Failures met:
   26.83 dBm at the compression bench's return. The transients now take that bench's 50 pH damped by
   100 ohm.
 
-Model records at tt (``make model-frame``, ``make model-compression``, default parameters from the tt run
-of the model bench above). Radar frame, losses in dB at each window's end; settled is counted from the
-mode-pin change to the last 0.1 ns sample outside 0.1 dB of the window-end loss of the through path:
+Model records at tt (``make model-frame``, ``make model-compression``, 2026-12-24) at the model's default
+parameters, which are those of the model bench's tt run of 2026-12-24 (``signoff sim
+signoff/tr_switch.toml model --corner tt``) on the extracted core of commit 555e973: loss ANT-TX 2.002 dB
+against 2.002 dB for the whole switch on transistors, P1dB 18.62 dBm, delay 0.03 ns, time constant
+1.98 ns. Radar frame, losses in dB at each window's end; settled is counted from the mode-pin change to
+the last 0.1 ns sample outside 0.1 dB of the window-end loss of the through path:
 
 ==============  =========  ============  ======  ======  ======
 Window          Busy (ns)  Settled (ns)  TX-ANT  ANT-RX  TX-RX
 ==============  =========  ============  ======  ======  ======
-isolate         0          0             23.99   23.99   45.58
-transmit (x4)   22.5       30.9          3.52    27.21   29.22
-receive (x4)    22.5       30.9          27.21   3.52    29.22
-loopback        22.5       30.9          18.95   18.95   23.79
-isolate         22.5       20.6          23.99   23.99   45.58
+isolate         0          0             26.51   26.93   53.91
+transmit (x4)   22.5       31.3          2.00    31.83   33.52
+receive (x4)    22.5       31.3          31.43   2.02    33.12
+loopback        22.5       31.4          25.58   25.94   17.95
+isolate         22.5       17.0          26.51   26.93   53.91
 ==============  =========  ============  ======  ======  ======
 
-Compression ANT-TX in transmit at 10 GHz, dB below small signal (transistors: the compression bench at
-tt; a dash where it has no point):
+Compression ANT-TX in transmit at 10 GHz, dB below small signal. The transistor row is the compression
+bench at tt (``signoff sim signoff/tr_switch.toml compression --corner tt``, 2026-12-24, the same
+extracted core, 20 ns runs at the 50 pH damped return), each run's gain against that of its -10 dBm
+run; a dash where it has no run:
 
-===========  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Pin (dBm)    0      10     20     24     26     27     28     30     35
-===========  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Model        0.002  0.022  0.221  0.542  0.838  1.037  1.279  1.917  4.666
-Transistors  0      -      0.251  0.503  0.834  1.035  1.166  -      -
-===========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Pin (dBm)    -10    0      12     14     15     16     17     18     20     24
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Model        0.001  0.015  0.232  0.364  0.454  0.567  0.705  0.875  1.334  2.910
+Transistors  0      0.005  0.098  0.160  0.206  0.265  0.460  1.081  -      8.781
+===========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+* The tanh compresses more softly than the switch. Up to 17 dBm the model overstates compression, by
+  at most 0.30 dB (at 16 dBm). Above P1dB it understates it, by 0.21 dB at 18 dBm and 5.9 dB at 24 dBm.
+* The model's P1dB (18.62 dBm) comes from the model bench's 3 ns runs, which leave the bodies' pumping
+  out. The compression bench's 20 ns runs give 17.87 dBm at tt, so the model's P1dB is 0.75 dB high there.
 
 Sequencer bench
 ---------------

@@ -203,8 +203,8 @@ Review of the body-floated plan
 
 Before the core is re-sized on the isolated p-well, its body plan was read against the specification and
 the landed finger-form project, with hand calculations from the kit's model files. The first finding was
-then measured on one isolated device, and the last three come from the landed sign-off run and a clean
-clone. No limit was eased.
+then measured on one isolated device, and findings 22 to 24 come from the landed sign-off run and a
+clean clone. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ clone. No limit was eased.
      - minor
      - time rows come from a run with nothing else on the machine, and go once met
      - the CI wall time that .ci/run prints, and the make typical time in the design notes (Bench time)
+   * - 25
+     - The shipped model's defaults gave 3.52 dB of loss ANT-TX against 2.00 dB on transistors at tt.
+     - serious
+     - defaults regenerated from the model bench's tt run of the current core
+     - row model_defaults_agreement

@@ -7,22 +7,22 @@ module tr_switch_model #(
     // The block below is generated from the model bench's parameter file of
     // the run that it names, by `python3 -m model.bench --defaults FILE`.
     // BEGIN GENERATED
-    // From the model bench at tt, signoff sim of 2026-12-23 on the extracted core
-    parameter real S21_TX_ANT_ISOLATE_DB  = -23.986,
-    parameter real S21_TX_ANT_TRANSMIT_DB = -3.524,
-    parameter real S21_TX_ANT_RECEIVE_DB  = -27.206,
-    parameter real S21_TX_ANT_LOOPBACK_DB = -18.955,
-    parameter real S21_ANT_RX_ISOLATE_DB  = -23.986,
-    parameter real S21_ANT_RX_TRANSMIT_DB = -27.206,
-    parameter real S21_ANT_RX_RECEIVE_DB  = -3.524,
-    parameter real S21_ANT_RX_LOOPBACK_DB = -18.953,
-    parameter real S21_TX_RX_ISOLATE_DB   = -45.575,
-    parameter real S21_TX_RX_TRANSMIT_DB  = -29.218,
-    parameter real S21_TX_RX_RECEIVE_DB   = -29.218,
-    parameter real S21_TX_RX_LOOPBACK_DB  = -23.790,
-    parameter real P1DB_DBM               = 26.829,  // input, at TX in transmit
-    parameter real SETTLE_DELAY_NS        = 0.523,   // make edge to the start of the response
-    parameter real SETTLE_TAU_NS          = 1.807,
+    // From the model bench at tt, signoff sim of 2026-12-24 on the extracted core of commit 555e973
+    parameter real S21_TX_ANT_ISOLATE_DB  = -26.506,
+    parameter real S21_TX_ANT_TRANSMIT_DB = -2.002,
+    parameter real S21_TX_ANT_RECEIVE_DB  = -31.428,
+    parameter real S21_TX_ANT_LOOPBACK_DB = -25.577,
+    parameter real S21_ANT_RX_ISOLATE_DB  = -26.928,
+    parameter real S21_ANT_RX_TRANSMIT_DB = -31.829,
+    parameter real S21_ANT_RX_RECEIVE_DB  = -2.024,
+    parameter real S21_ANT_RX_LOOPBACK_DB = -25.936,
+    parameter real S21_TX_RX_ISOLATE_DB   = -53.915,
+    parameter real S21_TX_RX_TRANSMIT_DB  = -33.521,
+    parameter real S21_TX_RX_RECEIVE_DB   = -33.124,
+    parameter real S21_TX_RX_LOOPBACK_DB  = -17.954,
+    parameter real P1DB_DBM               = 18.625,  // input, at TX in transmit
+    parameter real SETTLE_DELAY_NS        = 0.030,   // make edge to the start of the response
+    parameter real SETTLE_TAU_NS          = 1.983,
     // END GENERATED
     parameter real VDD_MIN          = 2.97,  // 3.3 V - 10%
     parameter real VDD_LOGIC_MIN    = 1.08,  // 1.2 V - 10%

@@ -91,6 +91,11 @@ has the curves and the conditions.
 | Gates at reset level after power-up (of 7) | >= 7 | 7 | 7 | 7 | 7 |
 | Bias at the reset release, share of final (%) | printed | 100 | 100 | 100 | 100 |
 | Model against transistors, loss ANT-TX at 10 GHz (dB) | <= 0.3 | 0.000 | 0.000 | 0.000 | 0.000 |
+| Model at its shipped defaults against transistors, loss ANT-TX at 10 GHz (dB) | <= 0.3 | 0.0005 | - | - | - |
+
+The row of the model at its shipped defaults holds at tt alone, and its figure comes from `signoff sim
+signoff/tr_switch.toml model --corner tt` of 2026-12-24, on the extracted core of commit 555e973 and the
+model as it ships now.
 
 Two figures miss what the work aimed at, and both stand in the table above in bold:
 
@@ -192,9 +197,12 @@ slow_hot on the schematic and the extraction, and `make body-records` drives the
 switch's node swings at 15 and 20 dBm. `make settle-dwell` follows the receive loss and the bias levels
 for 5 us after a switch at slow_hot.
 `make model-frame` runs a radar frame through the behavioural model and `make model-compression` its
-compression curve. `make flow` runs the sequencer alone through the stock OpenROAD flow (the
-sequencer_flow bench of the sign-off). `make layout-png` draws doc/rf_core_layout.png, and `make
-datasheet-plots RUN="..."` the datasheet's plots from the run folders that `make signoff` leaves.
+compression curve. The model's default parameters are the tt parameters of the current core, and a
+simulation at another corner takes the model bench's parameter file of that corner, as `make model-frame
+MODEL_RUN=build/signoff/tr_switch/spec/model/slow_hot` does. `make flow` runs the sequencer alone
+through the stock OpenROAD flow (the sequencer_flow bench of the sign-off). `make layout-png` draws
+doc/rf_core_layout.png, and `make datasheet-plots RUN="..."` the datasheet's plots from the run folders
+that `make signoff` leaves.
 
 ## Layout of the project
 
